@@ -1,6 +1,6 @@
 """Noise bench: calibrate, then the gain and peaking time from a 1 fC hit, the output noise from .noise, ENC and each device's share."""
 
-import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,6 +9,64 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools.ormex import channel, noise, pulse, spice, timing, wrdata
 
 SHARE_FLOOR_PCT = 1.0
+MF = r"^xch\.xreset\.xmf\w*$"
+MPZ = r"^xch\.xnet\.xmpz\w*$"
+SPOT_HZ = 1e6
+
+
+def device_card(cell, device):
+    """Model and sizes of one device of a cell, read from the netlist under sign-off."""
+    lines = Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines()
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower() == device:
+            return " ".join(words[5:])
+    raise RuntimeError(f"no device {device} in cell {cell} of $SIGNOFF_NETLIST")
+
+
+def shot_fractions(work, op):
+    """Shot fraction of Mf's base device at its bias and of Mpz's first half at its own."""
+    mf = device_card("ormex_reset", "xmf")
+    mpz = device_card("ormex_shaper_net", "xmpz1")
+    body = [
+        f"Mf and Mpz at the channel's operating point, drain current noise at {SPOT_HZ:g} Hz",
+        *spice.header_lines(),
+        f"vg g 0 {op['vg']:.6f}",
+        f"vs s 0 {op['csa']:.6f}",
+        f"vb b 0 {op['vdd']:.6f}",
+        f"vdmf dmf 0 {op['in']:.6f}",
+        f"vdmpz dmpz 0 {op['x']:.6f}",
+        f"xmf dmf g s b {mf}",
+        f"xmpz dmpz g s b {mpz}",
+        "* a 1 ohm transresistance turns each drain current into the .noise output",
+        "hmf omf 0 vdmf 1",
+        "hmpz ompz 0 vdmpz 1",
+        "vnin nin 0 dc 0 ac 1",
+        "rnin nin 0 1g",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let id_mf = i(vdmf)",
+        "let id_mpz = i(vdmpz)",
+        "print id_mf id_mpz",
+    ]
+    # each .noise makes a spectrum plot and an integrated one: noise1 and noise3 hold the spectra
+    for device, plot in (("mf", "noise1"), ("mpz", "noise3")):
+        body += [
+            f"noise v(o{device}) vnin lin 2 {SPOT_HZ:g} {2 * SPOT_HZ:g}",
+            f"let s_{device} = {plot}.onoise_spectrum[0]",
+            f"print s_{device}",
+        ]
+    body += [".endc", ".end"]
+    want = ["id_mf", "id_mpz", "s_mf", "s_mpz"]
+    found = spice.run("\n".join(body) + "\n", work, "shot_units", expect=want).figures
+    return {device: noise.shot_fraction(found[f"s_{device}"], found[f"id_{device}"]) for device in ("mf", "mpz")}
+
 
 work = channel.workdir()
 code, _, _ = channel.run_calibration(work)
@@ -41,6 +99,17 @@ f, (density,) = wrdata.read_real(Path(work) / "onoise.dat")
 v_rms = noise.output_rms(f, density)
 print(f"out_noise_uv = {1e6 * v_rms:.3f}")
 print(f"enc_e = {noise.enc_electrons(v_rms, gain):.2f}")
+
+# Mf and Mpz raised to a full 2qI (R12): the kit gives a weak-inversion pfet less than that, so the
+# fraction is measured on Mf and Mpz alone at the channel's operating point and divided out
+op = channel.op_values(work, "shot_op", code, {
+    "in": "v(in)", "csa": "v(xch.csa)", "vg": "v(xch.vg)", "x": "v(xch.xnet.x)", "vdd": "v(vdd)"})
+fraction = shot_fractions(work, op)
+for device, value in fraction.items():
+    print(f"shot_fraction_{device} = {value:.4f}")
+total_full = noise.raised_total(v_rms, noise.white_parts(figures, MF).values(), fraction["mf"])
+total_full = noise.raised_total(total_full, noise.white_parts(figures, MPZ).values(), fraction["mpz"])
+print(f"enc_full_shot_e = {noise.enc_electrons(total_full, gain):.2f}")
 
 # each device's share of the output noise power (R9), the largest first
 shares = noise.device_shares(figures)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tools.ormex.noise import NoiseError, device_shares, enc_electrons, ktc_electrons, output_rms
+from tools.ormex.noise import (NoiseError, device_shares, enc_electrons, ktc_electrons, output_rms, raised_total,
+                               shot_fraction, white_parts)
 
 
 def log_grid(f1, f2, per_decade=100):
@@ -90,3 +91,58 @@ def test_shares_scale_with_the_total():
 def test_shares_bad_summary_fails(summary, message):
     with pytest.raises(NoiseError, match=message):
         device_shares(summary)
+
+
+# white parts of Mf and Mpz, raised to full shot noise
+
+WHITE = {
+    "onoise_total": 5e-4,
+    "onoise_total.m.xch.xreset.xmf.msky130_fd_pr__pfet_01v8": 2e-4,
+    "onoise_total.m.xch.xreset.xmf.msky130_fd_pr__pfet_01v8.id": 1.9e-4,
+    "onoise_total.m.xch.xreset.xmf3.msky130_fd_pr__pfet_01v8.id": 0.5e-4,
+    "onoise_total.m.xch.xreset.xmfx.msky130_fd_pr__pfet_01v8.1overf": 0.1e-4,
+    "onoise_total.m.xch.xnet.xmpz1.msky130_fd_pr__pfet_01v8.id": 0.3e-4,
+    "onoise_total.m.xch.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt.id": 2e-4,
+}
+
+
+def test_white_parts_pick_the_matching_devices_only():
+    assert white_parts(WHITE, r"\.xreset\.xmf\w*$") == {"xch.xreset.xmf": 1.9e-4, "xch.xreset.xmf3": 0.5e-4}
+    assert white_parts(WHITE, r"\.xnet\.xmpz\w*$") == {"xch.xnet.xmpz1": 0.3e-4}
+
+
+def test_white_parts_with_no_match_fail():
+    with pytest.raises(NoiseError, match="no white part"):
+        white_parts(WHITE, r"\.xnet\.xmq\w*$")
+
+
+def test_shot_fraction_of_a_full_and_a_half_shot_source():
+    q = 1.602176634e-19
+    full = np.sqrt(2 * q * 1e-9)
+    assert shot_fraction(full, 1e-9) == pytest.approx(1.0, rel=1e-12)
+    assert shot_fraction(full, -1e-9) == pytest.approx(1.0, rel=1e-12)   # a PMOS's negative id
+    assert shot_fraction(np.sqrt(0.49) * full, 1e-9) == pytest.approx(0.49, rel=1e-12)
+    assert shot_fraction(full, 2e-9) == pytest.approx(0.5, rel=1e-12)   # twice the current, same noise
+
+
+@pytest.mark.parametrize("density, current", [(0.0, 1e-9), (1e-14, 0.0), (np.nan, 1e-9), (1e-14, np.inf)])
+def test_shot_fraction_bad_input_fails(density, current):
+    with pytest.raises(NoiseError):
+        shot_fraction(density, current)
+
+
+def test_raised_total_follows_the_fraction():
+    # half the power of a 3 of 5 total is white at 0.5 of 2qI: raised, it doubles to 9 + 9 of 25 + 9
+    assert raised_total(5.0, [3.0], 0.5) == pytest.approx(np.sqrt(25 + 9))
+    assert raised_total(5.0, [3.0], 1.0) == pytest.approx(5.0)
+    assert raised_total(5.0, [2.0, 1.0], 0.49) == pytest.approx(np.sqrt(25 + 5 * (1 / 0.49 - 1)))
+    # a fraction above 1 lowers the total
+    assert raised_total(5.0, [3.0], 1.25) < 5.0
+
+
+@pytest.mark.parametrize("total, white, fraction", [
+    (5.0, [3.0], 0.0), (5.0, [3.0], np.nan), (0.0, [3.0], 0.5), (5.0, [], 0.5), (5.0, [6.0], 0.5),
+])
+def test_raised_total_bad_input_fails(total, white, fraction):
+    with pytest.raises(NoiseError):
+        raised_total(total, white, fraction)

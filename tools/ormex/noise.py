@@ -1,4 +1,6 @@
 """Noise figures: rms from a spectral density, equivalent noise charge, kT/C."""
+import re
+
 import numpy as np
 
 Q_E = 1.602176634e-19   # C, elementary charge
@@ -89,3 +91,48 @@ def device_shares(summary):
     if not power:
         raise NoiseError("the noise summary names no device")
     return {device: 100.0 * p / (total * total) for device, p in power.items()}
+
+
+def white_parts(summary, pattern):
+    """{device path: rms} of the white (.id) part of every MOS whose path matches the regex pattern.
+
+    The part is ngspice 45's onoise_total.m.PATH.MODEL.id of a `print all` noise summary.
+    """
+    found = {}
+    for name, value in summary.items():
+        if not (name.startswith("onoise_total.m.") and name.endswith(".id")):
+            continue
+        path = name[len("onoise_total.m."):-len(".id")].rpartition(".")[0]
+        if path and re.search(pattern, path):
+            if not np.isfinite(value) or value < 0:
+                raise NoiseError(f"{name} = {value} is not a noise figure")
+            found[path] = float(value)
+    if not found:
+        raise NoiseError(f"the noise summary has no white part of a device matching {pattern!r}")
+    return found
+
+
+def shot_fraction(density, current):
+    """Share of full shot noise that a device makes: density^2 / (2 q |I|), density in A/rtHz."""
+    if not (np.isfinite(density) and density > 0):
+        raise NoiseError(f"density must be a positive current density, not {density}")
+    if not (np.isfinite(current) and current != 0):
+        raise NoiseError(f"current must be finite and non-zero, not {current}")
+    return float(density * density / (2 * Q_E * abs(current)))
+
+
+def raised_total(total, white, fraction):
+    """Output rms with the white parts raised from `fraction` of 2qI to all of it.
+
+    total: the output rms; white: rms of each raised device's white part; fraction: what the
+    simulator gave those devices, as measured by shot_fraction.
+    """
+    if not (np.isfinite(total) and total > 0):
+        raise NoiseError(f"total must be a positive rms, not {total}")
+    if not (np.isfinite(fraction) and 0 < fraction <= 1.5):
+        raise NoiseError(f"fraction of 2qI must lie in (0, 1.5], not {fraction}")
+    white = [float(w) for w in white]
+    if not white or not all(np.isfinite(w) and 0 <= w <= total for w in white):
+        raise NoiseError(f"white parts must be rms figures no larger than the total: {white}")
+    extra = sum(w * w for w in white) * (1 / fraction - 1)
+    return float(np.sqrt(total * total + extra))
