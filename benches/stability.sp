@@ -1,4 +1,4 @@
-ormex stability: loop gains of the CSA and of the shaper amplifier by two-injection probes
+ormex stability: loop gains of the CSA, the shaper amplifier and the vg buffer by two-injection probes
 .include benches/detector.spice
 .param gcode=15 rcode=3
 
@@ -27,7 +27,10 @@ xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
 xcsa in csa_drv vdd 0 vbp vcp vcn vbn ormex_csa
 vcsa csa csa_drv dc 0 ac 0
 icsa 0 csa_drv dc 0 ac 0
-xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
+* the reset's own copy with its vg buffer's feedback gate brought out as vgfb (benches/stability.py)
+xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 vgfb ormex_reset_cut
+vvg vgfb vg dc 0 ac 0
+ivg 0 vg dc 0 ac 0
 xinj in 0 0 vhi vhi vdd 0 ormex_inj
 vhi vhi 0 1.2
 xnet csa vg inn out vdd 0 ormex_shaper_net
@@ -54,5 +57,13 @@ alter vamp acmag=0
 alter iamp acmag=1
 ac dec 20 10 10g
 wrdata amp_irun.txt v(out_drv) i(vamp)
+alter iamp acmag=0
+alter vvg acmag=1
+ac dec 20 1 10g
+wrdata vgbuf_vrun.txt v(vg) i(vvg)
+alter vvg acmag=0
+alter ivg acmag=1
+ac dec 20 1 10g
+wrdata vgbuf_irun.txt v(vg) i(vvg)
 .endc
 .end
