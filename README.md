@@ -80,7 +80,6 @@ Two commands serve the design:
 | benches/blocks/ | each leaf's own bench, and run.py, which runs one at a corner |
 | tools/ | the measurements (peak, baseline, INL, ENC, device shares, calibration, phase margin) and their tests in tests/ |
 | signoff/ | ormex.toml (cells and benches), ormex.limits.toml (the locked limits, unchanged) and pending |
-| docs/ | input device sizing, review status, design failures |
-| doc/ | the design review record |
+| doc/ | the design review record, review status, input device sizing, gain budget and design failures |
 
 One test case is a listed miss and is marked as an expected failure: the calibration's search probes only some codes, so a dip in the gain law between two probed codes is not detected (tests/test_calibrate.py).
