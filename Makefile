@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff blocks
+.PHONY: sim test pytest signoff blocks crossings
 
 sim:
 	signoff sim signoff/ormex.toml chain --corner tt
@@ -17,3 +17,6 @@ pytest:
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 4

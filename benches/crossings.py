@@ -1,0 +1,179 @@
+"""Crossings of process, supply, temperature and passives, run once outside sign-off.
+
+    python3 benches/crossings.py [--jobs N] [--only NAME ...]
+
+The sign-off corners pair slow transistors with high passives and fast with low. Here each leaf
+bench under benches/blocks/ and the channel's chain, noise and linearity benches run at the
+crossings that those corners leave out, on the kit's own model files. Reset codes 0 and 7 run at
+ss_cold and ff_hot through `signoff sim --at rcode=0,7`. Every figure, and every failure with the
+end of its log, goes to doc/crossings.md, which this script writes.
+"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.ormex import spice
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech"
+
+# name: process, res and cap, temperature, supply, why
+CROSSINGS = {
+    "ss_1v98_0c": ("ss", "high", 0, 1.98, "slow and cold at high supply"),
+    "ff_1v62_70c": ("ff", "low", 70, 1.62, "CSA and shaper headroom: fast and hot at low supply"),
+    "ss_1v62_70c": ("ss", "high", 70, 1.62, "noise: slow and hot"),
+    "tt_passives_high": ("tt", "high", 27, 1.8, "passives against transistors"),
+    "tt_passives_low": ("tt", "low", 27, 1.8, "passives against transistors"),
+    "ss_passives_low": ("ss", "low", 0, 1.62, "passives against transistors"),
+    "ff_passives_high": ("ff", "high", 70, 1.98, "passives against transistors"),
+}
+RESET_CORNERS = ["ss_cold", "ff_hot"]
+RESET_CODES = [0, 7]
+BLOCKS = ["csa_reset", "csa_loop", "csa_start", "shaper", "shaper_loop", "inj"]
+CHANNEL = {"chain": ("deck", "benches/chain.sp", "benches/chain.py"),
+           "noise": ("command", None, "benches/noise.py"),
+           "linearity": ("command", None, "benches/linearity.py")}
+LEAVES = ["ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp"]
+
+
+def header(process, passives, temp, vdd):
+    rescap = {"high": "high", "low": "low", "nom": "typical"}[passives]
+    combined = KIT / "combined"
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{passives}", f"parameters_cap_{passives}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+                 "models_capacitors"):
+        lines.append(f".include {combined / 'continuous' / part}.spice")
+    lines += [
+        f".include {combined / 'corners' / process}.spice",
+        f".include {combined / 'corners' / process / 'specialized_cells.spice'}",
+        f".include {combined / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}",
+        f".include {combined / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}",
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(work, crossing):
+    process, passives, temp, vdd, _ = CROSSINGS[crossing]
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    shutil.copy(KIT / "ngspice" / "spinit", work / ".spiceinit")
+    (work / "header.spice").write_text(header(process, passives, temp, vdd))
+    (work / "cells.spice").write_text("".join((ROOT / "ip" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    return dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
+                SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
+                SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing, SIGNOFF_SEED="1", OMP_NUM_THREADS="1")
+
+
+def absolute_includes(lines):
+    return [f".include {ROOT / line.split()[1]}" if line.startswith(".include ") and not line.split()[1].startswith("/")
+            else line for line in lines]
+
+
+def run_block(crossing, block):
+    work = ROOT / "build" / "crossings" / crossing / block
+    env = prepare(work, crossing)
+    title, *body = (ROOT / "benches" / "blocks" / f"{block}.sp").read_text().splitlines()
+    included = {line.split()[1] for line in body if line.startswith(".include ")}
+    leaves = [f".include {ROOT / 'ip' / leaf}.spice" for leaf in LEAVES if f"ip/{leaf}.spice" not in included]
+    deck = [title, f".include {env['SIGNOFF_HEADER']}", *leaves, *absolute_includes(body)]
+    return spice.run("\n".join(deck) + "\n", work, "run").figures
+
+
+def run_channel(crossing, bench):
+    work = ROOT / "build" / "crossings" / crossing / bench
+    env = prepare(work, crossing)
+    kind, deck_path, script = CHANNEL[bench]
+    if kind == "deck":
+        title, *body = (ROOT / deck_path).read_text().splitlines()
+        deck = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                *absolute_includes(body)]
+        spice.run("\n".join(deck) + "\n", work, "run")
+    done = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
+    (work / "script.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"{script} exited {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    return spice.figures(done.stdout)
+
+
+def run_reset_codes(bench):
+    """One bench at both extremes with the reset codes, in turn, since signoff sim has one folder a bench."""
+    rows = {}
+    for corner in RESET_CORNERS:
+        codes = ",".join(str(code) for code in RESET_CODES)
+        done = subprocess.run(["signoff", "sim", "signoff/ormex.toml", bench, "--corner", corner, "--at", f"rcode={codes}"],
+                              cwd=ROOT, capture_output=True, text=True, timeout=3600)
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        if done.returncode != 0:
+            raise RuntimeError(f"signoff sim at {corner} exited {done.returncode}: {lines[-1:]}")
+        rows.update({line: None for line in lines if line.startswith(f"{bench} ") or line.startswith("row ")})
+    return rows
+
+
+def job(task):
+    kind, *args = task
+    try:
+        result = {"block": run_block, "channel": run_channel, "reset": run_reset_codes}[kind](*args)
+        return task, result, None
+    except Exception as error:  # every failure is recorded, none is skipped
+        return task, None, f"{type(error).__name__}: {error}"
+
+
+def report(results):
+    lines = [
+        "# Crossings",
+        "",
+        "Written by `make crossings` (benches/crossings.py), which ran each bench below once, outside sign-off,",
+        "on the schematic. Nothing here gates CI. A failed run is listed with its reason.",
+        "",
+        "| Crossing | Process | Passives | Temperature | Supply | Why |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, (process, passives, temp, vdd, why) in CROSSINGS.items():
+        lines.append(f"| {name} | {process} | {passives} | {temp} C | {vdd} V | {why} |")
+    lines += ["", "| Run | Figures |", "|---|---|"]
+    for task, figures, error in results:
+        label = " ".join(str(a) for a in task)
+        if error:
+            lines.append(f"| {label} | FAILED: {error} |")
+        elif task[0] == "reset":
+            lines.append(f"| {label} | {'<br>'.join(figures)} |")
+        else:
+            lines.append(f"| {label} | {', '.join(f'{k} = {v:.5g}' for k, v in figures.items())} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", nargs="*", default=None, help="crossing names to run")
+    args = parser.parse_args(argv)
+    if not KIT.is_dir():
+        raise SystemExit(f"no kit under {KIT}")
+    names = args.only or list(CROSSINGS)
+    unknown = set(names) - set(CROSSINGS)
+    if unknown:
+        raise SystemExit(f"unknown crossings: {sorted(unknown)}")
+    tasks = [("block", name, block) for name in names for block in BLOCKS]
+    tasks += [("channel", name, bench) for name in names for bench in CHANNEL]
+    if args.only is None:
+        tasks += [("reset", bench) for bench in ("chain", "linearity")]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(job, tasks))
+    (ROOT / "doc" / "crossings.md").write_text(report(results))
+    failed = [task for task, _, error in results if error]
+    print(f"{len(results) - len(failed)} runs done, {len(failed)} failed; see doc/crossings.md")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
