@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff blocks
+.PHONY: sim test pytest signoff blocks layout layout-png
 
 sim:
 	signoff sim signoff/ormex.toml chain --corner tt
@@ -17,3 +17,15 @@ pytest:
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+PYTHON_EXE ?= python3
+
+layout: build/gds/ormex_csa.gds
+
+build/gds/ormex_csa.gds: layout/csa_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/csa_core.py $@
+
+layout-png: layout/csa_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/csa_core.py build/gds/ormex_csa.gds --png doc/csa_core_layout.png

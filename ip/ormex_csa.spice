@@ -18,9 +18,4 @@ xcc core vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, loop crossover nea
 * follower, own well, 25 ua
 xm7 vss core csa csa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low vsg keeps the core output above the fold
 xm8 csa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 2.5 reference fingers
-
-cwin in vss 50f $ est. wire
-cwfold fold vss 30f $ est. wire
-cwcore core vss 20f $ est. wire
-cwcsa csa vss 30f $ est. wire
 .ends ormex_csa

@@ -1,0 +1,363 @@
+"""Layout of ormex_csa, drawn with klayout.db.
+
+    $PYTHON_EXE layout/csa_core.py build/gds/ormex_csa.gds
+    $PYTHON_EXE layout/csa_core.py build/gds/ormex_csa.gds --png doc/csa_core_layout.png
+"""
+
+import sys
+
+import klayout.db as db
+
+# devices: name, model, w (um, total), l, fingers, rows, nets
+# nets are d g s b for a mos, plus minus for a resistor, top bottom for a mim
+DEVICES = [
+    ("xm1", "pfet_01v8_lvt", 250, 1, 25, 1, "fold in vdd vdd"),
+    ("xm2", "nfet_01v8", 124, 4, 62, 2, "fold vbn sink vss"),
+    ("xm3", "nfet_01v8", 10, 0.5, 2, 1, "core vcn fold vss"),
+    ("xm5", "pfet_01v8_lvt", 25, 1, 5, 1, "ld vbp vdd vdd"),
+    ("xm6", "pfet_01v8_lvt", 20, 0.5, 4, 1, "core vcp ld vdd"),
+    ("xm7", "pfet_01v8_lvt", 40, 0.35, 4, 1, "vss core csa csa"),
+    ("xm8", "pfet_01v8_lvt", 25, 1, 5, 1, "csa vbp vdd vdd"),
+    ("xrs", "res_high_po", 2, 2.74, 1, 1, "sink vss"),
+    ("xcc", "cap_mim_m3_1", 31.5, 31.5, 1, 1, "core vss"),
+]
+DEV = {name: (model, w, l, nf, rows, nets.split()) for name, model, w, l, nf, rows, nets in DEVICES}
+
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "m3pin": (70, 16), "m4pin": (71, 16), "prbound": (235, 4),
+}
+
+# cuts: size, space, enclosure by the lower and the upper layer
+CUT = {
+    "licon": (0.17, 0.17, 0.06, 0.08), "mcon": (0.17, 0.19, 0.0, 0.06),
+    "via1": (0.15, 0.17, 0.085, 0.085), "via2": (0.2, 0.2, 0.085, 0.065),
+    "via3": (0.2, 0.2, 0.09, 0.065),
+}
+
+SD = 0.45     # source/drain strip between gates
+BUS = 0.8     # buses, drops and trunks
+RING = 0.8    # guard ring metal
+GRID = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ormex_csa")
+layer = {key: layout.layer(*value) for key, value in L.items()}
+wires = {}    # (layer, net) -> region, to check that no two nets touch
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, key, x1, y1, x2, y2):
+    cell.shapes(layer[key]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def cuts(cell, key, x1, y1, x2, y2, pitch=None):
+    """fill a box with cuts, keeping the larger of the two enclosures on every side"""
+    size, space, low, high = CUT[key]
+    enc = max(low, high)
+    pitch = pitch or size + space
+    nx = max(1, int((x2 - x1 - 2 * enc - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - 2 * enc - size) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2 - (nx - 1) * pitch - size) / 2
+    y0 = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            rect(cell, key, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def note(net, key, x1, y1, x2, y2):
+    box = db.Box(*(int(round(v * 1000)) for v in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+    wires.setdefault((key, net), db.Region()).insert(box)
+
+
+# drawing functions
+
+def ring(cell, box, tap, net_box=None):
+    """tap ring (ptap or ntap) around box: tap, li, met1; returns the met1 frame"""
+    x1, y1, x2, y2 = box.left - RING, box.bottom - RING, box.right + RING, box.top + RING
+    inner = (box.left, box.bottom, box.right, box.top)
+    implant = "psdm" if tap == "ptap" else "nsdm"
+    tw = 0.41
+    for a, b, c, d in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                       (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
+        rect(cell, "m1", a, b, c, d)
+        mx, my = (a + c) / 2, (b + d) / 2
+        if c - a > d - b:
+            rect(cell, "tap", a + (RING - tw) / 2, my - tw / 2, c - (RING - tw) / 2, my + tw / 2)
+            rect(cell, implant, a + (RING - tw) / 2 - 0.125, my - tw / 2 - 0.125, c - (RING - tw) / 2 + 0.125, my + tw / 2 + 0.125)
+            rect(cell, "li", a + (RING - tw) / 2, my - 0.125, c - (RING - tw) / 2, my + 0.125)
+            cuts(cell, "licon", a + RING, my - 0.2, c - RING, my + 0.2, pitch=0.5)
+            cuts(cell, "mcon", a + RING, my - 0.2, c - RING, my + 0.2, pitch=0.5)
+        else:
+            rect(cell, "tap", mx - tw / 2, b + (RING - tw) / 2, mx + tw / 2, d - (RING - tw) / 2)
+            rect(cell, implant, mx - tw / 2 - 0.125, b + (RING - tw) / 2 - 0.125, mx + tw / 2 + 0.125, d - (RING - tw) / 2 + 0.125)
+            rect(cell, "li", mx - 0.125, b + (RING - tw) / 2, mx + 0.125, d - (RING - tw) / 2)
+            cuts(cell, "licon", mx - 0.2, b + RING, mx + 0.2, d - RING, pitch=0.5)
+            cuts(cell, "mcon", mx - 0.2, b + RING, mx + 0.2, d - RING, pitch=0.5)
+    if tap == "ntap":
+        rect(cell, "nwell", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    return {"bottom": (x1, y1, x2, y1 + RING), "top": (x1, y2 - RING, x2, y2)}
+
+
+def mos(name, fingers):
+    """one row of fingers with a dummy at both ends, source first; buses on met1:
+    drain above, source below, gate pad at the top left; inside its own guard ring"""
+    model, w, l, nf, rows, (d, g, s, b) = DEV[name]
+    wf = w / nf
+    pmos = model.startswith("pfet")
+    cell = layout.create_cell(f"{name}_{fingers}")
+    pitch = SD + l
+    regions = fingers + 3
+    width = regions * SD + (fingers + 2) * l
+
+    rect(cell, "diff", 0, 0, width, wf)
+    rect(cell, "psdm" if pmos else "nsdm", -0.125, -0.125, width + 0.125, wf + 0.125)
+    if "lvt" in model:
+        rect(cell, "lvtn", -0.18, -0.18, width + 0.18, wf + 0.18)
+
+    # source/drain strips
+    ybus_d = (wf + 1.0, wf + 1.0 + BUS)
+    ybus_s = (-1.0 - BUS, -1.0)
+    centres = {d: [], s: []}
+    for i in range(regions):
+        k = min(max(i, 1), fingers + 1)
+        net = s if (k - 1) % 2 == 0 else d
+        cx = i * pitch + SD / 2
+        centres.setdefault(net, []).append(cx)
+        cuts(cell, "licon", cx - 0.145, 0, cx + 0.145, wf, pitch=0.34)
+        rect(cell, "li", cx - 0.085, 0, cx + 0.085, wf)
+        cuts(cell, "mcon", cx - 0.115, 0.04, cx + 0.115, wf - 0.04, pitch=0.36)
+        if net == d and d != s:
+            rect(cell, "m1", cx - 0.115, 0.04, cx + 0.115, ybus_d[1])
+        else:
+            rect(cell, "m1", cx - 0.115, ybus_s[0], cx + 0.115, wf - 0.04)
+        if i in (0, regions - 1):
+            # dummy gate tied to its outer strip through li
+            gx = SD + l / 2 if i == 0 else width - SD - l / 2
+            rect(cell, "li", min(cx, gx) - 0.085, -0.75, max(cx, gx) + 0.085, -0.42)
+            rect(cell, "li", cx - 0.085, -0.75, cx + 0.085, 0.1)
+    bus_d = (min(centres[d]) - 0.4, ybus_d[0], max(centres[d]) + 0.4, ybus_d[1])
+    bus_s = (min(centres[s]) - 0.4, ybus_s[0], max(centres[s]) + 0.4, ybus_s[1])
+    rect(cell, "m1", *bus_d)
+    rect(cell, "m1", *bus_s)
+
+    # gates, strap on poly and li, pad at the top left
+    for j in range(fingers + 2):
+        x = SD + j * pitch
+        if j in (0, fingers + 1):
+            rect(cell, "poly", x, -0.75, x + l, wf + 0.13)
+            rect(cell, "licon", x + l / 2 - 0.085, -0.67, x + l / 2 + 0.085, -0.5)
+            rect(cell, "npc", x + l / 2 - 0.185, -0.77, x + l / 2 + 0.185, -0.4)
+        else:
+            rect(cell, "poly", x, -0.13, x + l, wf + 0.58)
+            rect(cell, "licon", x + l / 2 - 0.085, wf + 0.33, x + l / 2 + 0.085, wf + 0.5)
+    gx1, gx2 = SD + pitch, SD + fingers * pitch + l
+    rect(cell, "poly", gx1, wf + 0.25, gx2, wf + 0.58)
+    rect(cell, "npc", gx1 - 0.1, wf + 0.23, gx2 + 0.1, wf + 0.6)
+    pad = (-1.3, wf + 0.015, -0.5, wf + 0.815)
+    rect(cell, "li", -1.3, wf + 0.25, gx2, wf + 0.58)
+    rect(cell, "mcon", -0.985, wf + 0.33, -0.815, wf + 0.5)
+    rect(cell, "m1", *pad)
+
+    inner = db.DBox(-1.3 - 0.4, ybus_s[0] - 0.4, width + 0.4, ybus_d[1] + 0.4)
+    frame = ring(cell, inner, "ntap" if pmos else "ptap")
+    return cell, {"d": bus_d, "s": bus_s, "g": pad, "b_top": frame["top"], "b_bottom": frame["bottom"],
+                  "nets": {"d": d, "g": g, "s": s, "b": b}, "d_x": centres[d], "s_x": centres[s]}
+
+
+def resistor(name):
+    """res_high_po along x, heads with the kit's 0.19 x 2.0 um slots, in a ptap ring"""
+    model, w, l, nf, rows, (plus, minus) = DEV[name]
+    cell = layout.create_cell(name)
+    head = 2.2
+    rect(cell, "polyres", 0, 0, l, w)
+    rect(cell, "poly", -head, 0, l + head, w)
+    rect(cell, "rpm", -head - 0.2, -0.2, l + head + 0.2, w + 0.2)
+    rect(cell, "psdm", -head - 0.11, -0.11, l + head + 0.11, w + 0.11)
+    rect(cell, "npc", -head - 0.095, -0.095, l + head + 0.095, w + 0.095)
+    pads = {}
+    for net, (a, c) in ((plus, (-head + 0.07, -0.13)), (minus, (l + 0.13, l + head - 0.07))):
+        n = max(1, int((w - 0.1 - 0.19) / 0.71) + 1)
+        y0 = (w - (n - 1) * 0.71 - 0.19) / 2
+        for k in range(n):
+            rect(cell, "licon", a, y0 + k * 0.71, c, y0 + k * 0.71 + 0.19)
+        rect(cell, "li", a - 0.05, 0.0, c + 0.05, w)
+        cuts(cell, "mcon", a, 0.0, c, w)
+        rect(cell, "m1", a - 0.05, -0.05, c + 0.05, w + 0.05)
+        pads[net] = (a - 0.05, -0.05, c + 0.05, w + 0.05)
+    inner = db.DBox(-head - 1.2, -1.2, l + head + 1.2, w + 1.2)
+    frame = ring(cell, inner, "ptap")
+    return cell, {"plus": pads[plus], "minus": pads[minus], "b_top": frame["top"], "b_bottom": frame["bottom"],
+                  "nets": {"plus": plus, "minus": minus}}
+
+
+def mim(name):
+    """cap_mim_m3_1: capm on a met3 plate, via3 to a met4 top plate"""
+    model, w, l, nf, rows, (plate, bottom) = DEV[name]
+    cell = layout.create_cell(name)
+    rect(cell, "capm", 0, 0, w, l)
+    rect(cell, "m3", -0.3, -0.3, w + 0.3, l + 0.3)
+    rect(cell, "m4", 0, 0, w, l)
+    cuts(cell, "via3", 0.5, 0.5, w - 0.5, l - 0.5, pitch=2.0)
+    return cell, {"top": (0, 0, w, l), "bottom": (-0.3, -0.3, w + 0.3, l + 0.3), "nets": {"top": plate, "bottom": bottom}}
+
+
+def place(built, x, y, mirror=False):
+    """instance at (x, y) of its lower left corner; anchors moved with it"""
+    cell, anchors = built
+    trans = db.DCplxTrans(1, 0, mirror, 0, 0)
+    box = cell.dbbox().transformed(trans)
+    trans = db.DCplxTrans(1, 0, mirror, x - box.left, y - box.bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    moved = {}
+    for key, value in anchors.items():
+        if key == "nets":
+            moved[key] = value
+        elif key.endswith("_x"):
+            moved[key] = [trans * db.DPoint(v, 0) for v in value]
+            moved[key] = [p.x for p in moved[key]]
+        else:
+            b = db.DBox(*value).transformed(trans)
+            moved[key] = (b.left, b.bottom, b.right, b.top)
+    moved["box"] = cell.dbbox().transformed(trans)
+    return moved
+
+
+def trunk(net, y, x1, x2, pin=False):
+    """horizontal met3 wire of a net"""
+    rect(top, "m3", x1, y - BUS / 2, x2, y + BUS / 2)
+    note(net, "m3", x1, y - BUS / 2, x2, y + BUS / 2)
+    if pin:
+        rect(top, "m3pin", x1, y - BUS / 2, x1 + BUS, y + BUS / 2)
+        top.shapes(layer["m3pin"]).insert(db.DText(net, db.DTrans(db.DVector(x1 + BUS / 2, y))))
+
+
+def drop(net, anchor, x, y):
+    """vertical met2 from a met1 anchor at x to the trunk at y"""
+    x1, y1, x2, y2 = anchor
+    assert x1 + BUS / 2 - 1e-6 <= x <= x2 - BUS / 2 + 1e-6, f"{net}: drop at {x} off its anchor"
+    yc = (y1 + y2) / 2
+    rect(top, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
+    note(net, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
+    cuts(top, "via1", x - BUS / 2, yc - BUS / 2, x + BUS / 2, yc + BUS / 2)
+    cuts(top, "via2", x - BUS / 2, y - BUS / 2, x + BUS / 2, y + BUS / 2)
+
+
+def centre(anchor):
+    return (anchor[0] + anchor[2]) / 2
+
+
+def near(info, y):
+    """the side of a guard ring nearer y"""
+    return min((info["b_top"], info["b_bottom"]), key=lambda b: abs((b[1] + b[3]) / 2 - y))
+
+
+# placement: pmos row on top (sources up), channel of trunks, nmos rows below
+GAP = 2.0
+CHANNEL = ["vss", "vbn", "vcn", "fold", "core", "csa", "ld", "in", "vcp", "vbp"]
+PITCH = 1.6
+ty = {net: 1.5 + k * PITCH for k, net in enumerate(CHANNEL)}
+y_pmos = ty[CHANNEL[-1]] + 1.6
+
+pmos = {}
+x = 0
+for name in ("xm7", "xm8", "xm5", "xm6", "xm1"):
+    pmos[name] = place(mos(name, DEV[name][3]), x, y_pmos, mirror=True)
+    x = pmos[name]["box"].right + GAP
+
+nmos = {}
+xm3 = mos("xm3", DEV["xm3"][3])
+nmos["xm3"] = place(xm3, pmos["xm8"]["box"].left, -xm3[0].dbbox().height())
+half = mos("xm2", DEV["xm2"][3] // 2)
+x2 = nmos["xm3"]["box"].right + GAP
+nmos["xm2a"] = place(half, x2, -half[0].dbbox().height())
+nmos["xm2b"] = place(half, x2, nmos["xm2a"]["box"].bottom - GAP - half[0].dbbox().height(), mirror=True)
+y_sink = (nmos["xm2a"]["box"].bottom + nmos["xm2b"]["box"].top) / 2
+rs = resistor("xrs")
+nmos["xrs"] = place(rs, nmos["xm2a"]["box"].right + GAP, y_sink - 1.0 - rs[0].dbbox().height())
+
+x_mim = max(info["box"].right for info in list(pmos.values()) + list(nmos.values())) + 4
+cap = place(mim("xcc"), x_mim, ty["vss"] - BUS / 2)
+x_mim = cap["bottom"][0]
+
+# pmos drops: drains, gates, rings and the long sources go down to the channel, vdd goes up
+y_vdd = max(info["box"].top for info in pmos.values()) + 1.5
+for name, info in pmos.items():
+    n = info["nets"]
+    drop(n["d"], info["d"], info["d_x"][0], ty[n["d"]])
+    drop(n["g"], info["g"], centre(info["g"]), ty[n["g"]])
+    ring_x = info["box"].right - 0.3 - RING / 2
+    if n["s"] == "vdd":
+        drop("vdd", info["s"], info["s_x"][-1], y_vdd)
+    else:
+        drop(n["s"], info["s"], info["s_x"][-1], ty[n["s"]])
+    if n["b"] == "vdd":
+        drop("vdd", near(info, y_vdd), ring_x, y_vdd)
+    else:
+        drop(n["b"], near(info, 0), ring_x, ty[n["b"]])
+
+# nmos drops, all up to the channel but the sink's
+for name in ("xm3", "xm2a", "xm2b"):
+    info = nmos[name]
+    n = info["nets"]
+    drop(n["d"], info["d"], info["d_x"][0], ty[n["d"]])
+    drop(n["g"], info["g"], centre(info["g"]), ty[n["g"]])
+    drop(n["s"], info["s"], info["s_x"][-1], ty.get(n["s"], y_sink))
+    drop("vss", near(info, ty["vss"]), info["box"].left + RING / 2, ty["vss"])
+info = nmos["xrs"]
+drop("sink", info["plus"], centre(info["plus"]), y_sink)
+drop("vss", info["minus"], centre(info["minus"]), ty["vss"])
+drop("vss", near(info, ty["vss"]), info["box"].right - RING / 2, ty["vss"])
+
+# trunks, each from its first drop to its last; vss and core run on to the mim
+for net in CHANNEL + ["sink", "vdd"]:
+    y = {"sink": y_sink, "vdd": y_vdd}.get(net, ty.get(net))
+    spans = [r for (key, name), region in wires.items() if key == "m2" and name == net for r in region.each()]
+    spans = [r.bbox() for r in spans]
+    x1 = min(b.left for b in spans) / 1000
+    x2 = max(b.right for b in spans) / 1000
+    if net == "vss":
+        x2 = x_mim + 1
+    if net == "core":
+        x2 = x_mim - 2.5
+    trunk(net, y, x1, x2, pin=net in ("in", "csa", "vdd", "vss", "vbp", "vcp", "vcn", "vbn"))
+
+# core to the mim's top plate on met4
+cuts(top, "via3", x_mim - 3.3, ty["core"] - BUS / 2, x_mim - 2.5, ty["core"] + BUS / 2)
+rect(top, "m4", x_mim - 3.3, ty["core"] - BUS / 2, cap["top"][0] + 1, ty["core"] + BUS / 2)
+
+# no two nets may share a wire
+for key in ("m2", "m3"):
+    nets = [(net, region.merged()) for (k, net), region in wires.items() if k == key]
+    for i, (a, ra) in enumerate(nets):
+        for b, rb in nets[i + 1:]:
+            if not (ra & rb).is_empty():
+                raise SystemExit(f"{key}: {a} touches {b} at {(ra & rb).bbox()}")
+
+
+def picture(path):
+    """small png of the layout, for the documents"""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(sys.argv[1])
+    view.load_layer_props(f"{__import__('os').environ['PDK_ROOT']}/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(path, 1000, 500, 0, 0, 0, db.DBox(), True)
+
+
+if __name__ == "__main__":
+    out = sys.argv[1]
+    layout.write(out)
+    box = top.dbbox()
+    print(f"ormex_csa: {box.width():.1f} x {box.height():.1f} um")
+    if "--png" in sys.argv:
+        picture(sys.argv[sys.argv.index("--png") + 1])
