@@ -9,7 +9,8 @@ import sys
 import klayout.db as db
 
 # devices: name, model, w (um, total), l, fingers, rows, nets
-# nets are d g s b for a mos, plus minus for a resistor, top bottom for a mim
+# nets are d g s b for a mos, plus minus body for a resistor, top bottom for a mim
+PORTS = "in csa vdd vss vbp vcp vcn vbn".split()
 DEVICES = [
     ("xm1", "pfet_01v8_lvt", 250, 1, 25, 1, "fold in vdd vdd"),
     ("xm2", "nfet_01v8", 124, 4, 62, 2, "fold vbn sink vss"),
@@ -18,7 +19,7 @@ DEVICES = [
     ("xm6", "pfet_01v8_lvt", 20, 0.5, 4, 1, "core vcp ld vdd"),
     ("xm7", "pfet_01v8_lvt", 40, 0.35, 4, 1, "vss core csa csa"),
     ("xm8", "pfet_01v8_lvt", 25, 1, 5, 1, "csa vbp vdd vdd"),
-    ("xrs", "res_high_po", 2, 2.74, 1, 1, "sink vss"),
+    ("xrs", "res_high_po", 2, 2.74, 1, 1, "sink vss vss"),
     ("xcc", "cap_mim_m3_1", 31.5, 31.5, 1, 1, "core vss"),
 ]
 DEV = {name: (model, w, l, nf, rows, nets.split()) for name, model, w, l, nf, rows, nets in DEVICES}
@@ -168,13 +169,13 @@ def mos(name, fingers):
 
     inner = db.DBox(-1.3 - 0.4, ybus_s[0] - 0.4, width + 0.4, ybus_d[1] + 0.4)
     frame = ring(cell, inner, "ntap" if pmos else "ptap")
-    return cell, {"d": bus_d, "s": bus_s, "g": pad, "b_top": frame["top"], "b_bottom": frame["bottom"],
-                  "nets": {"d": d, "g": g, "s": s, "b": b}, "d_x": centres[d], "s_x": centres[s]}
+    return cell, {"d": (bus_d, centres[d][0]), "g": (pad, -0.9), "s": (bus_s, centres[s][-1]),
+                  "ring": (frame["top"], frame["bottom"]), "nets": {"d": d, "g": g, "s": s, "b": b}}
 
 
 def resistor(name):
     """res_high_po along x, heads with the kit's 0.19 x 2.0 um slots, in a ptap ring"""
-    model, w, l, nf, rows, (plus, minus) = DEV[name]
+    model, w, l, nf, rows, (plus, minus, body) = DEV[name]
     cell = layout.create_cell(name)
     head = 2.2
     rect(cell, "polyres", 0, 0, l, w)
@@ -194,8 +195,8 @@ def resistor(name):
         pads[net] = (a - 0.05, -0.05, c + 0.05, w + 0.05)
     inner = db.DBox(-head - 1.2, -1.2, l + head + 1.2, w + 1.2)
     frame = ring(cell, inner, "ptap")
-    return cell, {"plus": pads[plus], "minus": pads[minus], "b_top": frame["top"], "b_bottom": frame["bottom"],
-                  "nets": {"plus": plus, "minus": minus}}
+    return cell, {"plus": (pads[plus], centre(pads[plus])), "minus": (pads[minus], centre(pads[minus])),
+                  "ring": (frame["top"], frame["bottom"]), "nets": {"plus": plus, "minus": minus, "b": body}}
 
 
 def mim(name):
@@ -206,27 +207,27 @@ def mim(name):
     rect(cell, "m3", -0.3, -0.3, w + 0.3, l + 0.3)
     rect(cell, "m4", 0, 0, w, l)
     cuts(cell, "via3", 0.5, 0.5, w - 0.5, l - 0.5, pitch=2.0)
-    return cell, {"top": (0, 0, w, l), "bottom": (-0.3, -0.3, w + 0.3, l + 0.3), "nets": {"top": plate, "bottom": bottom}}
+    return cell, {"top": ((0, 0, w, l), 0), "bottom": ((-0.3, -0.3, w + 0.3, l + 0.3), 0), "nets": {"top": plate, "bottom": bottom}}
 
 
 def place(built, x, y, mirror=False):
-    """instance at (x, y) of its lower left corner; anchors moved with it"""
+    """instance with its lower left corner at (x, y); anchors moved with it"""
     cell, anchors = built
     trans = db.DCplxTrans(1, 0, mirror, 0, 0)
     box = cell.dbbox().transformed(trans)
     trans = db.DCplxTrans(1, 0, mirror, x - box.left, y - box.bottom)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    moved = {}
+
+    def move(b):
+        b = db.DBox(*b).transformed(trans)
+        return (b.left, b.bottom, b.right, b.top)
+
+    moved = {"nets": anchors["nets"], "box": cell.dbbox().transformed(trans)}
     for key, value in anchors.items():
-        if key == "nets":
-            moved[key] = value
-        elif key.endswith("_x"):
-            moved[key] = [trans * db.DPoint(v, 0) for v in value]
-            moved[key] = [p.x for p in moved[key]]
-        else:
-            b = db.DBox(*value).transformed(trans)
-            moved[key] = (b.left, b.bottom, b.right, b.top)
-    moved["box"] = cell.dbbox().transformed(trans)
+        if key == "ring":
+            moved[key] = tuple(move(b) for b in value)
+        elif key != "nets":
+            moved[key] = (move(value[0]), (trans * db.DPoint(value[1], 0)).x)
     return moved
 
 
@@ -254,16 +255,10 @@ def centre(anchor):
     return (anchor[0] + anchor[2]) / 2
 
 
-def near(info, y):
-    """the side of a guard ring nearer y"""
-    return min((info["b_top"], info["b_bottom"]), key=lambda b: abs((b[1] + b[3]) / 2 - y))
-
-
-# placement: pmos row on top (sources up), channel of trunks, nmos rows below
+# placement: pmos row on top (sources up), a channel of met3 trunks, nmos rows below
 GAP = 2.0
 CHANNEL = ["vss", "vbn", "vcn", "fold", "core", "csa", "ld", "in", "vcp", "vbp"]
-PITCH = 1.6
-ty = {net: 1.5 + k * PITCH for k, net in enumerate(CHANNEL)}
+ty = {net: 1.5 + k * 1.6 for k, net in enumerate(CHANNEL)}
 y_pmos = ty[CHANNEL[-1]] + 1.6
 
 pmos = {}
@@ -271,6 +266,7 @@ x = 0
 for name in ("xm7", "xm8", "xm5", "xm6", "xm1"):
     pmos[name] = place(mos(name, DEV[name][3]), x, y_pmos, mirror=True)
     x = pmos[name]["box"].right + GAP
+y_vdd = max(info["box"].top for info in pmos.values()) + 1.5
 
 nmos = {}
 xm3 = mos("xm3", DEV["xm3"][3])
@@ -283,55 +279,45 @@ y_sink = (nmos["xm2a"]["box"].bottom + nmos["xm2b"]["box"].top) / 2
 rs = resistor("xrs")
 nmos["xrs"] = place(rs, nmos["xm2a"]["box"].right + GAP, y_sink - 1.0 - rs[0].dbbox().height())
 
-x_mim = max(info["box"].right for info in list(pmos.values()) + list(nmos.values())) + 4
-cap = place(mim("xcc"), x_mim, ty["vss"] - BUS / 2)
-x_mim = cap["bottom"][0]
+cap = place(mim("xcc"), pmos["xm1"]["box"].right + 4, ty["vss"] - BUS / 2)
+x_mim = cap["bottom"][0][0]
 
-# pmos drops: drains, gates, rings and the long sources go down to the channel, vdd goes up
-y_vdd = max(info["box"].top for info in pmos.values()) + 1.5
-for name, info in pmos.items():
-    n = info["nets"]
-    drop(n["d"], info["d"], info["d_x"][0], ty[n["d"]])
-    drop(n["g"], info["g"], centre(info["g"]), ty[n["g"]])
-    ring_x = info["box"].right - 0.3 - RING / 2
-    if n["s"] == "vdd":
-        drop("vdd", info["s"], info["s_x"][-1], y_vdd)
-    else:
-        drop(n["s"], info["s"], info["s_x"][-1], ty[n["s"]])
-    if n["b"] == "vdd":
-        drop("vdd", near(info, y_vdd), ring_x, y_vdd)
-    else:
-        drop(n["b"], near(info, 0), ring_x, ty[n["b"]])
 
-# nmos drops, all up to the channel but the sink's
-for name in ("xm3", "xm2a", "xm2b"):
-    info = nmos[name]
-    n = info["nets"]
-    drop(n["d"], info["d"], info["d_x"][0], ty[n["d"]])
-    drop(n["g"], info["g"], centre(info["g"]), ty[n["g"]])
-    drop(n["s"], info["s"], info["s_x"][-1], ty.get(n["s"], y_sink))
-    drop("vss", near(info, ty["vss"]), info["box"].left + RING / 2, ty["vss"])
-info = nmos["xrs"]
-drop("sink", info["plus"], centre(info["plus"]), y_sink)
-drop("vss", info["minus"], centre(info["minus"]), ty["vss"])
-drop("vss", near(info, ty["vss"]), info["box"].right - RING / 2, ty["vss"])
+def trunk_y(net):
+    return {"vdd": y_vdd, "sink": y_sink}.get(net) or ty[net]
 
-# trunks, each from its first drop to its last; vss and core run on to the mim
+
+def connect(info, ring_side):
+    """every terminal to its net's trunk; the guard ring from the corner on ring_side"""
+    for term, net in info["nets"].items():
+        y = trunk_y(net)
+        if term == "b":
+            side = min(info["ring"], key=lambda b: abs((b[1] + b[3]) / 2 - y))
+            x = side[0] + RING / 2 if ring_side == "left" else side[2] - RING / 2
+            drop(net, side, x, y)
+        else:
+            drop(net, *info[term], y)
+
+
+for info in pmos.values():
+    connect(info, "right")
+for info in nmos.values():
+    connect(info, "left" if info is not nmos["xrs"] else "right")
+
+# trunks from the first drop to the last; vss runs on under the mim's plate, core stops short of it
 for net in CHANNEL + ["sink", "vdd"]:
-    y = {"sink": y_sink, "vdd": y_vdd}.get(net, ty.get(net))
-    spans = [r for (key, name), region in wires.items() if key == "m2" and name == net for r in region.each()]
-    spans = [r.bbox() for r in spans]
+    spans = [r.bbox() for (key, name), region in wires.items() if key == "m2" and name == net for r in region.each()]
     x1 = min(b.left for b in spans) / 1000
     x2 = max(b.right for b in spans) / 1000
     if net == "vss":
-        x2 = x_mim + 1
+        x2 = max(x2, x_mim + 1)
     if net == "core":
         x2 = x_mim - 2.5
-    trunk(net, y, x1, x2, pin=net in ("in", "csa", "vdd", "vss", "vbp", "vcp", "vcn", "vbn"))
+    trunk(net, trunk_y(net), x1, x2, pin=net in PORTS)
 
 # core to the mim's top plate on met4
 cuts(top, "via3", x_mim - 3.3, ty["core"] - BUS / 2, x_mim - 2.5, ty["core"] + BUS / 2)
-rect(top, "m4", x_mim - 3.3, ty["core"] - BUS / 2, cap["top"][0] + 1, ty["core"] + BUS / 2)
+rect(top, "m4", x_mim - 3.3, ty["core"] - BUS / 2, cap["top"][0][0] + 1, ty["core"] + BUS / 2)
 
 # no two nets may share a wire
 for key in ("m2", "m3"):
@@ -349,9 +335,10 @@ def picture(path):
     view = lay.LayoutView()
     view.load_layout(sys.argv[1])
     view.load_layer_props(f"{__import__('os').environ['PDK_ROOT']}/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(path, 1000, 500, 0, 0, 0, db.DBox(), True)
+    view.save_image(path, 1000, 420)
 
 
 if __name__ == "__main__":
