@@ -3,6 +3,7 @@ ormex csa_core: loop gain of the drawn csa with the 3 pf pixel, the largest cf a
 .include ip/ormex_bias.spice
 .include ip/ormex_reset.spice
 .include ip/ormex_shaper_net.spice
+.include ip/ormex_shaper_amp.spice
 .param gcode=15 rcode=3 pcode=0
 
 vdd vdd 0 {vdd}
@@ -17,8 +18,6 @@ eg0 g0s 0 vdd 0 {gcode-2*floor(gcode/2)}
 er2 r2s 0 vdd 0 {floor(rcode/4)-2*floor(rcode/8)}
 er1 r1s 0 vdd 0 {floor(rcode/2)-2*floor(rcode/4)}
 er0 r0s 0 vdd 0 {rcode-2*floor(rcode/2)}
-ep1 p1s 0 vdd 0 {floor(pcode/2)-2*floor(pcode/4)}
-ep0 p0s 0 vdd 0 {pcode-2*floor(pcode/2)}
 rg3 g3s g3 1k
 rg2 g2s g2 1k
 rg1 g1s g1 1k
@@ -26,16 +25,19 @@ rg0 g0s g0 1k
 rr2 r2s r2 1k
 rr1 r1s r1 1k
 rr0 r0s r0 1k
+
+* peaking select pins p1 p0 for the shaper network
+ep1 p1s 0 vdd 0 {floor(pcode/2)-2*floor(pcode/4)}
+ep0 p0s 0 vdd 0 {pcode-2*floor(pcode/2)}
 rp1 p1s p1 1k
 rp0 p0s p0 1k
 
-* the shaper amplifier holds inn and out at vref
 xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
 xcsa in csa_drv vdd 0 vbp vcp vcn vbn ormex_csa
 xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xnet csa vg inn out vdd 0 ormex_shaper_net
-einn inn 0 vref 0 1
-eout out 0 vref 0 1
+xamp vref inn out vdd 0 vbs ormex_shaper_amp
+cload out 0 1p
 xdet in 0 ormex_detector
 
 * loop probe at the csa pin

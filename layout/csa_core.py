@@ -8,28 +8,28 @@ import sys
 
 import klayout.db as db
 
-# devices: name, model, w (um, total), l, fingers, rows, nets
+# devices: name, model, w (um, total), l, fingers, nets
 # nets are d g s b for a mos, plus minus body for a resistor, top bottom for a mim
 PORTS = "in csa vdd vss vbp vcp vcn vbn".split()
 DEVICES = [
-    ("xm1", "pfet_01v8_lvt", 250, 1, 25, 1, "fold in vdd vdd"),
-    ("xm2", "nfet_01v8", 124, 4, 62, 2, "fold vbn sink vss"),
-    ("xm3", "nfet_01v8", 10, 0.5, 2, 1, "core vcn fold vss"),
-    ("xm5", "pfet_01v8_lvt", 25, 1, 5, 1, "ld vbp vdd vdd"),
-    ("xm6", "pfet_01v8_lvt", 20, 0.5, 4, 1, "core vcp ld vdd"),
-    ("xm7", "pfet_01v8_lvt", 40, 0.35, 4, 1, "vss core csa csa"),
-    ("xm8", "pfet_01v8_lvt", 25, 1, 5, 1, "csa vbp vdd vdd"),
-    ("xrs", "res_high_po", 2, 2.74, 1, 1, "sink vss vss"),
-    ("xcc", "cap_mim_m3_1", 31.5, 31.5, 1, 1, "core vss"),
+    ("xm1", "pfet_01v8_lvt", 250, 1, 25, "fold in vdd vdd"),
+    ("xm2", "nfet_01v8", 124, 4, 62, "fold vbn sink vss"),
+    ("xm3", "nfet_01v8", 10, 0.5, 2, "core vcn fold vss"),
+    ("xm5", "pfet_01v8_lvt", 25, 1, 5, "ld vbp vdd vdd"),
+    ("xm6", "pfet_01v8_lvt", 20, 0.5, 4, "core vcp ld vdd"),
+    ("xm7", "pfet_01v8_lvt", 40, 0.35, 4, "vss core csa csa"),
+    ("xm8", "pfet_01v8_lvt", 25, 1, 5, "csa vbp vdd vdd"),
+    ("xrs", "res_high_po", 2, 2.74, 1, "sink vss vss"),
+    ("xcc", "cap_mim_m3_1", 31.5, 31.5, 1, "core vss"),
 ]
-DEV = {name: (model, w, l, nf, rows, nets.split()) for name, model, w, l, nf, rows, nets in DEVICES}
+DEV = {name: (model, w, l, nf, nets.split()) for name, model, w, l, nf, nets in DEVICES}
 
 L = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "m3pin": (70, 16), "m4pin": (71, 16), "prbound": (235, 4),
+    "polyres": (66, 13), "m3pin": (70, 16),
 }
 
 # cuts: size, space, enclosure by the lower and the upper layer
@@ -80,10 +80,9 @@ def note(net, key, x1, y1, x2, y2):
 
 # drawing functions
 
-def ring(cell, box, tap, net_box=None):
-    """tap ring (ptap or ntap) around box: tap, li, met1; returns the met1 frame"""
+def ring(cell, box, tap):
+    """tap ring (ptap or ntap) around box: tap, li, met1; returns the met1 frame's long sides"""
     x1, y1, x2, y2 = box.left - RING, box.bottom - RING, box.right + RING, box.top + RING
-    inner = (box.left, box.bottom, box.right, box.top)
     implant = "psdm" if tap == "ptap" else "nsdm"
     tw = 0.41
     for a, b, c, d in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
@@ -110,7 +109,7 @@ def ring(cell, box, tap, net_box=None):
 def mos(name, fingers):
     """one row of fingers with a dummy at both ends, source first; buses on met1:
     drain above, source below, gate pad at the top left; inside its own guard ring"""
-    model, w, l, nf, rows, (d, g, s, b) = DEV[name]
+    model, w, l, nf, (d, g, s, b) = DEV[name]
     wf = w / nf
     pmos = model.startswith("pfet")
     cell = layout.create_cell(f"{name}_{fingers}")
@@ -128,6 +127,7 @@ def mos(name, fingers):
     ybus_s = (-1.0 - BUS, -1.0)
     centres = {d: [], s: []}
     for i in range(regions):
+        # an outer strip takes the net of the strip inside its dummy
         k = min(max(i, 1), fingers + 1)
         net = s if (k - 1) % 2 == 0 else d
         cx = i * pitch + SD / 2
@@ -175,12 +175,13 @@ def mos(name, fingers):
 
 def resistor(name):
     """res_high_po along x, heads with the kit's 0.19 x 2.0 um slots, in a ptap ring"""
-    model, w, l, nf, rows, (plus, minus, body) = DEV[name]
+    model, w, l, nf, (plus, minus, body) = DEV[name]
     cell = layout.create_cell(name)
     head = 2.2
     rect(cell, "polyres", 0, 0, l, w)
     rect(cell, "poly", -head, 0, l + head, w)
-    rect(cell, "rpm", -head - 0.2, -0.2, l + head + 0.2, w + 0.2)
+    rpm = max(0.2, (1.27 - w) / 2)
+    rect(cell, "rpm", -head - rpm, -rpm, l + head + rpm, w + rpm)
     rect(cell, "psdm", -head - 0.11, -0.11, l + head + 0.11, w + 0.11)
     rect(cell, "npc", -head - 0.095, -0.095, l + head + 0.095, w + 0.095)
     pads = {}
@@ -201,13 +202,22 @@ def resistor(name):
 
 def mim(name):
     """cap_mim_m3_1: capm on a met3 plate, via3 to a met4 top plate"""
-    model, w, l, nf, rows, (plate, bottom) = DEV[name]
+    model, w, l, nf, (plate, bottom) = DEV[name]
     cell = layout.create_cell(name)
     rect(cell, "capm", 0, 0, w, l)
     rect(cell, "m3", -0.3, -0.3, w + 0.3, l + 0.3)
     rect(cell, "m4", 0, 0, w, l)
     cuts(cell, "via3", 0.5, 0.5, w - 0.5, l - 0.5, pitch=2.0)
     return cell, {"top": ((0, 0, w, l), 0), "bottom": ((-0.3, -0.3, w + 0.3, l + 0.3), 0), "nets": {"top": plate, "bottom": bottom}}
+
+
+def draw(name, fingers=None):
+    model = DEV[name][0]
+    if model.startswith("res"):
+        return resistor(name)
+    if model.startswith("cap"):
+        return mim(name)
+    return mos(name, fingers or DEV[name][3])
 
 
 def place(built, x, y, mirror=False):
@@ -264,23 +274,22 @@ y_pmos = ty[CHANNEL[-1]] + 1.6
 pmos = {}
 x = 0
 for name in ("xm7", "xm8", "xm5", "xm6", "xm1"):
-    pmos[name] = place(mos(name, DEV[name][3]), x, y_pmos, mirror=True)
+    pmos[name] = place(draw(name), x, y_pmos, mirror=True)
     x = pmos[name]["box"].right + GAP
 y_vdd = max(info["box"].top for info in pmos.values()) + 1.5
 
 nmos = {}
-xm3 = mos("xm3", DEV["xm3"][3])
+xm3 = draw("xm3")
 nmos["xm3"] = place(xm3, pmos["xm8"]["box"].left, -xm3[0].dbbox().height())
-half = mos("xm2", DEV["xm2"][3] // 2)
+# the fold sink in two rows, mirrored about its source trunk
+upper, lower = mos("xm2", (DEV["xm2"][3] + 1) // 2), mos("xm2", DEV["xm2"][3] // 2)
 x2 = nmos["xm3"]["box"].right + GAP
-nmos["xm2a"] = place(half, x2, -half[0].dbbox().height())
-nmos["xm2b"] = place(half, x2, nmos["xm2a"]["box"].bottom - GAP - half[0].dbbox().height(), mirror=True)
+nmos["xm2a"] = place(upper, x2, -upper[0].dbbox().height())
+nmos["xm2b"] = place(lower, x2, nmos["xm2a"]["box"].bottom - GAP - lower[0].dbbox().height(), mirror=True)
 y_sink = (nmos["xm2a"]["box"].bottom + nmos["xm2b"]["box"].top) / 2
-rs = resistor("xrs")
+rs = draw("xrs")
 nmos["xrs"] = place(rs, nmos["xm2a"]["box"].right + GAP, y_sink - 1.0 - rs[0].dbbox().height())
 
-cap = place(mim("xcc"), pmos["xm1"]["box"].right + 4, ty["vss"] - BUS / 2)
-x_mim = cap["bottom"][0][0]
 
 
 def trunk_y(net):
@@ -304,9 +313,21 @@ for info in pmos.values():
 for info in nmos.values():
     connect(info, "left" if info is not nmos["xrs"] else "right")
 
+# the mim right of the pmos row, clear of every drop below it
+x_mim = pmos["xm1"]["box"].right + 4
+side = DEV["xcc"][1] + 1.6
+under = [r.bbox() for (key, net), region in wires.items() if key == "m2" for r in region.each()]
+while any(b.right / 1000 > x_mim - 1 and b.left / 1000 < x_mim + side and b.top / 1000 > ty["vss"] - 1 for b in under):
+    x_mim += 1
+cap = place(draw("xcc"), x_mim, ty["vss"] - BUS / 2)
+x_mim = cap["bottom"][0][0]
+note("vss", "m3", *cap["bottom"][0])
+
 # trunks from the first drop to the last; vss runs on under the mim's plate, core stops short of it
 for net in CHANNEL + ["sink", "vdd"]:
     spans = [r.bbox() for (key, name), region in wires.items() if key == "m2" and name == net for r in region.each()]
+    if not spans:
+        continue
     x1 = min(b.left for b in spans) / 1000
     x2 = max(b.right for b in spans) / 1000
     if net == "vss":
