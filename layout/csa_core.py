@@ -153,23 +153,29 @@ def mos(name, fingers):
     for j in range(fingers + 2):
         x = SD + j * pitch
         if j in (0, fingers + 1):
-            rect(cell, "poly", x, -0.75, x + l, wf + 0.13)
+            rect(cell, "poly", x, -0.42, x + l, wf + 0.13)
+            rect(cell, "poly", x + l / 2 - max(l, 0.4) / 2, -0.75, x + l / 2 + max(l, 0.4) / 2, -0.42)
             rect(cell, "licon", x + l / 2 - 0.085, -0.67, x + l / 2 + 0.085, -0.5)
             rect(cell, "npc", x + l / 2 - 0.185, -0.77, x + l / 2 + 0.185, -0.4)
         else:
             rect(cell, "poly", x, -0.13, x + l, wf + 0.58)
             rect(cell, "licon", x + l / 2 - 0.085, wf + 0.33, x + l / 2 + 0.085, wf + 0.5)
     gx1, gx2 = SD + pitch, SD + fingers * pitch + l
-    rect(cell, "poly", gx1, wf + 0.25, gx2, wf + 0.58)
-    rect(cell, "npc", gx1 - 0.1, wf + 0.23, gx2 + 0.1, wf + 0.6)
+    short = max(0.0, (0.4 - l) / 2)
+    rect(cell, "poly", gx1 - short, wf + 0.25, gx2 + short, wf + 0.58)
+    rect(cell, "npc", gx1 - short - 0.1, wf + 0.23, gx2 + short + 0.1, wf + 0.6)
     pad = (-1.3, wf + 0.015, -0.5, wf + 0.815)
-    rect(cell, "li", -1.3, wf + 0.25, gx2, wf + 0.58)
+    rect(cell, "li", -1.3, wf + 0.25, gx2 + short, wf + 0.58)
     rect(cell, "mcon", -0.985, wf + 0.33, -0.815, wf + 0.5)
     rect(cell, "m1", *pad)
 
     inner = db.DBox(-1.3 - 0.4, ybus_s[0] - 0.4, width + 0.4, ybus_d[1] + 0.4)
     frame = ring(cell, inner, "ntap" if pmos else "ptap")
-    return cell, {"d": (bus_d, centres[d][0]), "g": (pad, -0.9), "s": (bus_s, centres[s][-1]),
+    d_x, s_x = centres[d][0], centres[s][-1]
+    if abs(d_x - s_x) < BUS + 0.3:
+        # a short row: drops from its far ends
+        d_x, s_x = centres[d][-1], centres[s][0]
+    return cell, {"d": (bus_d, d_x), "g": (pad, -0.9), "s": (bus_s, s_x),
                   "ring": (frame["top"], frame["bottom"]), "nets": {"d": d, "g": g, "s": s, "b": b}}
 
 
@@ -291,9 +297,14 @@ rs = draw("xrs")
 nmos["xrs"] = place(rs, nmos["xm2a"]["box"].right + GAP, y_sink - 1.0 - rs[0].dbbox().height())
 
 
-
 def trunk_y(net):
-    return {"vdd": y_vdd, "sink": y_sink}.get(net) or ty[net]
+    if net == "vdd":
+        return y_vdd
+    if net == "sink":
+        return y_sink
+    if net not in ty:
+        raise SystemExit(f"net {net} has no trunk: add it to CHANNEL")
+    return ty[net]
 
 
 def connect(info, ring_side):
@@ -321,24 +332,29 @@ while any(b.right / 1000 > x_mim - 1 and b.left / 1000 < x_mim + side and b.top 
     x_mim += 1
 cap = place(draw("xcc"), x_mim, ty["vss"] - BUS / 2)
 x_mim = cap["bottom"][0][0]
-note("vss", "m3", *cap["bottom"][0])
+plate, bottom = cap["nets"]["top"], cap["nets"]["bottom"]
+note(bottom, "m3", *cap["bottom"][0])
 
 # trunks from the first drop to the last; vss runs on under the mim's plate, core stops short of it
+pins = set()
 for net in CHANNEL + ["sink", "vdd"]:
     spans = [r.bbox() for (key, name), region in wires.items() if key == "m2" and name == net for r in region.each()]
     if not spans:
         continue
     x1 = min(b.left for b in spans) / 1000
     x2 = max(b.right for b in spans) / 1000
-    if net == "vss":
+    if net == bottom:
         x2 = max(x2, x_mim + 1)
-    if net == "core":
+    if net == plate:
         x2 = x_mim - 2.5
     trunk(net, trunk_y(net), x1, x2, pin=net in PORTS)
+    pins.add(net)
+if set(PORTS) - pins:
+    raise SystemExit(f"ports with no trunk to label: {sorted(set(PORTS) - pins)}")
 
-# core to the mim's top plate on met4
-cuts(top, "via3", x_mim - 3.3, ty["core"] - BUS / 2, x_mim - 2.5, ty["core"] + BUS / 2)
-rect(top, "m4", x_mim - 3.3, ty["core"] - BUS / 2, cap["top"][0][0] + 1, ty["core"] + BUS / 2)
+# top plate on met4 from the end of its trunk
+cuts(top, "via3", x_mim - 3.3, ty[plate] - BUS / 2, x_mim - 2.5, ty[plate] + BUS / 2)
+rect(top, "m4", x_mim - 3.3, ty[plate] - BUS / 2, cap["top"][0][0] + 1, ty[plate] + BUS / 2)
 
 # no two nets may share a wire
 for key in ("m2", "m3"):
