@@ -4,7 +4,8 @@ Design review
 The plan of the channel was read by reviewers who had no part in it, each working concrete
 cases through it. Every finding that held is listed below with the fix that was made and the
 run or test that covers it. Cases S1 and S2 come from a second reading of the plan after the
-first fixes. The figures that each run gave are kept in Review status.
+first fixes, and cases R10 to R18 from a review of the first cut. The figures that each run
+gave are kept in Review status.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +88,64 @@ first fixes. The figures that each run gave are kept in Review status.
      - The longest return time over the corners is published as the minimum tp low time.
        The chain bench fires a second pulse after that time; both peaks must agree within 1 %.
      - chain bench, row inj_repeat
+   * - R10
+     - The CSA core's DC level moved 0.94 V across the corners (0.513 V at ss_cold, 1.454 V at
+       ff_hot) because the follower's Vsg moved with the input device's, so the NMOS cascode
+       was in triode at ss_cold and the cascoded load left saturation at ff_hot.
+     - high
+     - The shift between `csa` and the core is held within its window at every corner (see
+       the CSA's netlist and Review status for the cure chosen).
+     - linearity bench headroom table at three corners; crossings
+   * - R11
+     - Poly and MIM put the ss_cold peaking time near 1.32 us, above the 1.25 us limit.
+     - high
+     - A peaking select: Rd and Ri in segments switched together by `p1 p0`, chosen by the
+       calibration before the gain code.
+     - noise bench peaking time at three corners; crossings
+   * - R12
+     - The kit's .noise gives a weak-inversion Mf well under 2qI, so the ENC from .noise
+       understates the feedback device and Mpz.
+     - medium
+     - The rows keep the ENC from .noise. The noise bench also prints enc_full_shot_e, with
+       the white parts of Mf and Mpz divided by the fraction of 2qI that a .noise run of each
+       device alone gives at the channel's operating point.
+     - noise bench, enc_full_shot_e and shot_fraction_mf at three corners
+   * - R13
+     - The `vg` buffer is a feedback amplifier with several pF of gates as its load and no
+       stability row.
+     - medium
+     - The stability bench opens the buffer's loop at its feedback gate in its own copy of
+       ormex_reset and prints vgbuf_pm_deg.
+     - stability bench, row vgbuf_pm
+   * - R14
+     - The rest level of `out` follows vref and moves about 49 mV per nA of leakage.
+     - low
+     - Not built yet: the leakage record and the datasheet's rest-level table come with the
+       datasheet.
+     - leakage record (not built)
+   * - R15
+     - The design review record and the other documents sat in two folders.
+     - low
+     - One folder, doc/.
+     - the tree
+   * - R16
+     - The room above `csa` does not depend on vdd and was about 20 mV at ff, 70 C, code 0
+       and 20 fC.
+     - high
+     - The follower's current source is a low-density device with a bias of its own, and
+       Vsd of Mf is held near 100 to 115 mV at 70 C.
+     - linearity bench headroom table at ff_hot; crossing ff_1v62_70c
+   * - R17
+     - Peaking switches near vref barely conduct at ss_cold, so Ri's segments would be
+       shortened less than Rd's and the gain would move 3 to 7 %.
+     - high
+     - lvt PMOS switches, each in its own well tied to its source on the virtual-ground
+       side, with on-resistances ratioed to their segments.
+     - trim bench, gain change between adjacent peaking codes
+   * - R18
+     - A live gain-code write moves the plate of a Cf unit from vss to `csa` and pushes up to
+       50 fC into `in`.
+     - high
+     - Not built yet: off plates parked near `csa`'s level and the code_write bench come with
+       the configuration logic.
+     - code_write bench (not built)
