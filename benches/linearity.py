@@ -25,8 +25,10 @@ SPACING = 30e-6
 FIRST = 5e-6
 
 work = channel.workdir()
-code, _, _ = channel.run_calibration(work)
+cal = channel.run_calibration(work)
+code = cal.code
 print(f"code = {code}")
+print(f"peaking_code = {cal.peaking_code}")
 
 hits = [(FIRST + index * SPACING, charge) for index, charge in enumerate(CHARGES_FC)]
 stop = FIRST + len(hits) * SPACING
@@ -34,7 +36,8 @@ vdd = channel.supply()
 results = {}
 for gain_code, tag in ((code, "cal"), (0, "code0"), (15, "code15")):
     t, (out, csa, core) = channel.hit_run(work, f"linearity{gain_code}", gain_code, hits, stop,
-                                          nodes=("v(out)", "v(xch.csa)", "v(xch.xcsa.core)"))
+                                          nodes=("v(out)", "v(xch.csa)", "v(xch.xcsa.core)"),
+                                          peaking_code=cal.peaking_code)
     peaks = [pulse.peak_height(t, out, time, 10e-6)[0] for time, _ in hits]
     results[gain_code] = linearity.inl_pct(CHARGES_FC, peaks)
     print(f"inl_pct_{tag} = {results[gain_code]:.4f}")

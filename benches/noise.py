@@ -11,11 +11,14 @@ from tools.ormex import channel, noise, pulse, spice, timing, wrdata
 SHARE_FLOOR_PCT = 1.0
 
 work = channel.workdir()
-code, _, _ = channel.run_calibration(work)
+cal = channel.run_calibration(work)
+code, peaking_code = cal.code, cal.peaking_code
 print(f"code = {code}")
+print(f"peaking_code = {peaking_code}")
 
 # gain, peaking time and the feedback time constant from one small hit
-t, (out, csa) = channel.hit_run(work, "small", code, [(2e-6, 1.0)], 14e-6, nodes=("v(out)", "v(xch.csa)"))
+t, (out, csa) = channel.hit_run(work, "small", code, [(2e-6, 1.0)], 14e-6, nodes=("v(out)", "v(xch.csa)"),
+                                peaking_code=peaking_code)
 height, peaking = pulse.peak_height(t, out, 2e-6, 10e-6, base=1.5e-6)
 gain = height / 1e-15
 print(f"gain_mv_fc = {1e3 * height:.4f}")
@@ -36,7 +39,7 @@ body = [
     "print all",
     ".endc",
 ]
-figures = spice.run(channel.deck("ormex noise", body, code), work, "noise").figures
+figures = spice.run(channel.deck("ormex noise", body, code, peaking_code=peaking_code), work, "noise").figures
 f, (density,) = wrdata.read_real(Path(work) / "onoise.dat")
 v_rms = noise.output_rms(f, density)
 print(f"out_noise_uv = {1e6 * v_rms:.3f}")

@@ -1,12 +1,12 @@
 ormex stability: loop gains of the CSA and of the shaper amplifier by two-injection probes
 .include benches/detector.spice
-.param gcode=15 rcode=3
+.param gcode=15 rcode=3 pcode=0
 
 vdd vdd 0 {vdd}
 giref iref 0 vdd 0 {10u/vdd}
 rref iref 0 10meg
 
-* largest cf: the csa loop's lowest feedback factor
+* largest cf, the csa loop's lowest feedback factor, and smallest rd, the follower's heaviest load
 eg3 g3s 0 vdd 0 {floor(gcode/8)-2*floor(gcode/16)}
 eg2 g2s 0 vdd 0 {floor(gcode/4)-2*floor(gcode/8)}
 eg1 g1s 0 vdd 0 {floor(gcode/2)-2*floor(gcode/4)}
@@ -14,6 +14,8 @@ eg0 g0s 0 vdd 0 {gcode-2*floor(gcode/2)}
 er2 r2s 0 vdd 0 {floor(rcode/4)-2*floor(rcode/8)}
 er1 r1s 0 vdd 0 {floor(rcode/2)-2*floor(rcode/4)}
 er0 r0s 0 vdd 0 {rcode-2*floor(rcode/2)}
+ep1 p1s 0 vdd 0 {floor(pcode/2)-2*floor(pcode/4)}
+ep0 p0s 0 vdd 0 {pcode-2*floor(pcode/2)}
 rg3 g3s g3 1k
 rg2 g2s g2 1k
 rg1 g1s g1 1k
@@ -21,6 +23,8 @@ rg0 g0s g0 1k
 rr2 r2s r2 1k
 rr1 r1s r1 1k
 rr0 r0s r0 1k
+rp1 p1s p1 1k
+rp0 p0s p0 1k
 
 * the channel's own loops, each cut by a probe
 xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
@@ -30,7 +34,7 @@ icsa 0 csa_drv dc 0 ac 0
 xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xinj in 0 0 vhi vhi vdd 0 ormex_inj
 vhi vhi 0 1.2
-xnet csa vg inn out vdd 0 ormex_shaper_net
+xnet csa vg inn out vdd 0 p1 p0 ormex_shaper_net
 xamp vref inn out_drv vdd 0 vbs ormex_shaper_amp
 vamp out out_drv dc 0 ac 0
 iamp 0 out_drv dc 0 ac 0

@@ -1,6 +1,6 @@
 import pytest
 
-from tools.ormex.calibrate import CalibrationError, pick_code
+from tools.ormex.calibrate import CalibrationError, pick_code, pick_peaking_code
 
 
 def counted(law):
@@ -79,3 +79,114 @@ def test_measure_that_raises_propagates():
 def test_measure_returning_nan_fails():
     with pytest.raises(CalibrationError, match="not a positive gain"):
         pick_code(lambda c: float("nan"))
+
+
+def peaking_law(code):
+    """Peaking time of Rd and Ri at 5 + code units, 0.9 us at code 1: steps of 20, 16.7 and 14.3 %."""
+    return 0.9 * (5 + code) / 6
+
+
+def test_peaking_nominal_law_picks_code_2():
+    # code 1 gives 0.90 us, code 2 1.05 us: 1.05 is nearer 1.0 us in ratio
+    assert pick_peaking_code(peaking_law) == (2, pytest.approx(1.05))
+
+
+def test_peaking_measures_every_code_once():
+    measure, calls = counted(peaking_law)
+    pick_peaking_code(measure)
+    assert calls == [0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("scale, expected", [(1.2, 1), (0.8, 2)])
+def test_peaking_slow_and_fast_corners(scale, expected):
+    # slow: 1.08 and 1.26 us for codes 1 and 2; fast: 0.72 and 0.84 us
+    code, time = pick_peaking_code(lambda c: scale * peaking_law(c))
+    assert (code, time) == (expected, pytest.approx(scale * peaking_law(expected)))
+
+
+@pytest.mark.parametrize("times, expected", [((0.7, 0.94, 1.1, 1.3), 1), ((0.7, 0.9, 1.06, 1.3), 2)])
+def test_peaking_nearest_in_ratio_both_orders(times, expected):
+    # 0.94 is 6.2 % under 1.0 us and 1.1 is 9.5 % over; 0.9 is 10.5 % under and 1.06 is 5.8 % over
+    assert pick_peaking_code(lambda c: times[c])[0] == expected
+
+
+def test_peaking_ratio_not_difference_decides():
+    # 0.9 lies 0.1 us under and 1.105 lies 0.105 us over, but 1.105 is nearer 1.0 us in ratio
+    times = (0.7, 0.9, 1.105, 1.4)
+    assert pick_peaking_code(lambda c: times[c])[0] == 2
+
+
+@pytest.mark.parametrize("times, expected", [((0.6, 0.7, 0.85, 0.98), 2), ((1.02, 1.2, 1.35, 1.5), 1)])
+def test_peaking_end_code_nearer_the_middle_is_not_chosen(times, expected):
+    assert pick_peaking_code(lambda c: times[c])[0] == expected
+
+
+def test_peaking_too_slow_at_the_middle_codes_leaves_end_code_0():
+    # codes 1 and 2 give 1.35 and 1.575 us; code 0 at 1.125 us would do, but it is an end code
+    with pytest.raises(CalibrationError, match="only end code 0"):
+        pick_peaking_code(lambda c: 1.5 * peaking_law(c))
+
+
+def test_peaking_too_fast_at_the_middle_codes_leaves_end_code_3():
+    # codes 1 and 2 give 0.63 and 0.735 us; code 3 at 0.84 us would do, but it is an end code
+    with pytest.raises(CalibrationError, match="only end code 3"):
+        pick_peaking_code(lambda c: 0.7 * peaking_law(c))
+
+
+def test_peaking_middle_codes_straddling_the_window_fail():
+    times = (0.3, 0.5, 1.4, 3.0)  # code 2 is nearer 1.0 us but over 1.25 us
+    with pytest.raises(CalibrationError, match="no middle peaking code lies inside 0.8 to 1.25"):
+        pick_peaking_code(lambda c: times[c])
+
+
+@pytest.mark.parametrize("times", [(1.1, 0.9, 1.0, 1.2), (0.9, 1.0, 1.0, 1.1), (0.8, 0.9, 1.05, 1.0)])
+def test_peaking_law_that_does_not_rise_fails(times):
+    with pytest.raises(CalibrationError, match="does not rise"):
+        pick_peaking_code(lambda c: times[c])
+
+
+def test_peaking_law_in_seconds_is_not_taken_for_microseconds():
+    with pytest.raises(CalibrationError, match="only end code 3"):
+        pick_peaking_code(lambda c: 1e-6 * peaking_law(c))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, None, "1.0", float("inf")])
+def test_peaking_garbled_measure_fails(bad):
+    with pytest.raises(CalibrationError, match="not a positive time"):
+        pick_peaking_code(lambda c: bad if c == 2 else peaking_law(c))
+
+
+def test_peaking_too_few_codes_fails():
+    with pytest.raises(CalibrationError, match="3 or more"):
+        pick_peaking_code(peaking_law, codes=[1, 2])
+
+
+def test_channel_calibration_picks_peaking_first_then_gain(monkeypatch):
+    from tools.ormex import channel
+
+    calls = []
+
+    def fake_response(workdir, gain_code, reset_code=3, charge_fc=10.0, peaking_code=2):
+        calls.append((peaking_code, gain_code))
+        # slow corner: peaking code 1 is chosen; the gain law differs by peaking code so a mix-up shows
+        return channel.Response(inverse_cf(gain_code) * (1.0 if peaking_code == 1 else 0.8),
+                                1.2 * peaking_law(peaking_code))
+
+    monkeypatch.setattr(channel, "response", fake_response)
+    runs = {}
+    cal = channel.run_calibration("unused", runs=runs)
+    assert (cal.peaking_code, cal.code, cal.gain_mv_fc) == (1, 8, 20.0)
+    assert cal.peaking_us == pytest.approx(1.08)
+    assert calls[:4] == [(p, channel.NOMINAL_GAIN_CODE) for p in range(4)]
+    assert all(p == 1 for p, _ in calls[4:])
+    assert len(calls) == len(set(calls))
+    assert set(runs) == set(calls)
+
+
+def test_channel_calibration_fails_on_an_end_peaking_code(monkeypatch):
+    from tools.ormex import channel
+
+    monkeypatch.setattr(channel, "response", lambda workdir, gain_code, reset_code=3, charge_fc=10.0,
+                        peaking_code=2: channel.Response(20.0, 1.5 * peaking_law(peaking_code)))
+    with pytest.raises(CalibrationError, match="only end code 0"):
+        channel.run_calibration("unused")

@@ -20,13 +20,20 @@ xmrep rep vg vg vdda sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 p
 irep vg 0 1n
 cvg vg 0 10n
 
+* peaking code, each pin through 1 kohm
+.param pcode=2
+vp1 p1s 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
+vp0 p0s 0 {vdd*(pcode-2*floor(pcode/2))}
+rp1 p1s p1 1k
+rp0 p0s p0 1k
+
 * copy a, 10 fc
 ecsaa csaa 0 vref ina 1e4
 cfa ina csaa 150f
 xmfa csaa vg ina vdda sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
 ileaka ina 0 1n
 ihita ina 0 pwl(0 0 2u 0 2.005u {10f/tq} 2.055u {10f/tq} 2.06u 0)
-xneta csaa vg inna outa vdda 0 ormex_shaper_net
+xneta csaa vg inna outa vdda 0 p1 p0 ormex_shaper_net
 xampa vref inna outa vdda 0 vbs ormex_shaper_amp
 cloada outa 0 1p
 
@@ -36,7 +43,7 @@ cfb inb csab 150f
 xmfb csab vg inb vddb sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
 ileakb inb 0 1n
 ihitb inb 0 pwl(0 0 2u 0 2.005u {20f/tq} 2.055u {20f/tq} 2.06u 0)
-xnetb csab vg innb outb vddb 0 ormex_shaper_net
+xnetb csab vg innb outb vddb 0 p1 p0 ormex_shaper_net
 xampb vref innb outb vddb 0 vbs ormex_shaper_amp
 cloadb outb 0 1p
 
@@ -45,7 +52,7 @@ vcsac csac vref dc 0.12 ac 1
 xmfc csac vgc vgc vddc sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
 ileakc vgc 0 1n
 cfolc vgc csac 10n
-xnetc csac vgc innc outc vddc 0 ormex_shaper_net
+xnetc csac vgc innc outc vddc 0 p1 p0 ormex_shaper_net
 xampc vref innc outc vddc 0 vbs ormex_shaper_amp
 cloadc outc 0 1p
 

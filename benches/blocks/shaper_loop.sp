@@ -14,7 +14,14 @@ vcsa csa vref 0.12
 xmf csa vg vg vdd sky130_fd_pr__pfet_01v8 w=25 l=1.2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 ileak vg 0 1n
 
-xnet csa vg inn out vdd 0 ormex_shaper_net
+* peaking code, each pin through 1 kohm
+.param pcode=2
+vp1 p1s 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
+vp0 p0s 0 {vdd*(pcode-2*floor(pcode/2))}
+rp1 p1s p1 1k
+rp0 p0s p0 1k
+
+xnet csa vg inn out vdd 0 p1 p0 ormex_shaper_net
 xamp vref inn amp vdd 0 vbs ormex_shaper_amp
 vprobe amp out dc 0 ac 0
 iprobe 0 out dc 0 ac 0

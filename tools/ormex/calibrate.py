@@ -1,8 +1,10 @@
-"""Pick the gain code whose charge gain is nearest the target.
+"""Pick the peaking code whose peaking time is nearest the window's middle, then the gain code.
 
-The gain falls as the code rises (a larger feedback capacitor), so a
-bisection finds the first code at or below the target, and the code just
-before it is the only other candidate.
+The peaking time rises with the peaking code (longer Rd and Ri), and every
+code is measured, so the whole law is checked. The gain falls as the gain
+code rises (a larger feedback capacitor), so a bisection finds the first code
+at or below the target, and the code just before it is the only other
+candidate.
 """
 import math
 import numbers
@@ -46,3 +48,41 @@ def pick_code(measure, target=20.0, codes=range(16)):
         raise CalibrationError(f"best code {code} ({gains[code]:g} mV/fC for {target:g}) "
                                "is an end code: the trim range is exhausted")
     return code, gains[code], (gains[code] - target) / target * 100
+
+
+PEAKING_WINDOW_US = (0.8, 1.25)
+
+
+def pick_peaking_code(measure, window=PEAKING_WINDOW_US, codes=range(4)):
+    """(code, peaking_us) of the middle code whose peaking_us = measure(code) is nearest the window's middle.
+
+    Every code is measured and the law must rise strictly with the code. The
+    end codes bound the law and are never chosen: when neither middle code lies
+    inside the window, only an end code could serve, and that is a failure
+    (CalibrationError), as it is for the gain.
+    """
+    codes = list(codes)
+    if len(codes) < 3 or codes != sorted(set(codes)):
+        raise CalibrationError(f"codes must be 3 or more distinct rising codes, not {codes}")
+    low, high = window
+    if not 0 < low < high:
+        raise CalibrationError(f"window {window} is not a rising pair of positive times")
+    times = {}
+    for code in codes:
+        value = measure(code)
+        if not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
+            raise CalibrationError(f"peaking code {code} measured {value!r}, not a positive time")
+        times[code] = float(value)
+    for c0, c1 in zip(codes, codes[1:]):
+        if times[c1] <= times[c0]:
+            raise CalibrationError(f"peaking time does not rise from code {c0} ({times[c0]:g}) "
+                                   f"to code {c1} ({times[c1]:g})")
+
+    # nearest in ratio, so that the window's two ends weigh alike
+    middle = math.sqrt(low * high)
+    code = min(codes[1:-1], key=lambda c: abs(math.log(times[c] / middle)))
+    if not low <= times[code] <= high:
+        side = codes[0] if times[code] > high else codes[-1]
+        raise CalibrationError(f"no middle peaking code lies inside {low:g} to {high:g} (code {code} gives "
+                               f"{times[code]:g}): only end code {side} is left, and an end code is a failure")
+    return code, times[code]

@@ -2,6 +2,7 @@
 
 import os
 from pathlib import Path
+from typing import NamedTuple
 
 from . import calibrate, pulse, spice, wrdata
 
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 NOMINAL_GAIN_CODE = 8
 NOMINAL_RESET_CODE = 3
+NOMINAL_PEAKING_CODE = 2
 TARGET_MV_FC = 20.0
 FULL_SCALE_V = 0.4
 CAL_CHARGE_FC = 10.0
@@ -36,13 +38,14 @@ def hit_source(name, hits):
     return f"{name} in 0 pwl({' '.join(points)})"
 
 
-def deck(title, body, gain_code, reset_code=NOMINAL_RESET_CODE, inj_en=0, vinj_lo=1.2):
+def deck(title, body, gain_code, reset_code=NOMINAL_RESET_CODE, inj_en=0, vinj_lo=1.2,
+         peaking_code=NOMINAL_PEAKING_CODE):
     lines = [title]
     lines += spice.header_lines()
     lines += [
         f".include {ROOT / 'ip' / 'ormex_channel.spice'}",
         f".include {ROOT / 'benches' / 'detector.spice'}",
-        f".param gcode={gain_code} rcode={reset_code} inj_enable={inj_en} vinj_lo_v={vinj_lo}",
+        f".param gcode={gain_code} rcode={reset_code} pcode={peaking_code} inj_enable={inj_en} vinj_lo_v={vinj_lo}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         "vdd vdd 0 {vdd}",
         "vtp tps 0 0",
@@ -52,7 +55,8 @@ def deck(title, body, gain_code, reset_code=NOMINAL_RESET_CODE, inj_en=0, vinj_l
     return "\n".join(lines) + "\n"
 
 
-def hit_run(workdir, name, gain_code, hits, stop, reset_code=NOMINAL_RESET_CODE, nodes=("v(out)",)):
+def hit_run(workdir, name, gain_code, hits, stop, reset_code=NOMINAL_RESET_CODE, nodes=("v(out)",),
+            peaking_code=NOMINAL_PEAKING_CODE):
     """Transient from the operating point with the given hits; returns time and one array per node."""
     body = [
         hit_source("ihit", hits),
@@ -62,11 +66,12 @@ def hit_run(workdir, name, gain_code, hits, stop, reset_code=NOMINAL_RESET_CODE,
         f"wrdata {name}.dat {' '.join(nodes)}",
         ".endc",
     ]
-    spice.run(deck(f"ormex {name}", body, gain_code, reset_code), workdir, name)
+    spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code), workdir, name)
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 
-def op_values(workdir, name, gain_code, quantities, reset_code=NOMINAL_RESET_CODE):
+def op_values(workdir, name, gain_code, quantities, reset_code=NOMINAL_RESET_CODE,
+              peaking_code=NOMINAL_PEAKING_CODE):
     """Operating-point values, {label: value}, of {label: ngspice expression}; fails on a missing one."""
     if not quantities:
         raise ValueError("no quantities")
@@ -74,21 +79,63 @@ def op_values(workdir, name, gain_code, quantities, reset_code=NOMINAL_RESET_COD
     body += [f"let op_{label} = {expr}" for label, expr in quantities.items()]
     body += [f"print op_{label}" for label in quantities]
     body.append(".endc")
-    figures = spice.run(deck(f"ormex {name}", body, gain_code, reset_code), workdir, name,
+    figures = spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code), workdir, name,
                         expect=[f"op_{label}" for label in quantities]).figures
     return {label: figures[f"op_{label}"] for label in quantities}
 
 
-def gain_at(workdir, gain_code, reset_code=NOMINAL_RESET_CODE, charge_fc=CAL_CHARGE_FC):
+class Response(NamedTuple):
+    gain_mv_fc: float
+    peaking_us: float
+
+
+class Calibration(NamedTuple):
+    peaking_code: int
+    peaking_us: float
+    code: int
+    gain_mv_fc: float
+    error_pct: float
+
+
+def response(workdir, gain_code, reset_code=NOMINAL_RESET_CODE, charge_fc=CAL_CHARGE_FC,
+             peaking_code=NOMINAL_PEAKING_CODE):
+    """Charge gain in mV/fC and peaking time in us, from the middle of the hit, of one known charge at 2 us."""
+    name = f"hit_p{peaking_code}_g{gain_code}"
+    t, (v,) = hit_run(workdir, name, gain_code, [(2e-6, charge_fc)], 14e-6, reset_code,
+                      peaking_code=peaking_code)
+    height, peaking = pulse.peak_height(t, v, 2e-6, 10e-6, base=1.5e-6)
+    return Response(1e3 * height / charge_fc, 1e6 * (peaking - HIT_EDGE - HIT_WIDTH / 2))
+
+
+def gain_at(workdir, gain_code, reset_code=NOMINAL_RESET_CODE, charge_fc=CAL_CHARGE_FC,
+            peaking_code=NOMINAL_PEAKING_CODE):
     """Charge gain in mV/fC from one hit of known charge at 2 us."""
-    t, (v,) = hit_run(workdir, f"gain{gain_code}", gain_code, [(2e-6, charge_fc)], 14e-6, reset_code)
-    height, _ = pulse.peak_height(t, v, 2e-6, 10e-6, base=1.5e-6)
-    return 1e3 * height / charge_fc
+    return response(workdir, gain_code, reset_code, charge_fc, peaking_code).gain_mv_fc
 
 
-def run_calibration(workdir, reset_code=NOMINAL_RESET_CODE):
-    """The trim: a known charge from the detector model, the code whose gain is nearest 20 mV/fC."""
-    return calibrate.pick_code(lambda code: gain_at(workdir, code, reset_code), TARGET_MV_FC)
+def cached_response(workdir, runs, peaking_code, gain_code, reset_code=NOMINAL_RESET_CODE):
+    """response() at the given codes, kept in runs[peaking_code, gain_code] and taken from there when present."""
+    if (peaking_code, gain_code) not in runs:
+        runs[peaking_code, gain_code] = response(workdir, gain_code, reset_code, peaking_code=peaking_code)
+    return runs[peaking_code, gain_code]
+
+
+def run_calibration(workdir, reset_code=NOMINAL_RESET_CODE, runs=None):
+    """The trim: a known charge from the detector model sets the peaking code, then the gain code.
+
+    The peaking code is picked at the nominal gain code, and that run is used
+    again by the gain search. Pass a dict as runs to keep every response.
+    """
+    runs = {} if runs is None else runs
+
+    def measure(peaking_code, gain_code):
+        return cached_response(workdir, runs, peaking_code, gain_code, reset_code)
+
+    peaking_code, _ = calibrate.pick_peaking_code(
+        lambda p: measure(p, NOMINAL_GAIN_CODE).peaking_us)
+    code, gain, error_pct = calibrate.pick_code(
+        lambda g: measure(peaking_code, g).gain_mv_fc, TARGET_MV_FC)
+    return Calibration(peaking_code, measure(peaking_code, code).peaking_us, code, gain, error_pct)
 
 
 def workdir():
