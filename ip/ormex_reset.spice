@@ -1,11 +1,11 @@
 .subckt ormex_reset in csa vg vdd vss irst vref g3 g2 g1 g0 r2 r1 r0
 
-* feedback capacitor: base plus binary units, 2% a step
-xcf in csa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, the shaper's cd cell
-xcu0 in u0 sky130_fd_pr__cap_mim_m3_1 w=1.075 l=1.075 $ 3 ff
-xcu1 in u1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6 ff
-xcu2 in u2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 ff
-xcu3 in u3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 24 ff
+* feedback capacitor: one shaper cd cell plus binary units of cell / 21, 3.4 % a step at code 8
+xcf in csa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, the shaper's cd cell, so cd / cf holds over the cap corners
+xcu0 in u0 sky130_fd_pr__cap_mim_m3_1 w=1.585 l=1.585 $ 6.0 ff; the kit's edge term moves it +26 %/-23 %
+xcu1 in u1 sky130_fd_pr__cap_mim_m3_1 w=2.303 l=2.303 $ 12.0 ff
+xcu2 in u2 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32 $ 24.1 ff
+xcu3 in u3 sky130_fd_pr__cap_mim_m3_1 w=4.757 l=4.757 $ 48.2 ff
 
 * gain bits, inverted
 xig0 gb0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
@@ -18,21 +18,21 @@ xig3 gb3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xig3n gb3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
 
 * unit switches on the csa side; an off unit's plate goes to vss
-xsu0 u0 gb0 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 3 ff
+xsu0 u0 gb0 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 6 ff
 xsu0n u0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate
-xsu1 u1 gb1 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 6 ff
+xsu1 u1 gb1 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 12 ff
 xsu1n u1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate
-xsu2 u2 gb2 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 12 ff
+xsu2 u2 gb2 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 24 ff
 xsu2n u2 gb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate
-xsu3 u3 gb3 csa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kohms against 24 ff
+xsu3 u3 gb3 csa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kohms against 48 ff
 xsu3n u3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate
 
-* feedback device: 42 base units plus 1, 2, 4, 8 switched with the capacitor bits
-xmf in vg csa vdd sky130_fd_pr__pfet_01v8 w=21 l=1.2 nf=42 ad=3.045 as=3.19 pd=33.18 ps=34.76 $ 42 units of 0.5/1.2
-xmf0 in m0 csa vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit
-xmf1 in m1 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 2 units
-xmf2 in m2 csa vdd sky130_fd_pr__pfet_01v8 w=2 l=1.2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ 4 units
-xmf3 in m3 csa vdd sky130_fd_pr__pfet_01v8 w=4 l=1.2 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9 $ 8 units
+* feedback device: 42 base fingers plus 2, 4, 8, 16 switched with the capacitor bits, in cf's proportion
+xmf in vg csa vdd sky130_fd_pr__pfet_01v8 w=21 l=1.2 nf=42 ad=3.045 as=3.19 pd=33.18 ps=34.76 $ 42 fingers of 0.5/1.2, 25.2 um2 at code 0 for the mpz / mf ratio
+xmf0 in m0 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 2 fingers
+xmf1 in m1 csa vdd sky130_fd_pr__pfet_01v8 w=2 l=1.2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ 4 fingers
+xmf2 in m2 csa vdd sky130_fd_pr__pfet_01v8 w=4 l=1.2 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9 $ 8 fingers
+xmf3 in m3 csa vdd sky130_fd_pr__pfet_01v8 w=8 l=1.2 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22 $ 16 fingers
 
 * an on unit's gate follows vg, an off unit's gate sits at csa
 xsm0 m0 g0 vg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only

@@ -1,6 +1,6 @@
 shaper block bench
-* network and amplifier behind a stand-in csa: an ideal amplifier with cf = 150 ff and an mf
-* stand-in (pfet w=25 l=1.2 in 0.5 um fingers, as mf at code 8) on the replica's vg, so the csa step returns through mf as in the
+* network and amplifier behind a stand-in csa: an ideal amplifier with cf = 174.5 ff and an mf
+* stand-in (pfet w=29 l=1.2 in 0.5 um fingers, as mf at code 8) on the replica's vg, so the csa step returns through mf as in the
 * channel and mpz cancels it. copies a and b take 10 and 20 fc at 2 us, copy c is held for .noise
 
 .param vrefdc = {1.25 + 1.4*(vdd - 1.8)}
@@ -16,7 +16,7 @@ vref vref 0 {vrefdc}
 
 * replica: vg for 1 na at vsd = vsg, csa settles near vref + 0.12
 vrep rep vref 0.12
-xmrep rep vg vg vdda sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
+xmrep rep vg vg vdda sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4
 irep vg 0 1n
 cvg vg 0 10n
 
@@ -29,8 +29,8 @@ rp0 p0s p0 1k
 
 * copy a, 10 fc
 ecsaa csaa 0 vref ina 1e4
-cfa ina csaa 150f
-xmfa csaa vg ina vdda sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
+cfa ina csaa 174.5f
+xmfa csaa vg ina vdda sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4
 ileaka ina 0 1n
 ihita ina 0 pwl(0 0 2u 0 2.005u {10f/tq} 2.055u {10f/tq} 2.06u 0)
 xneta csaa vg inna outa vdda 0 p1 p0 ormex_shaper_net
@@ -39,8 +39,8 @@ cloada outa 0 1p
 
 * copy b, 20 fc
 ecsab csab 0 vref inb 1e4
-cfb inb csab 150f
-xmfb csab vg inb vddb sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
+cfb inb csab 174.5f
+xmfb csab vg inb vddb sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4
 ileakb inb 0 1n
 ihitb inb 0 pwl(0 0 2u 0 2.005u {20f/tq} 2.055u {20f/tq} 2.06u 0)
 xnetb csab vg innb outb vddb 0 p1 p0 ormex_shaper_net
@@ -49,7 +49,7 @@ cloadb outb 0 1p
 
 * copy c, csa held quiet, its own diode keeps mpz at 67 na
 vcsac csac vref dc 0.12 ac 1
-xmfc csac vgc vgc vddc sky130_fd_pr__pfet_01v8 w=25 l=1.2 nf=50 ad=3.625 as=3.77 pd=39.5 ps=41.08
+xmfc csac vgc vgc vddc sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4
 ileakc vgc 0 1n
 cfolc vgc csac 10n
 xnetc csac vgc innc outc vddc 0 p1 p0 ormex_shaper_net

@@ -11,7 +11,7 @@ vref vref 0 {vrefdc}
 
 * csa held quiet above vref, mf stand-in sets vg
 vcsa csa vref 0.12
-xmf csa vg vg vdd sky130_fd_pr__pfet_01v8 w=25 l=1.2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmf csa vg vg vdd sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4
 ileak vg 0 1n
 
 * peaking code, each pin through 1 kohm
