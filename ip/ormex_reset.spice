@@ -2,7 +2,7 @@
 
 * feedback capacitor: one shaper cd cell plus binary units of cell / 21, 3.4 % a step at code 8
 xcf in csa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, the shaper's cd cell, so cd / cf holds over the cap corners
-xcu0 in u0 sky130_fd_pr__cap_mim_m3_1 w=1.585 l=1.585 $ 6.0 ff; the kit's edge term moves it +26 %/-23 %
+xcu0 in u0 sky130_fd_pr__cap_mim_m3_1 w=1.585 l=1.585 $ 6.0 ff; the kit's edge term moves it +24 %/-21 %
 xcu1 in u1 sky130_fd_pr__cap_mim_m3_1 w=2.303 l=2.303 $ 12.0 ff
 xcu2 in u2 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32 $ 24.1 ff
 xcu3 in u3 sky130_fd_pr__cap_mim_m3_1 w=4.757 l=4.757 $ 48.2 ff

@@ -29,13 +29,12 @@ cload out 0 1p
 .control
 set num_threads=1
 save xnet.x vref inn out @m.xnet.xmpz1.msky130_fd_pr__pfet_01v8[id] @m.xnet.xmpz2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xnet.xmpz3.msky130_fd_pr__pfet_01v8[id]
 + @m.xnet.xsd1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xnet.xsd0.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xnet.xsi1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xnet.xsi0.msky130_fd_pr__pfet_01v8_lvt[gds]
 op
 
 * the chains carry mpz's current alone, so each chain's resistance is its drop over that current
-let ichain = abs(@m.xnet.xmpz1.msky130_fd_pr__pfet_01v8[id] + @m.xnet.xmpz2.msky130_fd_pr__pfet_01v8[id] + @m.xnet.xmpz3.msky130_fd_pr__pfet_01v8[id])
+let ichain = abs(@m.xnet.xmpz1.msky130_fd_pr__pfet_01v8[id] + @m.xnet.xmpz2.msky130_fd_pr__pfet_01v8[id])
 let rd_kohm = 1e-3*(v(xnet.x) - v(inn))/ichain
 let ri_kohm = 1e-3*(v(inn) - v(out))/ichain
 let ron_d1_pct = 0.1/@m.xnet.xsd1.msky130_fd_pr__pfet_01v8_lvt[gds]/rd_kohm

@@ -1,0 +1,63 @@
+# Gain budget
+
+The charge gain of the channel is G = Q Cd / (e Cf Ci) for equal shaper time constants, so it depends on the ratio Cd / Cf and on the absolute value of Ci. Cd and the base of Cf are drawn from one MIM cell (cap_mim_m3_1, 7.8 x 7.8 um, 126.4 fF nominal), so their ratio holds at every cap corner and only Ci and the small trim units move the gain. Cd is 92 cells (11.63 pF). Cf is one cell plus four binary units of one 21st of the cell, selected by `g3..g0`. Mf follows Cf in the same proportion: 42 base fingers of 0.5 / 1.2 um plus 2, 4, 8 and 16 fingers on the same bits, and Mpz is 92 x 42 fingers, so Mpz / Mf = Cd / Cf at every code.
+
+| Part | Drawn (um) | Nominal (fF) | Cap high (fF) | Cap low (fF) |
+|---|---|---|---|---|
+| cell (Cf base, each Cd cell) | 7.8 x 7.8 | 126.4 | 144.3 (+14.2 %) | 109.8 (-13.1 %) |
+| unit g0 | 1.585 x 1.585 | 6.02 | 7.47 (+24.0 %) | 4.79 (-20.5 %) |
+| unit g1 | 2.303 x 2.303 | 12.03 | 14.48 (+20.3 %) | 9.90 (-17.8 %) |
+| unit g2 | 3.32 x 3.32 | 24.08 | 28.34 (+17.7 %) | 20.28 (-15.8 %) |
+| unit g3 | 4.757 x 4.757 | 48.16 | 55.79 (+15.9 %) | 41.22 (-14.4 %) |
+| Ci | 24.41 x 24.41 | 1206 | 1355 (+12.4 %) | 1065 (-11.7 %) |
+
+## MIM law
+
+The kit models the capacitor as C = ca (w + dw)(l + dw), with ca = 2.0 fF/um2 and dw = 0.15 um at the nominal corner, ca = 2.23 fF/um2 and dw = 0.245 um at cap high, and ca = 1.78 fF/um2 and dw = 0.055 um at cap low. The edge term dw moves a small plate more than a large one, which is why the units move up to +24 %/-21 % while the cell moves +14 %/-13 %. The figures in this page are computed from that law unless a run is named.
+
+## Trim range
+
+With the cell as the base, Cf runs from 126.4 fF at code 0 to 216.7 fF at code 15 (174.6 fF at code 8). A step is 4.8 % of Cf at code 0, 3.4 % at code 8 and 2.9 % at code 14, so the gain after trim is within half a step, at most 2.4 %, of the target. The steps are larger than the 2 % of the first cut because the whole spread below must fit between codes 2 and 13.
+
+| Cap corner | Cf(0) (fF) | Cf(8) (fF) | Cf(15) (fF) | Gain at code 8 against nominal | Gain reach, code 15 to code 0 |
+|---|---|---|---|---|---|
+| nominal | 126.4 | 174.6 | 216.7 | 0 | -19.4 % to +38.1 % |
+| high | 144.3 | 200.1 | 250.4 | -11.4 % | -29.2 % to +22.9 % |
+| low | 109.8 | 151.0 | 186.0 | +13.7 % | -7.7 % to +56.4 % |
+
+## Untrimmed spread
+
+The law alone gives an untrimmed gain at code 8 from -11.4 % (cap high) to +13.7 % (cap low) against the nominal corner. The first cut, whose Cf base was not the Cd cell, gave -12.8 % to +15.6 %. Two further factors come from runs:
+- The shaper, with an ideal Cf in benches/blocks/shaper.sp at the calibrated peaking code, moves the gain by -2.9 % (ff with res and cap high) to +2.5 % (tt with res and cap low) against tt.
+- At ff_hot the channel gives 4.8 % less gain than the law and the shaper predict, from the CSA (trim bench, untrimmed +8.95 % against the predicted +14.1 %).
+
+The untrimmed figure of the trim bench (nominal codes 8 and 2) is -1.46 % at tt and +8.95 % at ff_hot.
+
+## Calibrated codes
+
+The calibration picks the peaking code first and then the gain code nearest 20 mV/fC. It fails on code 0 or 15. The budget keeps every corner and crossing between codes 2 and 13.
+
+| Case | Peaking code | Gain code | Error after trim | Source |
+|---|---|---|---|---|
+| tt | 1 | 7 | +1.73 % | trim bench, schematic |
+| ff_hot | 2 | 11 | -0.58 % | trim bench, schematic |
+| ss_cold | 1 | 2 to 4 | within half a step | law and shaper bench, CSA factor 0.95 to 1 |
+| ss 1.98 V 0 C | 1 | 2 to 4 | within half a step | law and shaper bench |
+| ss 1.62 V 70 C | 1 | 2 to 3 | within half a step | law and shaper bench |
+| ff 1.62 V 70 C | 2 | 11 to 12 | within half a step | law and shaper bench, CSA factor as at ff_hot or 1 |
+| tt, res and cap high | 1 | 4 | within half a step | law and shaper bench |
+| tt, res and cap low | 2 | 12 | within half a step | law and shaper bench |
+| ss, res and cap low | 2 | 11 to 12 | within half a step | law and shaper bench |
+| ff, res and cap high | 1 | 2 to 3 | within half a step | law and shaper bench |
+
+The predicted rows scale the tt run by the law and by the shaper bench's gain at that case, with the CSA factor of ff_hot applied to the ff cases or not, and a factor of 0.95 or 1 for ss. They are to be replaced by runs once the CSA works at ss_cold.
+
+Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--corner ff_hot`; the shaper's gain at a case comes from `python3 benches/blocks/run.py benches/blocks/shaper.sp CORNER` with `pcode` set to the peaking code.
+
+## Mismatch
+
+The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread, and the base cell and Cd share their draw over 93 cells. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.63 % to +1.85 % and the untrimmed error from -2.58 % to -1.38 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). The samples at ss_cold and ff_hot are not run on this sizing yet.
+
+## Pole-zero ratio
+
+Mpz / Mf = Cd / Cf holds exactly for the drawn fingers at every code. Over the cap corners the units move more than the cell, so Cd / Cf moves against the fixed device ratio: at code 15 Cf / cell is 1.2 % above the device ratio at cap high and 1.2 % below it at cap low (0.4 % at code 8). The pole-zero error is that fraction of the signal, with Mf's time constant (about 4.8 us).
