@@ -1,7 +1,7 @@
 ormex chain: 10 fC hit, then two 10 fC self-test pulses 6 ms apart
 .include ip/ormex_channel.spice
 .include benches/detector.spice
-.param gcode=8 rcode=3 pcode=2 inj_enable=1 vinj_lo_v=0.707
+.param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=0.707
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 ormex power: mean supply current over an idle window
 .include ip/ormex_channel.spice
 .include benches/detector.spice
-.param gcode=8 rcode=3 pcode=2 inj_enable=0 vinj_lo_v=1.2
+.param gcode=8 rcode=3 pcode=1 inj_enable=0 vinj_lo_v=1.2
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 ormex startup: a 20 fC hit 1 ms after a 10 us supply ramp, then the same hit from the operating point
 .include ip/ormex_channel.spice
 .include benches/detector.spice
-.param gcode=8 rcode=3 pcode=2 inj_enable=0 vinj_lo_v=1.2
+.param gcode=8 rcode=3 pcode=1 inj_enable=0 vinj_lo_v=1.2
 .param ramp=10u
 .include benches/fixture.spice
 

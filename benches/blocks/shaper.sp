@@ -21,7 +21,7 @@ irep vg 0 1n
 cvg vg 0 10n
 
 * peaking code, each pin through 1 kohm
-.param pcode=2
+.param pcode=1
 vp1 p1s 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
 vp0 p0s 0 {vdd*(pcode-2*floor(pcode/2))}
 rp1 p1s p1 1k

@@ -15,7 +15,7 @@ xmf csa vg vg vdd sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=4
 ileak vg 0 1n
 
 * peaking code, each pin through 1 kohm
-.param pcode=2
+.param pcode=1
 vp1 p1s 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
 vp0 p0s 0 {vdd*(pcode-2*floor(pcode/2))}
 rp1 p1s p1 1k

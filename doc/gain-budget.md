@@ -17,7 +17,7 @@ The kit models the capacitor as C = ca (w + dw)(l + dw), with ca = 2.0 fF/um2 an
 
 ## Trim range
 
-With the cell as the base, Cf runs from 126.4 fF at code 0 to 216.7 fF at code 15 (174.6 fF at code 8). A step is 4.8 % of Cf at code 0, 3.4 % at code 8 and 2.9 % at code 14, so the gain after trim is within half a step, at most 2.4 %, of the target. The steps are larger than the 2 % of the first cut because the whole spread below must fit between codes 2 and 13.
+With the cell as the base, Cf runs from 126.4 fF at code 0 to 216.7 fF at code 15 (174.6 fF at code 8). A step is 4.8 % of Cf at code 0, 3.4 % at code 8 and 2.9 % at code 14, so the gain after trim is within half a step of the target, at most 2.4 % at code 0 and 2.1 % at code 3. The steps are larger than the 2 % that the specification names (What), because the whole spread below must fit between codes 2 and 13, and the calibration treats codes 0 and 15 as failures.
 
 | Cap corner | Cf(0) (fF) | Cf(8) (fF) | Cf(15) (fF) | Gain at code 8 against nominal | Gain reach, code 15 to code 0 |
 |---|---|---|---|---|---|
@@ -28,10 +28,10 @@ With the cell as the base, Cf runs from 126.4 fF at code 0 to 216.7 fF at code 1
 ## Untrimmed spread
 
 The law alone gives an untrimmed gain at code 8 from -11.4 % (cap high) to +13.7 % (cap low) against the nominal corner. The first cut, whose Cf base was not the Cd cell, gave -12.8 % to +15.6 %. Two further factors come from runs:
-- The shaper, with an ideal Cf in benches/blocks/shaper.sp at the calibrated peaking code, moves the gain by -2.9 % (ff with res and cap high) to +2.5 % (tt with res and cap low) against tt.
-- At ff_hot the channel gives 4.8 % less gain than the law and the shaper predict, from the CSA (trim bench, untrimmed +8.95 % against the predicted +14.1 %).
+- The shaper alone, with an ideal Cf in benches/blocks/shaper.sp at the peaking code that the case calibrates to, moves the gain by -2.1 % (ff with res and cap high) to +1.4 % (tt with res and cap low) against tt.
+- At ff_hot the channel gives 3.1 % less gain than the law and the shaper predict (+8.4 % measured against +11.9 %). The loss is in the CSA, so it is taken as 0.95 to 1 for the ss cases below, where the CSA cannot yet be run.
 
-The untrimmed figure of the trim bench (nominal codes 8 and 2) is -1.46 % at tt and +8.95 % at ff_hot.
+The trim bench measures the untrimmed gain at the nominal codes (gain code 8, peaking code 1): -1.76 % at tt and +8.44 % at ff_hot.
 
 ## Calibrated codes
 
@@ -41,16 +41,16 @@ The calibration picks the peaking code first and then the gain code nearest 20 m
 |---|---|---|---|---|
 | tt | 1 | 7 | +1.73 % | trim bench, schematic |
 | ff_hot | 2 | 11 | -0.58 % | trim bench, schematic |
-| ss_cold | 1 | 2 to 4 | within half a step | law and shaper bench, CSA factor 0.95 to 1 |
-| ss 1.98 V 0 C | 1 | 2 to 4 | within half a step | law and shaper bench |
-| ss 1.62 V 70 C | 1 | 2 to 3 | within half a step | law and shaper bench |
-| ff 1.62 V 70 C | 2 | 11 to 12 | within half a step | law and shaper bench, CSA factor as at ff_hot or 1 |
-| tt, res and cap high | 1 | 4 | within half a step | law and shaper bench |
-| tt, res and cap low | 2 | 12 | within half a step | law and shaper bench |
-| ss, res and cap low | 2 | 11 to 12 | within half a step | law and shaper bench |
-| ff, res and cap high | 1 | 2 to 3 | within half a step | law and shaper bench |
+| ss_cold | 1 | 3 to 4 | -1.6 % to -0.3 % | law and shaper bench |
+| ss 1.98 V 0 C | 1 | 3 to 4 | -1.7 % to -0.3 % | law and shaper bench |
+| ss 1.62 V 70 C | 1 | 3 to 4 | -2.2 % to -0.9 % | law and shaper bench |
+| ff 1.62 V 70 C | 2 | 11 to 12 | -1.0 % to -0.6 % | law and shaper bench |
+| tt, res and cap high | 1 | 4 | -0.8 % | law and shaper bench |
+| tt, res and cap low | 2 | 12 | -0.2 % | law and shaper bench |
+| ss, res and cap low | 2 | 10 to 12 | -0.2 % to +0.9 % | law and shaper bench |
+| ff, res and cap high | 1 | 3 to 4 | -1.2 % | law and shaper bench |
 
-The predicted rows scale the tt run by the law and by the shaper bench's gain at that case, with the CSA factor of ff_hot applied to the ff cases or not, and a factor of 0.95 or 1 for ss. They are to be replaced by runs once the CSA works at ss_cold.
+The predicted rows scale the tt run (gain code 8, peaking code 1) by the law and by the shaper bench's gain at that case. The ff cases are taken with and without the CSA loss of ff_hot, and the ss cases with a CSA factor of 0.95 and 1. Each range spans those assumptions. They are to be replaced by runs once the CSA works at ss_cold.
 
 Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--corner ff_hot`; the shaper's gain at a case comes from `python3 benches/blocks/run.py benches/blocks/shaper.sp CORNER` with `pcode` set to the peaking code.
 
@@ -61,3 +61,5 @@ The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives 
 ## Pole-zero ratio
 
 Mpz / Mf = Cd / Cf holds exactly for the drawn fingers at every code. Over the cap corners the units move more than the cell, so Cd / Cf moves against the fixed device ratio: at code 15 Cf / cell is 1.2 % above the device ratio at cap high and 1.2 % below it at cap low (0.4 % at code 8). The pole-zero error is that fraction of the signal, with Mf's time constant (about 4.8 us).
+
+Mf has 58 fingers at code 8 (50 in the first cut), so at 1 nA it runs at 0.86 of the earlier current density. The replica that sets `vg` must be scaled to the same density, or Vsd(Mf) falls by about n U_T ln(58/50), 5 to 6 mV.
