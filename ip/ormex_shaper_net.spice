@@ -98,30 +98,28 @@ xcd92 x csa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xmpz1 x vg csa vdd sky130_fd_pr__pfet_01v8 w=966 l=1.2 nf=1932 ad=140.07 as=140.215 pd=1526.28 ps=1527.86 $ mf's 0.5 um fingers: a wider finger bins to other thresholds
 xmpz2 x vg csa vdd sky130_fd_pr__pfet_01v8 w=966 l=1.2 nf=1932 ad=140.07 as=140.215 pd=1526.28 ps=1527.86 $ second half: the kit's bins stop at 1010 um a device
 
-* rd, 8 units of 10.4 kohm: 5 fixed, then the p1 pair and the p0 unit next to inn
-xrd1 x rd1 vss sky130_fd_pr__res_high_po w=0.69 l=20.85 $ unit = rd / 6 at peaking code 1, tau1 = rd (cd + 0.72 pf at x) = ri ci
-xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.69 l=20.85
-xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.69 l=20.85
-xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.69 l=20.85
-xrd5 rd4 dp1 vss sky130_fd_pr__res_high_po w=0.69 l=20.85
-xrd6 dp1 dm1 vss sky130_fd_pr__res_high_po w=0.69 l=20.85
-xrd7 dm1 dp0 vss sky130_fd_pr__res_high_po w=0.69 l=20.85
-xrd8 dp0 inn vss sky130_fd_pr__res_high_po w=0.69 l=20.85
+* rd, 7 units of 12.2 kohm: 4 fixed, then the p1 pair and the p0 unit next to inn
+xrd1 x rd1 vss sky130_fd_pr__res_high_po w=0.69 l=24.72 $ unit = rd / 5 at peaking code 1, tau1 = rd (cd + 0.72 pf at x) = ri ci
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.69 l=24.72
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.69 l=24.72
+xrd4 rd3 dp1 vss sky130_fd_pr__res_high_po w=0.69 l=24.72
+xrd5 dp1 dm1 vss sky130_fd_pr__res_high_po w=0.69 l=24.72
+xrd6 dm1 dp0 vss sky130_fd_pr__res_high_po w=0.69 l=24.72
+xrd7 dp0 inn vss sky130_fd_pr__res_high_po w=0.69 l=24.72
 
-* integrator feedback, ri 8 units of 106.1 kohm in rd's pattern
-xri1 out ri1 vss sky130_fd_pr__res_high_po w=0.69 l=223.78 $ ri / rd = 10.2 unit for unit, so p1 p0 move tau1 and tau2 together
-xri2 ri1 ri2 vss sky130_fd_pr__res_high_po w=0.69 l=223.78
-xri3 ri2 ri3 vss sky130_fd_pr__res_high_po w=0.69 l=223.78
-xri4 ri3 ri4 vss sky130_fd_pr__res_high_po w=0.69 l=223.78
-xri5 ri4 ip1 vss sky130_fd_pr__res_high_po w=0.69 l=223.78
-xri6 ip1 im1 vss sky130_fd_pr__res_high_po w=0.69 l=223.78
-xri7 im1 ip0 vss sky130_fd_pr__res_high_po w=0.69 l=223.78
-xri8 ip0 inn vss sky130_fd_pr__res_high_po w=0.69 l=223.78
+* integrator feedback, ri 7 units of 124.8 kohm in rd's pattern
+xri1 out ri1 vss sky130_fd_pr__res_high_po w=0.69 l=263.35 $ ri / rd = 10.2 unit for unit, so p1 p0 move tau1 and tau2 together
+xri2 ri1 ri2 vss sky130_fd_pr__res_high_po w=0.69 l=263.35
+xri3 ri2 ri3 vss sky130_fd_pr__res_high_po w=0.69 l=263.35
+xri4 ri3 ip1 vss sky130_fd_pr__res_high_po w=0.69 l=263.35
+xri5 ip1 im1 vss sky130_fd_pr__res_high_po w=0.69 l=263.35
+xri6 im1 ip0 vss sky130_fd_pr__res_high_po w=0.69 l=263.35
+xri7 ip0 inn vss sky130_fd_pr__res_high_po w=0.69 l=263.35
 
 * peaking select: a low pin shorts its segments. the switches sit next to inn, near vref,
 * where a pmos with its well at vdd barely conducts, so each is lvt in its own well at its source
-xsd1 dp1 p1 dp0 dp0 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ ron 0.45 % of rd at code 0, ss_cold
-xsd0 dp0 p0 inn inn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ ron 0.45 % of rd at code 0, ss_cold
+xsd1 dp1 p1 dp0 dp0 sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ ron 0.5 % of rd at code 0, ss_cold
+xsd0 dp0 p0 inn inn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ ron 0.5 % of rd at code 0, ss_cold
 xsi1 ip1 p1 ip0 ip0 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two of xsd1's twenty fingers, ron / ri = ron / rd
 xsi0 ip0 p0 inn inn sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two of xsd0's twenty fingers
 

@@ -82,13 +82,13 @@ def test_measure_returning_nan_fails():
 
 
 def peaking_law(code):
-    """Peaking time of Rd and Ri at 5 + code units, 0.9 us at code 1: steps of 20, 16.7 and 14.3 %."""
-    return 0.9 * (5 + code) / 6
+    """Peaking time of Rd and Ri at 4 + code units, 0.9 us at code 1: steps of 25, 20 and 16.7 %."""
+    return 0.9 * (4 + code) / 5
 
 
 def test_peaking_nominal_law_picks_code_2():
-    # code 1 gives 0.90 us, code 2 1.05 us: 1.05 is nearer 1.0 us in ratio
-    assert pick_peaking_code(peaking_law) == (2, pytest.approx(1.05))
+    # code 1 gives 0.90 us, code 2 1.08 us: 1.08 is nearer 1.0 us in ratio
+    assert pick_peaking_code(peaking_law) == (2, pytest.approx(1.08))
 
 
 def test_peaking_measures_every_code_once():
@@ -99,7 +99,7 @@ def test_peaking_measures_every_code_once():
 
 @pytest.mark.parametrize("scale, expected", [(1.2, 1), (0.8, 2)])
 def test_peaking_slow_and_fast_corners(scale, expected):
-    # slow: 1.08 and 1.26 us for codes 1 and 2; fast: 0.72 and 0.84 us
+    # slow: 1.08 and 1.296 us for codes 1 and 2; fast: 0.72 and 0.864 us
     code, time = pick_peaking_code(lambda c: scale * peaking_law(c))
     assert (code, time) == (expected, pytest.approx(scale * peaking_law(expected)))
 
@@ -122,13 +122,13 @@ def test_peaking_end_code_nearer_the_middle_is_not_chosen(times, expected):
 
 
 def test_peaking_too_slow_at_the_middle_codes_leaves_end_code_0():
-    # codes 1 and 2 give 1.35 and 1.575 us; code 0 at 1.125 us would do, but it is an end code
+    # codes 1 and 2 give 1.35 and 1.62 us; code 0 at 1.08 us would do, but it is an end code
     with pytest.raises(CalibrationError, match="only end code 0"):
         pick_peaking_code(lambda c: 1.5 * peaking_law(c))
 
 
 def test_peaking_too_fast_at_the_middle_codes_leaves_end_code_3():
-    # codes 1 and 2 give 0.63 and 0.735 us; code 3 at 0.84 us would do, but it is an end code
+    # codes 1 and 2 give 0.63 and 0.756 us; code 3 at 0.882 us would do, but it is an end code
     with pytest.raises(CalibrationError, match="only end code 3"):
         pick_peaking_code(lambda c: 0.7 * peaking_law(c))
 
