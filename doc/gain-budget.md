@@ -29,9 +29,9 @@ With the cell as the base, Cf runs from 126.4 fF at code 0 to 216.7 fF at code 1
 
 The law alone gives an untrimmed gain at code 8 from -11.4 % (cap high) to +13.7 % (cap low) against the nominal corner. The first cut, whose Cf base was not the Cd cell, gave -12.8 % to +15.6 %. Two further factors come from runs:
 - The shaper alone, with an ideal Cf in benches/blocks/shaper.sp at the peaking code that the case calibrates to, moves the gain by -2.1 % (ff with res and cap high) to +1.4 % (tt with res and cap low) against tt.
-- At ff_hot the channel gives 3.1 % less gain than the law and the shaper predict (+8.4 % measured against +11.9 %). The loss is in the CSA, so it is taken as 0.95 to 1 for the ss cases below, where the CSA cannot yet be run.
+- At ff_hot the channel gives 3.1 % less gain than the law and the shaper predict (+8.4 % measured against +11.8 %). The loss is in the CSA, so it is taken as 0.95 to 1 for the ss cases below, where the CSA cannot yet be run.
 
-The trim bench measures the untrimmed gain at the nominal codes (gain code 8, peaking code 1): -1.76 % at tt and +8.44 % at ff_hot.
+The trim bench measures the untrimmed gain at the nominal codes (gain code 8, peaking code 1): -1.80 % at tt and +8.36 % at ff_hot.
 
 ## Calibrated codes
 
@@ -39,24 +39,24 @@ The calibration picks the peaking code first and then the gain code nearest 20 m
 
 | Case | Peaking code | Gain code | Error after trim | Source |
 |---|---|---|---|---|
-| tt | 1 | 7 | +1.73 % | trim bench, schematic |
-| ff_hot | 2 | 11 | -0.58 % | trim bench, schematic |
+| tt | 1 | 7 | +1.69 % | trim bench, schematic |
+| ff_hot | 2 | 11 | -0.57 % | trim bench, schematic |
 | ss_cold | 1 | 3 to 4 | -1.6 % to -0.3 % | law and shaper bench |
 | ss 1.98 V 0 C | 1 | 3 to 4 | -1.7 % to -0.3 % | law and shaper bench |
 | ss 1.62 V 70 C | 1 | 3 to 4 | -2.2 % to -0.9 % | law and shaper bench |
-| ff 1.62 V 70 C | 2 | 11 to 12 | -1.0 % to -0.6 % | law and shaper bench |
-| tt, res and cap high | 1 | 4 | -0.8 % | law and shaper bench |
-| tt, res and cap low | 2 | 12 | -0.2 % | law and shaper bench |
+| ff 1.62 V 70 C | 2 | 11 to 12 | -0.6 % to -0.4 % | law and shaper bench |
+| tt, res and cap high | 1 | 4 | -0.7 % | law and shaper bench |
+| tt, res and cap low | 2 | 12 | -0.1 % | law and shaper bench |
 | ss, res and cap low | 2 | 10 to 12 | -0.2 % to +0.9 % | law and shaper bench |
-| ff, res and cap high | 1 | 3 to 4 | -1.2 % | law and shaper bench |
+| ff, res and cap high | 1 | 3 to 4 | -1.2 % to -0.6 % | law and shaper bench |
 
 The predicted rows scale the tt run (gain code 8, peaking code 1) by the law and by the shaper bench's gain at that case. The ff cases are taken with and without the CSA loss of ff_hot, and the ss cases with a CSA factor of 0.95 and 1. Each range spans those assumptions. They are to be replaced by runs once the CSA works at ss_cold.
 
-Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--corner ff_hot`; the shaper's gain at a case comes from `python3 benches/blocks/run.py benches/blocks/shaper.sp CORNER` with `pcode` set to the peaking code.
+Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--corner ff_hot`. The shaper's gain at a case comes from benches/blocks/shaper.sp at that case's models, temperature and supply, with `pcode` set to the peaking code (benches/blocks/run.py gives the three corners, and the crossings use the same header with their own settings).
 
 ## Mismatch
 
-The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread, and the base cell and Cd share their draw over 93 cells. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.63 % to +1.85 % and the untrimmed error from -2.58 % to -1.38 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). The samples at ss_cold and ff_hot are not run on this sizing yet.
+The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread. Each instance draws its own mismatch, so Cd averages 92 cell draws while the Cf base takes one. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.82 % to +1.68 % and the untrimmed error from -2.76 % to -1.75 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). The samples at ss_cold and ff_hot are not run on this sizing yet.
 
 ## Pole-zero ratio
 
