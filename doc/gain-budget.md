@@ -56,7 +56,7 @@ Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--c
 
 ## Mismatch
 
-The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread. Each instance draws its own mismatch, so Cd averages 92 cell draws while the Cf base takes one. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.82 % to +1.68 % and the untrimmed error from -2.76 % to -1.75 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). The samples at ss_cold and ff_hot are not run on this sizing yet.
+The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread. Each instance draws its own mismatch, so Cd averages 92 cell draws while the Cf base takes one. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.82 % to +1.68 % and the untrimmed error from -2.76 % to -1.75 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). At ff_hot the eight samples calibrate at gain codes 10 and 11 (peaking code 2), with the error after trim from -1.20 % to +1.34 % (`--corner ff_hot --samples 8`). The samples at ss_cold are not run, because the channel does not calibrate there yet.
 
 ## Pole-zero ratio
 
