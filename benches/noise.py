@@ -106,7 +106,8 @@ print(f"enc_e = {noise.enc_electrons(v_rms, gain):.2f}")
 # Mf and Mpz raised to a full 2qI (R12): the kit gives a weak-inversion pfet less than that, so the
 # fraction is measured on Mf and Mpz alone at the channel's operating point and divided out
 op = channel.op_values(work, "shot_op", code, {
-    "in": "v(in)", "csa": "v(xch.csa)", "vg": "v(xch.vg)", "x": "v(xch.xnet.x)", "vdd": "v(vdd)"})
+    "in": "v(in)", "csa": "v(xch.csa)", "vg": "v(xch.vg)", "x": "v(xch.xnet.x)", "vdd": "v(vdd)"},
+    peaking_code=peaking_code)
 fraction = shot_fractions(work, op)
 for device, value in fraction.items():
     print(f"shot_fraction_{device} = {value:.4f}")

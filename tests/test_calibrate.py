@@ -190,3 +190,21 @@ def test_channel_calibration_fails_on_an_end_peaking_code(monkeypatch):
                         peaking_code=2: channel.Response(20.0, 1.5 * peaking_law(peaking_code)))
     with pytest.raises(CalibrationError, match="only end code 0"):
         channel.run_calibration("unused")
+
+
+def test_reset_code_from_the_sign_off_parameter(monkeypatch):
+    from tools.ormex import channel
+    monkeypatch.delenv("SIGNOFF_RCODE", raising=False)
+    assert channel.default_reset_code() == channel.NOMINAL_RESET_CODE
+    monkeypatch.setenv("SIGNOFF_RCODE", "7.0")
+    assert channel.default_reset_code() == 7
+    monkeypatch.setenv("SIGNOFF_RCODE", "0")
+    assert channel.default_reset_code() == 0
+
+
+@pytest.mark.parametrize("value", ["8", "-1", "2.5", "seven"])
+def test_reset_code_out_of_range_fails(monkeypatch, value):
+    from tools.ormex import channel
+    monkeypatch.setenv("SIGNOFF_RCODE", value)
+    with pytest.raises(ValueError):
+        channel.default_reset_code()

@@ -25,6 +25,17 @@ def supply():
     return float(value)
 
 
+def default_reset_code():
+    """The reset code that `signoff sim --at rcode=N` asks for, else the nominal one."""
+    value = os.environ.get("SIGNOFF_RCODE")
+    if value is None:
+        return NOMINAL_RESET_CODE
+    code = float(value)
+    if code != int(code) or not 0 <= code <= 7:
+        raise ValueError(f"SIGNOFF_RCODE = {value} is not a reset code from 0 to 7")
+    return int(code)
+
+
 def hit_source(name, hits):
     """Current source drawing each (time, charge in fC) out of `in`: 50 ns flat, 5 ns edges."""
     if not hits:
@@ -38,8 +49,9 @@ def hit_source(name, hits):
     return f"{name} in 0 pwl({' '.join(points)})"
 
 
-def deck(title, body, gain_code, reset_code=NOMINAL_RESET_CODE, inj_en=0, vinj_lo=1.2,
+def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=1.2,
          peaking_code=NOMINAL_PEAKING_CODE):
+    reset_code = default_reset_code() if reset_code is None else reset_code
     lines = [title]
     lines += spice.header_lines()
     lines += [
@@ -55,7 +67,7 @@ def deck(title, body, gain_code, reset_code=NOMINAL_RESET_CODE, inj_en=0, vinj_l
     return "\n".join(lines) + "\n"
 
 
-def hit_run(workdir, name, gain_code, hits, stop, reset_code=NOMINAL_RESET_CODE, nodes=("v(out)",),
+def hit_run(workdir, name, gain_code, hits, stop, reset_code=None, nodes=("v(out)",),
             peaking_code=NOMINAL_PEAKING_CODE):
     """Transient from the operating point with the given hits; returns time and one array per node."""
     body = [
@@ -70,7 +82,7 @@ def hit_run(workdir, name, gain_code, hits, stop, reset_code=NOMINAL_RESET_CODE,
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 
-def op_values(workdir, name, gain_code, quantities, reset_code=NOMINAL_RESET_CODE,
+def op_values(workdir, name, gain_code, quantities, reset_code=None,
               peaking_code=NOMINAL_PEAKING_CODE):
     """Operating-point values, {label: value}, of {label: ngspice expression}; fails on a missing one."""
     if not quantities:
@@ -97,7 +109,7 @@ class Calibration(NamedTuple):
     error_pct: float
 
 
-def response(workdir, gain_code, reset_code=NOMINAL_RESET_CODE, charge_fc=CAL_CHARGE_FC,
+def response(workdir, gain_code, reset_code=None, charge_fc=CAL_CHARGE_FC,
              peaking_code=NOMINAL_PEAKING_CODE):
     """Charge gain in mV/fC and peaking time in us, from the middle of the hit, of one known charge at 2 us."""
     name = f"hit_p{peaking_code}_g{gain_code}"
@@ -107,20 +119,20 @@ def response(workdir, gain_code, reset_code=NOMINAL_RESET_CODE, charge_fc=CAL_CH
     return Response(1e3 * height / charge_fc, 1e6 * (peaking - HIT_EDGE - HIT_WIDTH / 2))
 
 
-def gain_at(workdir, gain_code, reset_code=NOMINAL_RESET_CODE, charge_fc=CAL_CHARGE_FC,
+def gain_at(workdir, gain_code, reset_code=None, charge_fc=CAL_CHARGE_FC,
             peaking_code=NOMINAL_PEAKING_CODE):
     """Charge gain in mV/fC from one hit of known charge at 2 us."""
     return response(workdir, gain_code, reset_code, charge_fc, peaking_code).gain_mv_fc
 
 
-def cached_response(workdir, runs, peaking_code, gain_code, reset_code=NOMINAL_RESET_CODE):
+def cached_response(workdir, runs, peaking_code, gain_code, reset_code=None):
     """response() at the given codes, kept in runs[peaking_code, gain_code] and taken from there when present."""
     if (peaking_code, gain_code) not in runs:
         runs[peaking_code, gain_code] = response(workdir, gain_code, reset_code, peaking_code=peaking_code)
     return runs[peaking_code, gain_code]
 
 
-def run_calibration(workdir, reset_code=NOMINAL_RESET_CODE, runs=None):
+def run_calibration(workdir, reset_code=None, runs=None):
     """The trim: a known charge from the detector model sets the peaking code, then the gain code.
 
     The peaking code is picked at the nominal gain code, and that run is used
