@@ -44,6 +44,21 @@ def test_two_poles_placed_for_the_margin(pm_target):
     assert fc == pytest.approx(1.3e6, rel=0.01)
 
 
+def test_three_poles_past_180_give_a_negative_margin():
+    # 1e4 / (1 + jf/1e2)(1 + jf/1e5)^2 crosses near 2e5 Hz at -90 - 2 atan(2) = -216.9 deg
+    f = grid()
+    pm, fc = phase_margin(f, 1e4 / ((1 + 1j * f / 1e2) * (1 + 1j * f / 1e5) ** 2))
+    assert pm == pytest.approx(-36.9, abs=1.0)
+    assert fc == pytest.approx(2e5, rel=0.05)
+
+
+def test_a_phase_that_climbs_past_180_is_folded():
+    # the conjugate loop climbs to +216.9 deg at the same crossing, which is -143.1 deg: a +36.9 deg margin
+    f = grid()
+    pm, _ = phase_margin(f, np.conj(1e4 / ((1 + 1j * f / 1e2) * (1 + 1j * f / 1e5) ** 2)))
+    assert pm == pytest.approx(36.9, abs=1.0)
+
+
 def test_margin_fails_without_gain_at_low_frequency():
     with pytest.raises(LoopError, match="< 1 at the lowest"):
         phase_margin(grid(), 0.5 / (1 + 1j * grid() / 1e3))

@@ -58,7 +58,7 @@ def read_probe(vrun_path, irun_path):
 
 
 def phase_margin(f, T):
-    """(pm_deg, f_cross_hz): 180 + phase(T) where |T| first falls through 1.
+    """(pm_deg, f_cross_hz): 180 + phase(T) where |T| first falls through 1, folded into [-180, 180).
 
     The phase is unwrapped from the lowest frequency; magnitude and phase are
     interpolated linearly in log f between the two points around the crossing.
@@ -84,4 +84,7 @@ def phase_margin(f, T):
     lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1])
     s = lm[0] / (lm[0] - lm[1])  # fraction of the step where log|T| = 0
     f_cross = 10 ** (lf[0] + s * (lf[1] - lf[0]))
-    return float(180 + phase[k - 1] + s * (phase[k] - phase[k - 1])), float(f_cross)
+    # a phase that climbed past +180 is the same phase as one that fell past -180: fold the margin
+    margin = 180 + phase[k - 1] + s * (phase[k] - phase[k - 1])
+    margin = (margin + 180) % 360 - 180
+    return float(margin), float(f_cross)
