@@ -41,3 +41,31 @@ The injector's plate returns over more than 1 ms with no upper bound, so a secon
 ## The CSA cascode goes triode at ss_cold
 
 At ss_cold (1.62 V, 0 C) the core sits one follower Vsg (0.48 V) below `csa` at 0.51 V, while the fold sits at 0.48 V, so the NMOS cascode has 36 mV across it and the CSA's open-loop gain collapses. The gain at code 0 is then 15.3 mV/fC, and the calibration stops at an end code. This failure is open. It needs a lower fold or a higher core at low supply and is listed in signoff/pending.
+
+## The peaking code nearest the window's middle was an end code
+
+The first calibration measured the four peaking codes and picked the one nearest 1.0 us, failing on an end code. At ff_hot that was code 3 (0.963 us), although code 2 (about 0.87 us) was well inside the window, so the calibration failed on a channel that works. With two bits and an end code treated as a failure, only codes 1 and 2 can be used, so the calibration now picks whichever of those two is nearer 1.0 us and fails only when neither lies inside 0.8 to 1.25 us. The steps are 25, 20 and 16.7 % (the middle step sets the coverage), and every corner and crossing lands at least 3 % inside the window at code 1 or 2 (doc/gain-budget.md, trim bench and shaper block bench).
+
+## Peaking switches too resistive at ss_cold
+
+Rd switches of 54 to 60 um gave an on-resistance of 0.90 % of the Rd chain each at ss_cold (1.8 % for the two in series), above the 1 % a chain that the switches may take. They are now 120/0.35 um lvt PMOS in their own wells, 0.50 % at ss_cold, 0.26 % at ss 1.62 V 70 C and 0.13 % at tt with res and cap high (benches/blocks/peaking_select.sp).
+
+## Gain trim could not reach the cap corners with 2 % steps
+
+With units of about 2 % of Cf, ff_hot calibrated to code 14 and the MIM law put the crossings at codes 0 and 15, which the calibration treats as failures. The units are now one 21st of the Cd cell (6, 12, 24 and 48 fF), a step of 4.8 % of Cf at code 0, 3.4 % at code 8 and 2.9 % at code 14, so the whole spread fits between codes 2 and 13 (doc/gain-budget.md).
+
+## Peaking select bench read the wrong node
+
+The first peaking-select block bench measured `v(x)` at the wrong node name and summed three halves of Mpz where there are two. Both were corrected before its figures were used.
+
+## Layout: resistor implant narrower than its rule
+
+A res_high_po of w = 0.69 um drawn with a fixed implant margin failed KLayout's rpm.1a (the implant narrower than 1.27 um). The margin is now the larger of 0.2 um and (1.27 um - w) / 2.
+
+## Layout: vias under the MIM
+
+A wider PMOS row put via2 drops under the compensation MIM, and Magic reported capm.8-via2.4. The MIM is now placed clear of every drop, and its plate is part of the script's own check that no two nets touch.
+
+## Layout: short gates
+
+A single finger at L = 0.15 um gave two overlapping drops, which the layout script's own check reported, and then Magic's licon.1 (poly contact width), because the li strap clipped the contact. Short rows take their drops from the far ends, and the poly and li straps are widened for gates under 0.4 um.
