@@ -1,9 +1,10 @@
 """Linearity bench: hits of 1 to 20 fC at the calibrated code and at codes 0 and 15, INL of a least-squares line.
 
-Beside the INL it prints the headroom margins at 20 fC (R1, R5), from the extremes of the largest
-hit and the saturation voltages at the operating point: the CSA's at `csa` (its follower source
-xm8 from vdd) and at the core (the cascoded load xm5 and xm6 from vdd), and the shaper's at `out`
-(its output sink xm6 to vss). A margin is in mV; a negative one means that device left saturation.
+Beside the INL it prints the headroom of every device in the CSA's signal path, Vds - Vdsat in mV
+(Vsd for a PMOS) at rest before the first hit and at the worst instant of the 20 fC hit, with the
+saturation voltage of the operating point, and the least of them all (R1, R5, R10, R16). It also
+prints the shaper's margin at `out` (its output sink xm6 to vss). A negative margin means that
+device left saturation.
 """
 
 import sys
@@ -13,12 +14,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools.ormex import channel, headroom, linearity, pulse
 
-VDSAT = {
-    "csa_source": "@m.xch.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
-    "core_load": "@m.xch.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
-    "core_cascode": "@m.xch.xcsa.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
-    "out_sink": "@m.xch.xamp.xm6.msky130_fd_pr__nfet_01v8[vdsat]",
+# csa signal path: drain, source (node or rail), polarity, model
+CSA_DEVICES = {
+    "xm1": ("fold", "vdd", "p", "pfet_01v8_lvt"),
+    "xm2": ("fold", "sink", "n", "nfet_01v8"),
+    "xm3": ("core", "fold", "n", "nfet_01v8"),
+    "xm5": ("ld", "vdd", "p", "pfet_01v8_lvt"),
+    "xm6": ("core", "ld", "p", "pfet_01v8_lvt"),
+    "xm9": ("shift", "vdd", "p", "pfet_01v8_lvt"),
+    "xm10": ("fg", "shift", "p", "pfet_01v8_lvt"),
+    "xm11": ("fg", "vss", "n", "nfet_01v8"),
+    "xm7": ("vss", "csa", "p", "pfet_01v8_lvt"),
+    "xm8": ("csa", "vdd", "p", "pfet_01v8_lvt"),
 }
+CSA_NODES = ("fold", "sink", "core", "ld", "shift", "fg")
+
+VDSAT = {name: f"@m.xch.xcsa.{name}.msky130_fd_pr__{model}[vdsat]"
+         for name, (_, _, _, model) in CSA_DEVICES.items()}
+VDSAT["out_sink"] = "@m.xch.xamp.xm6.msky130_fd_pr__nfet_01v8[vdsat]"
 
 CHARGES_FC = (1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
 SPACING = 30e-6
@@ -32,23 +45,33 @@ hits = [(FIRST + index * SPACING, charge) for index, charge in enumerate(CHARGES
 stop = FIRST + len(hits) * SPACING
 vdd = channel.supply()
 results = {}
+margins = {}
+nodes = ("v(out)", "v(xch.csa)") + tuple(f"v(xch.xcsa.{node})" for node in CSA_NODES)
 for gain_code, tag in ((code, "cal"), (0, "code0"), (15, "code15")):
-    t, (out, csa, core) = channel.hit_run(work, f"linearity{gain_code}", gain_code, hits, stop,
-                                          nodes=("v(out)", "v(xch.csa)", "v(xch.xcsa.core)"))
+    t, waves = channel.hit_run(work, f"linearity{gain_code}", gain_code, hits, stop, nodes=nodes)
+    out = waves[0]
     peaks = [pulse.peak_height(t, out, time, 10e-6)[0] for time, _ in hits]
     results[gain_code] = linearity.inl_pct(CHARGES_FC, peaks)
     print(f"inl_pct_{tag} = {results[gain_code]:.4f}")
 
-    # headroom at 20 fC: the extremes of the largest hit against the saturation voltages
+    # headroom at rest and at 20 fC against the operating point's saturation voltages
+    trace = dict(zip(("out", "csa") + CSA_NODES, waves))
+    rails = {"vdd": vdd, "vss": 0.0}
     last = hits[-1][0]
-    window = (t >= last) & (t <= last + 10e-6)
+    windows = {"rest": (t >= FIRST - 1e-6) & (t < FIRST), "q20": (t >= last) & (t <= last + 10e-6)}
     sat = channel.op_values(work, f"vdsat{gain_code}", gain_code, VDSAT)
-    csa_margin = headroom.upper_margin(csa[window], vdd, [sat["csa_source"]])
-    core_margin = headroom.upper_margin(core[window], vdd, [sat["core_load"], sat["core_cascode"]])
-    out_margin = headroom.lower_margin(out[window], 0.0, [sat["out_sink"]])
-    print(f"csa_margin_mv_{tag} = {1e3 * csa_margin:.1f}")
-    print(f"core_margin_mv_{tag} = {1e3 * core_margin:.1f}")
+    for name, (drain, source, polarity, _) in CSA_DEVICES.items():
+        for when, window in windows.items():
+            ends = [trace[node][window] if node in trace else rails[node] for node in (drain, source)]
+            margin = headroom.saturation_margin(*ends, sat[name], polarity)
+            margins[(name, when, tag)] = margin
+            print(f"headroom_{name}_{when}_mv_{tag} = {1e3 * margin:.1f}")
+    out_margin = headroom.lower_margin(out[windows["q20"]], 0.0, [sat["out_sink"]])
     print(f"out_margin_mv_{tag} = {1e3 * out_margin:.1f}")
+
+(name, when, tag), least_margin = headroom.least(margins)
+print(f"headroom least: {name} {when} {tag}")
+print(f"headroom_least_mv = {1e3 * least_margin:.1f}")
 
 worst_code, worst_inl = linearity.worst(results, key=abs)
 print(f"worst_code = {worst_code}")

@@ -23,8 +23,8 @@ rr1 r1s r1 1k
 rr0 r0s r0 1k
 
 * the channel's own loops, each cut by a probe
-xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
-xcsa in csa_drv vdd 0 vbp vcp vcn vbn ormex_csa
+xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa_drv vdd 0 vbp vcp vcn vbn vbf ormex_csa
 vcsa csa csa_drv dc 0 ac 0
 icsa 0 csa_drv dc 0 ac 0
 xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset

@@ -1,4 +1,4 @@
-.subckt ormex_bias vdd vss iref vbp vcp vcn vbn vbs vref irst
+.subckt ormex_bias vdd vss iref vbp vcp vcn vbn vbs vref irst vbf
 
 * reference diode: one finger of the csa input device at its density
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input finger, 1 ua/um at 10 ua
@@ -21,25 +21,34 @@ xmbs vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 xmpn1 pn1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of iref
 xmpn2 vbnd iref pn1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of iref
-xmbn vbnd vbnd sbn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the fold sink
+xmbn vbnd vbnd sbn vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the fold sink
 xrbn sbn vss vss sky130_fd_pr__res_high_po w=2 l=245 $ 62 x the sink's degeneration
 * vbn filter: the sink copies its leg 62 times over, noise too; gates only, so no drop
 xrfbn vbnd vbn vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
 xcfbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf, 4 khz corner, far below the pulse band
+
+* vbf: low-density diode for the csa's follower source and level shift, fed by a copy of the sink leg
+xmfn vbfd vbnd sfn vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the sink diode, 5 ua
+xrfn sfn vss vss sky130_fd_pr__res_high_po w=2 l=245 $ as xrbn
+xmbf vbfd vbfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.25 ua/um, a quarter of the reference density
+* vbf filter, as vbp; gates only
+xrfbf vbfd vbf vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
+xcfbf vdd vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf, 4 khz corner
+cwbf vbf vss 20f $ est. wire
 
 * 2.5 ua legs: four reference fingers in series
 xmpc1 pc1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
 xmpc2 pc2 iref pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
 xmpc3 pc3 iref pc2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
 xmpc4 vcnd iref pc3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
-xmcn vcnd vcnd scn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode at the csa's density
+xmcn vcnd vcnd scn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at the csa's density
 xrcn scn vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kohm sets the fold node near 0.5 v
 * vcn filter: the fold node is high-impedance, so the cascode passes its gate noise to the core; gates only
 xrfcn vcnd vcn vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
 xcfcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf, 4 khz corner
 
-xrcp vdd scp vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, room for the load source
-xmcp vcpd vcpd scp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load cascode at its density
+xrcp vdd scp vss sky130_fd_pr__res_high_po w=0.35 l=158 $ 158 kohm, room for the load source
+xmcp vcpd vcpd scp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ load cascode at its density
 xmnc1 vcpd vbs nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the 5 ua diode
 xmnc2 nc1 vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the 5 ua diode
 * vcp filter, as vcn; gates only

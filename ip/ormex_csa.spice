@@ -1,26 +1,38 @@
-.subckt ormex_csa in csa vdd vss vbp vcp vcn vbn
+.subckt ormex_csa in csa vdd vss vbp vcp vcn vbn vbf
 
 * input device, lvt: its 1/f is five times lower and its vsg leaves csa headroom
 xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.54 ps=267.54 $ 250 um2, cgs near cdet/4 for the enc
 
 * fold sink, degenerated
-xm2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=124 l=4 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56 $ 62 bias fingers (the bias legs run 11% light), 275 ua in strong inversion
+xm2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=62 ad=26.97 as=27.84 pd=203.98 ps=210.56 $ 62 bias fingers (the bias legs run 11% light), 275 ua; 3 um fingers keep vdsat low at ff
 xrs sink vss vss sky130_fd_pr__res_high_po w=2 l=2.74 $ bias leg's resistor / 62, 0.18 v drop cuts the sink's noise current
 
 * cascode and cascoded load, 25 ua
-xm3 core vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten bias cascodes
+xm3 core vcn fold vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ ten bias cascodes; low vdsat, the core is lowest at ss
 xm5 ld vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 2.5 reference fingers
-xm6 core vcp ld vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten bias cascodes
+xm6 core vcp ld vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ ten bias cascodes; low vdsat leaves the core its 20 fc swing at ff
 
 * compensation at the core output
 xcc core vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, loop crossover near 5 mhz
 
+* level shift: xrsh carries what xm9 gives beyond xm11's sink, so fg + vsg(xm10) sits a fixed drop
+* above the core; xm10 runs at xm7's density, so csa - core is that drop at every corner
+xm9 shift vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low density, sits near csa; few ua, so its ro barely loads the core
+xrsh shift core vss sky130_fd_pr__res_high_po w=0.35 l=220 $ 220 kohm at the 1.4 ua left after xm11
+xcsh shift core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf bypass, keeps the shift's pole off the loop
+xm10 fg fg shift shift sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm7's density at xm11's current, own well as xm7
+xm11 fg nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low density, fg is low at ss
+xm12 nd vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.2 ua
+xm13 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm11
+
 * follower, own well, 25 ua
-xm7 vss core csa csa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low vsg keeps the core output above the fold
-xm8 csa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 2.5 reference fingers
+xm7 vss fg csa csa sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 1 um: little dibl, so xm10 tracks it with a volt less across it
+xm8 csa vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ low density: small vdsat leaves csa its 20 fc swing at ff
 
 cwin in vss 50f $ est. wire
 cwfold fold vss 30f $ est. wire
 cwcore core vss 20f $ est. wire
+cwshift shift vss 30f $ est. wire
+cwfg fg vss 10f $ est. wire
 cwcsa csa vss 30f $ est. wire
 .ends ormex_csa

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.ormex.headroom import HeadroomError, lower_margin, upper_margin
+from tools.ormex.headroom import HeadroomError, least, lower_margin, saturation_margin, upper_margin
 
 PULSE = 1.2 + 0.3 * np.sin(np.linspace(0, np.pi, 101))   # 1.2 V rising to 1.5 V
 
@@ -39,3 +39,51 @@ def test_bad_input_fails(v, vdsat, message):
         upper_margin(v, 1.8, vdsat)
     with pytest.raises(HeadroomError, match=message):
         lower_margin(v, 0.0, vdsat)
+
+
+def test_nmos_margin_at_the_lowest_drain():
+    drain = 0.9 - 0.3 * np.sin(np.linspace(0, np.pi, 101))     # 0.9 V dipping to 0.6 V
+    assert saturation_margin(drain, 0.2, 0.15, "n") == pytest.approx(0.25, abs=1e-9)
+
+
+def test_pmos_margin_is_source_minus_drain():
+    # a pmos load from 1.8 V with PULSE on its drain: 1.8 - 1.5 - 0.1
+    assert saturation_margin(PULSE, 1.8, 0.1, "p") == pytest.approx(0.2, abs=1e-9)
+    # the wrong polarity reads the pmos's vds with its sign swapped, far below zero
+    assert saturation_margin(PULSE, 1.8, 0.1, "n") == pytest.approx(-0.7, abs=1e-9)
+
+
+def test_margin_follows_both_waveforms():
+    source = np.linspace(1.0, 1.2, 101)
+    drain = source + 0.3
+    drain[70] = source[70] + 0.1                                  # the one sample where vds dips
+    assert saturation_margin(drain, source, 0.05, "n") == pytest.approx(0.05, abs=1e-9)
+    assert saturation_margin(drain[::-1], source[::-1], 0.05, "n") == pytest.approx(0.05, abs=1e-9)
+
+
+def test_least_picks_the_smallest_in_either_order():
+    assert least({"xm3": 0.04, "xm5": 0.09}) == ("xm3", 0.04)
+    assert least({"xm5": 0.09, "xm3": 0.04}) == ("xm3", 0.04)
+    assert least({"xm3": -0.01, "xm5": 0.02}) == ("xm3", -0.01)
+
+
+@pytest.mark.parametrize("drain, source, vdsat, polarity, message", [
+    (np.array([]), 0.0, 0.1, "n", "non-empty"),
+    (np.array([1.0, np.nan]), 0.0, 0.1, "n", "finite"),
+    (np.ones(3), np.ones(4), 0.1, "n", "differ in length"),
+    (np.ones((2, 2)), 0.0, 0.1, "n", "1-D"),
+    (np.ones(3), 0.0, 0.0, "n", "positive"),
+    (np.ones(3), 0.0, -0.1, "p", "positive"),
+    (np.ones(3), 0.0, np.nan, "n", "positive"),
+    (np.ones(3), 0.0, 0.1, "pmos", "polarity"),
+])
+def test_bad_device_input_fails(drain, source, vdsat, polarity, message):
+    with pytest.raises(HeadroomError, match=message):
+        saturation_margin(drain, source, vdsat, polarity)
+
+
+def test_least_of_nothing_or_nan_fails():
+    with pytest.raises(HeadroomError, match="no margins"):
+        least({})
+    with pytest.raises(HeadroomError, match="not a finite"):
+        least({"xm3": 0.04, "xm5": float("nan")})

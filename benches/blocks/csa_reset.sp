@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 iref iref 0 10u
 rref iref 0 10meg
 
-xbias vddb 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
-xcsa in csa vddc 0 vbp vcp vcn vbn ormex_csa
+xbias vddb 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa vddc 0 vbp vcp vcn vbn vbf ormex_csa
 xrst in csa vg vddr 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xdet in 0 ormex_detector
 
@@ -40,13 +40,15 @@ ihit in 0 pwl(0 0 2u 0 2.005u 0.1818u 2.055u 0.1818u 2.06u 0 40u 0 40.005u 0.363
 
 .control
 set num_threads=1
-save vdd in csa vg vref x xcsa.fold xcsa.core xrst.vrep i(vddc) i(vddr) i(vddb) @m.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vdd in csa vg vref x xcsa.fold xcsa.core xcsa.fg xcsa.shift xrst.vrep i(vddc) i(vddr) i(vddb) @m.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 let vdsat8 = @m.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm1_ms = 1e3*@m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let id1_ua = -1e6*@m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 let fold_v = v(xcsa.fold)
 let core_v = v(xcsa.core)
+let level_shift_v = v(csa) - v(xcsa.core)
+let fg_v = v(xcsa.fg)
 let irst_na = 1e9*@m.xrst.xmi.msky130_fd_pr__nfet_01v8[id]
 let vrep_v = v(xrst.vrep)
 echo "vdsat_follower_source = $&vdsat8"
@@ -54,6 +56,8 @@ echo "gm_input_ms = $&gm1_ms"
 echo "id_input_ua = $&id1_ua"
 echo "fold_v = $&fold_v"
 echo "core_v = $&core_v"
+echo "level_shift_v = $&level_shift_v"
+echo "fg_v = $&fg_v"
 echo "irst_na = $&irst_na"
 echo "vrep_v = $&vrep_v"
 set vdsat8 = "$&vdsat8"

@@ -5,8 +5,8 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 iref iref 0 10u
 rref iref 0 10meg
 
-xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
-xcsa in csa vdd 0 vbp vcp vcn vbn ormex_csa
+xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa vdd 0 vbp vcp vcn vbn vbf ormex_csa
 xrst in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xdet in 0 ormex_detector
 
