@@ -23,6 +23,8 @@ Tests: `cd /work/main && python3 -m pytest -q tests` (`python3 -m` puts the root
 | noise | `device_shares(summary)` | `{device path: % of output noise power}` from a .noise summary's `print all` figures |
 | headroom | `upper_margin(v, rail, vdsat)` | rail - sum(vdsat) - max(v), V; negative once a device left saturation |
 | headroom | `lower_margin(v, rail, vdsat)` | min(v) - sum(vdsat) - rail, V |
+| headroom | `saturation_margin(drain, source, vdsat, polarity)` | least Vds - Vdsat over the samples (Vsd for `"p"`), V; either end may be a constant rail |
+| headroom | `least(margins)` | `(key, margin)` of the smallest of `{key: margin}` |
 | timing | `settle_time(t, v, reference, tolerance, start, stop)` | time after `start` from which v stays within the band up to `stop`; None if it never does |
 | timing | `decay_time(t, v, t_step, stop)` | time for a step's excess to fall to 1/e of its peak (tau_f) |
 | channel | `deck`, `hit_run`, `op_values`, `gain_at`, `run_calibration` | channel decks on the sign-off header: hits from the detector model, codes, the calibration |
