@@ -18,11 +18,11 @@ xcc core vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, loop crossover nea
 * level shift: xrsh carries what xm9 gives beyond xm11's sink, so fg + vsg(xm10) sits a fixed drop
 * above the core; xm10 runs at xm7's density, so csa - core is that drop at every corner
 xm9 shift vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low density, sits near csa; few ua, so its ro barely loads the core
-xrsh shift core vss sky130_fd_pr__res_high_po w=0.35 l=220 $ 220 kohm at the 1.4 ua left after xm11
+xrsh shift core vss sky130_fd_pr__res_high_po w=0.35 l=153 $ 153 kohm at the 1.9 ua left after xm11
 xcsh shift core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf bypass, keeps the shift's pole off the loop
-xm10 fg fg shift shift sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm7's density at xm11's current, own well as xm7
+xm10 fg fg shift shift sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ xm7's density at xm11's current, own well as xm7
 xm11 fg nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large and weak: its noise, 1/f above all, reaches the core through xrsh
-xm12 nd vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.2 ua
+xm12 nd vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.8 ua: xm11's noise goes as its current
 xm13 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm11
 
 * follower, own well, 25 ua
