@@ -22,8 +22,8 @@ xrsh shift core vss sky130_fd_pr__res_high_po w=0.35 l=153 $ 153 kohm at the 1.9
 xcsh shift core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf bypass, keeps the shift's pole off the loop
 xm10 fg fg shift shift sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ xm7's density at xm11's current, own well as xm7
 xcfg fg shift sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf bypass: xm11's noise current would otherwise act on fg through 1/gm of xm10
-xm11 fg nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large and weak: its noise, 1/f above all, reaches the core through xrsh
-xm12 nd vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.8 ua: xm11's noise goes as its current
+xm11 fg nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large and weak: its noise reaches the core
+xm12 nd vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.8 ua
 xm13 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm11
 
 * follower, own well, 25 ua
