@@ -27,8 +27,8 @@ rp1 p1s p1 1k
 rp0 p0s p0 1k
 
 * the channel's own loops, each cut by a probe
-xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
-xcsa in csa_drv vdd 0 vbp vcp vcn vbn ormex_csa
+xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa_drv vdd 0 vbp vcp vcn vbn vbf ormex_csa
 vcsa csa csa_drv dc 0 ac 0
 icsa 0 csa_drv dc 0 ac 0
 * the reset's own copy with its vg buffer's feedback gate brought out as vgfb (benches/stability.py)
