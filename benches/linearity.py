@@ -7,31 +7,40 @@ prints the shaper's margin at `out` (its output sink xm6 to vss). A negative mar
 device left saturation.
 """
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.ormex import channel, headroom, linearity, pulse
+from tools.ormex import channel, headroom, linearity, netlist, pulse
 
-# csa signal path: drain, source (node or rail), polarity, model
+# csa signal path: drain, source (node or rail), polarity, model, gate
 CSA_DEVICES = {
-    "xm1": ("fold", "vdd", "p", "pfet_01v8_lvt"),
-    "xm2": ("fold", "sink", "n", "nfet_01v8"),
-    "xm3": ("core", "fold", "n", "nfet_01v8"),
-    "xm5": ("ld", "vdd", "p", "pfet_01v8_lvt"),
-    "xm6": ("core", "ld", "p", "pfet_01v8_lvt"),
-    "xm9": ("shift", "vdd", "p", "pfet_01v8_lvt"),
-    "xm10": ("fg", "shift", "p", "pfet_01v8_lvt"),
-    "xm11": ("fg", "vss", "n", "nfet_01v8"),
-    "xm7": ("vss", "csa", "p", "pfet_01v8_lvt"),
-    "xm8": ("csa", "vdd", "p", "pfet_01v8_lvt"),
+    "xm1": ("fold", "vdd", "p", "pfet_01v8_lvt", "in"),
+    "xm2": ("fold", "sink", "n", "nfet_01v8", "vbn"),
+    "xm3": ("core", "fold", "n", "nfet_01v8", "vcn"),
+    "xm5": ("ld", "vdd", "p", "pfet_01v8_lvt", "vbp"),
+    "xm6": ("core", "ld", "p", "pfet_01v8_lvt", "vcp"),
+    "xm9": ("shift", "vdd", "p", "pfet_01v8_lvt", "vbf"),
+    "xm10": ("fg", "shift", "p", "pfet_01v8_lvt", "fg"),
+    "xm11": ("fg", "vss", "n", "nfet_01v8", "nd"),
+    "xm7": ("vss", "csa", "p", "pfet_01v8_lvt", "fg"),
+    "xm8": ("csa", "vdd", "p", "pfet_01v8_lvt", "vbf"),
 }
 CSA_NODES = ("fold", "sink", "core", "ld", "shift", "fg")
 
-VDSAT = {name: f"@m.xch.xcsa.{name}.msky130_fd_pr__{model}[vdsat]"
-         for name, (_, _, _, model) in CSA_DEVICES.items()}
-VDSAT["out_sink"] = "@m.xch.xamp.xm6.msky130_fd_pr__nfet_01v8[vdsat]"
+
+def saturation_voltages():
+    """ngspice names of each device's vdsat; a drawn core's fingers are found by their terminals."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = {}
+    for name, (drain, source, _, model, gate) in CSA_DEVICES.items():
+        device = netlist.find_mos(text, "ormex_csa", f"sky130_fd_pr__{model}", gate, drain, source)
+        found[name] = f"@m.xch.xcsa.{device}.msky130_fd_pr__{model}[vdsat]"
+    found["out_sink"] = "@m.xch.xamp.xm6.msky130_fd_pr__nfet_01v8[vdsat]"
+    return found
+
 
 CHARGES_FC = (1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
 SPACING = 30e-6
@@ -62,8 +71,8 @@ for gain_code, tag in ((code, "cal"), (0, "code0"), (15, "code15")):
     rails = {"vdd": vdd, "vss": 0.0}
     last = hits[-1][0]
     windows = {"rest": (t >= FIRST - 1e-6) & (t < FIRST), "q20": (t >= last) & (t <= last + 10e-6)}
-    sat = channel.op_values(work, f"vdsat{gain_code}", gain_code, VDSAT, peaking_code=cal.peaking_code)
-    for name, (drain, source, polarity, _) in CSA_DEVICES.items():
+    sat = channel.op_values(work, f"vdsat{gain_code}", gain_code, saturation_voltages(), peaking_code=cal.peaking_code)
+    for name, (drain, source, polarity, _, _) in CSA_DEVICES.items():
         for when, window in windows.items():
             ends = [trace[node][window] if node in trace else rails[node] for node in (drain, source)]
             margin = headroom.saturation_margin(*ends, sat[name], polarity)

@@ -1,0 +1,55 @@
+import pytest
+
+from tools.ormex.netlist import NetlistError, cell_lines, find_mos
+
+SCHEMATIC = """\
+.subckt ormex_csa in csa vdd vss vbn
+xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 $ input
+xm2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=62
+.ends ormex_csa
+"""
+
+EXTRACTED = """\
+* ormex_csa, extracted by Magic
+.subckt ormex_csa in csa vdd vss vbn
+X0 sink vbn fold vss sky130_fd_pr__nfet_01v8 ad=0.45 pd=2.45 as=0.45 ps=2.45 w=3 l=4
+X1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.25 pd=10.45
++ as=2.25 ps=10.45 w=10 l=1
+X2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=3 l=4
+X19 fold fold fold vss sky130_fd_pr__nfet_01v8 w=3 l=4
+C0 fold vss 1.2e-15
+.ends
+"""
+
+
+def test_schematic_device_by_its_terminals():
+    assert find_mos(SCHEMATIC, "ormex_csa", "sky130_fd_pr__nfet_01v8", "vbn", "fold", "sink") == "xm2"
+    assert find_mos(SCHEMATIC, "ormex_csa", "sky130_fd_pr__pfet_01v8_lvt", "in", "fold", "vdd") == "xm1"
+
+
+def test_extracted_finger_with_drain_and_source_swapped():
+    # X0 has sink as its drain; the first finger found is returned, the dummy X19 is not a match
+    assert find_mos(EXTRACTED, "ormex_csa", "sky130_fd_pr__nfet_01v8", "vbn", "fold", "sink") == "x0"
+    assert find_mos(EXTRACTED, "ORMEX_CSA", "sky130_fd_pr__nfet_01v8", "vbn", "sink", "fold") == "x0"
+
+
+def test_continuation_lines_are_joined():
+    assert find_mos(EXTRACTED, "ormex_csa", "sky130_fd_pr__pfet_01v8_lvt", "in", "vdd", "fold") == "x1"
+    assert cell_lines(EXTRACTED, "ormex_csa")[1].endswith("w=10 l=1")
+
+
+@pytest.mark.parametrize("cell, model, gate, message", [
+    ("ormex_bias", "sky130_fd_pr__nfet_01v8", "vbn", "no .subckt"),
+    ("ormex_csa", "sky130_fd_pr__nfet_01v8", "vcn", "no sky130_fd_pr__nfet_01v8"),
+    ("ormex_csa", "sky130_fd_pr__pfet_01v8", "vbn", "no sky130_fd_pr__pfet_01v8"),
+])
+def test_missing_device_fails(cell, model, gate, message):
+    with pytest.raises(NetlistError, match=message):
+        find_mos(EXTRACTED, cell, model, gate, "fold", "sink")
+
+
+def test_unequal_matches_fail():
+    text = EXTRACTED.replace("X2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=3 l=4",
+                             "X2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=3 l=2")
+    with pytest.raises(NetlistError, match="unequal length"):
+        find_mos(text, "ormex_csa", "sky130_fd_pr__nfet_01v8", "vbn", "fold", "sink")
