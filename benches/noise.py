@@ -4,9 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from tools.ormex import channel, noise, pulse, spice, timing, wrdata
+from tools.ormex import channel, netlist, noise, pulse, spice, timing, wrdata
 
 SHARE_FLOOR_PCT = 1.0
 MF = r"^xch\.xreset\.xmf\w*$"
@@ -116,7 +117,15 @@ total_full = noise.raised_total(total_full, noise.white_parts(figures, MPZ).valu
 print(f"enc_full_shot_e = {noise.enc_electrons(total_full, gain):.2f}")
 
 # each device's share of the output noise power (R9), the largest first
-shares = noise.device_shares(figures)
+# a drawn core's fingers are added up under their schematic devices
+owners = netlist.finger_owners(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                               (ROOT / "ip" / "ormex_csa.spice").read_text(), "ormex_csa")
+shares = {}
+for device, share in noise.device_shares(figures).items():
+    path, _, name = device.rpartition(".")
+    if path == "xch.xcsa" and name in owners:
+        device = f"{path}.{owners[name]}"
+    shares[device] = shares.get(device, 0.0) + share
 for device, share in sorted(shares.items(), key=lambda item: -item[1]):
     if share >= SHARE_FLOOR_PCT:
         label = device.removeprefix("xch.").replace(".", "_")

@@ -1,11 +1,12 @@
 import pytest
 
-from tools.ormex.netlist import NetlistError, cell_lines, find_mos
+from tools.ormex.netlist import NetlistError, cell_lines, find_mos, finger_owners
 
 SCHEMATIC = """\
 .subckt ormex_csa in csa vdd vss vbn
 xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 $ input
 xm2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=62
+xrs sink vss vss sky130_fd_pr__res_high_po w=2 l=2.74
 .ends ormex_csa
 """
 
@@ -17,6 +18,8 @@ X1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.25 pd=10.45
 + as=2.25 ps=10.45 w=10 l=1
 X2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=3 l=4
 X19 fold fold fold vss sky130_fd_pr__nfet_01v8 w=3 l=4
+X20 vss sink vss sky130_fd_pr__res_high_po w=2 l=2.74
+X21 sink a vss sky130_fd_pr__res_high_po w=2 l=1
 C0 fold vss 1.2e-15
 .ends
 """
@@ -53,3 +56,14 @@ def test_unequal_matches_fail():
                              "X2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=3 l=2")
     with pytest.raises(NetlistError, match="unequal length"):
         find_mos(text, "ormex_csa", "sky130_fd_pr__nfet_01v8", "vbn", "fold", "sink")
+
+
+def test_fingers_fold_into_their_schematic_devices():
+    owners = finger_owners(EXTRACTED, SCHEMATIC, "ormex_csa")
+    assert owners == {"x0": "xm2", "x1": "xm1", "x2": "xm2", "x19": "unmatched", "x20": "xrs", "x21": "unmatched"}
+
+
+def test_schematic_devices_that_cannot_be_told_apart_fail():
+    twin = SCHEMATIC.replace(".ends", "xm4 sink vbn fold vss sky130_fd_pr__nfet_01v8 w=2 l=4\n.ends")
+    with pytest.raises(NetlistError, match="share model and terminals"):
+        finger_owners(EXTRACTED, twin, "ormex_csa")

@@ -51,3 +51,28 @@ def find_mos(text, cell, model, gate, drain, source):
     if len({length for _, length in matches}) > 1:
         raise NetlistError(f"devices of unequal length match {model} {gate} {drain} {source} in {cell}")
     return matches[0][0]
+
+
+def _device_keys(lines):
+    """(model, gate, {drain, source}) of each MOS and (model, "", {ends}) of each kit resistor"""
+    keys = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0].startswith("x") and "fet" in words[5]:
+            d, g, s, _, model = words[1:6]
+            keys[words[0]] = (model, g, frozenset((d, s)))
+        elif len(words) >= 5 and words[0].startswith("x") and "__res_" in words[4]:
+            a, b, _, model = words[1:5]
+            keys[words[0]] = (model, "", frozenset((a, b)))
+    return keys
+
+
+def finger_owners(text, schematic, cell):
+    """{device in text: its device in the schematic} for every MOS and kit resistor of cell, matched by
+    model and terminals; a device with no match (a shorted dummy, a resistor segment) maps to "unmatched"."""
+    owners = {}
+    for key, name in ((key, name) for name, key in _device_keys(cell_lines(schematic, cell)).items()):
+        if key in owners:
+            raise NetlistError(f"schematic devices {owners[key]} and {name} of {cell} share model and terminals")
+        owners[key] = name
+    return {name: owners.get(key, "unmatched") for name, key in _device_keys(cell_lines(text, cell)).items()}
