@@ -30,9 +30,4 @@ xm13 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8
 xm7 vss fg csa csa sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 1 um: little dibl, so xm10 tracks it with a volt less across it
 xm8 csa vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ low density: small vdsat leaves csa its 20 fc swing at ff
 
-cwfold fold vss 30f $ est. wire
-cwcore core vss 20f $ est. wire
-cwshift shift vss 30f $ est. wire
-cwfg fg vss 10f $ est. wire
-cwcsa csa vss 30f $ est. wire
 .ends ormex_csa
