@@ -8,19 +8,27 @@ import sys
 
 import klayout.db as db
 
-# devices: name, model, w (um, total), l, fingers, nets
+# devices: name, model, w (um, total), l, fingers (segments of a resistor), nets
 # nets are d g s b for a mos, plus minus body for a resistor, top bottom for a mim
-PORTS = "in csa vdd vss vbp vcp vcn vbn".split()
+PORTS = "in csa vdd vss vbp vcp vcn vbn vbf".split()
 DEVICES = [
     ("xm1", "pfet_01v8_lvt", 250, 1, 25, "fold in vdd vdd"),
-    ("xm2", "nfet_01v8", 124, 4, 62, "fold vbn sink vss"),
-    ("xm3", "nfet_01v8", 10, 0.5, 2, "core vcn fold vss"),
+    ("xm2", "nfet_01v8", 186, 4, 62, "fold vbn sink vss"),
+    ("xm3", "nfet_01v8", 40, 0.5, 4, "core vcn fold vss"),
     ("xm5", "pfet_01v8_lvt", 25, 1, 5, "ld vbp vdd vdd"),
-    ("xm6", "pfet_01v8_lvt", 20, 0.5, 4, "core vcp ld vdd"),
-    ("xm7", "pfet_01v8_lvt", 40, 0.35, 4, "vss core csa csa"),
-    ("xm8", "pfet_01v8_lvt", 25, 1, 5, "csa vbp vdd vdd"),
+    ("xm6", "pfet_01v8_lvt", 160, 0.5, 16, "core vcp ld vdd"),
+    ("xm7", "pfet_01v8_lvt", 40, 1, 4, "vss fg csa csa"),
+    ("xm8", "pfet_01v8_lvt", 100, 1, 10, "csa vbf vdd vdd"),
+    ("xm9", "pfet_01v8_lvt", 12, 1, 2, "shift vbf vdd vdd"),
+    ("xm10", "pfet_01v8_lvt", 1.4, 1, 1, "fg fg shift shift"),
+    ("xm11", "nfet_01v8", 4, 16, 1, "fg nd vss vss"),
+    ("xm12", "pfet_01v8_lvt", 2, 1, 1, "nd vbf vdd vdd"),
+    ("xm13", "nfet_01v8", 4, 16, 1, "nd nd vss vss"),
     ("xrs", "res_high_po", 2, 2.74, 1, "sink vss vss"),
+    ("xrsh", "res_high_po", 0.35, 153, 7, "shift core vss"),
     ("xcc", "cap_mim_m3_1", 31.5, 31.5, 1, "core vss"),
+    ("xcsh", "cap_mim_m3_1", 22.4, 22.4, 1, "shift core"),
+    ("xcfg", "cap_mim_m3_1", 15.8, 15.8, 1, "fg shift"),
 ]
 DEV = {name: (model, w, l, nf, nets.split()) for name, model, w, l, nf, nets in DEVICES}
 
@@ -180,30 +188,52 @@ def mos(name, fingers):
 
 
 def resistor(name):
-    """res_high_po along x, heads with the kit's 0.19 x 2.0 um slots, in a ptap ring"""
-    model, w, l, nf, (plus, minus, body) = DEV[name]
+    """res_high_po in straight segments along x, stacked and joined head to head on met1,
+    heads with the kit's 0.19 x 2.0 um slots, in a ptap ring"""
+    model, w, l, segments, (plus, minus, body) = DEV[name]
     cell = layout.create_cell(name)
     head = 2.2
-    rect(cell, "polyres", 0, 0, l, w)
-    rect(cell, "poly", -head, 0, l + head, w)
+    length = snap(l / segments)
+    pitch = w + 1.2
+    height = (segments - 1) * pitch + w
     rpm = max(0.2, (1.27 - w) / 2)
-    rect(cell, "rpm", -head - rpm, -rpm, l + head + rpm, w + rpm)
-    rect(cell, "psdm", -head - 0.11, -0.11, l + head + 0.11, w + 0.11)
-    rect(cell, "npc", -head - 0.095, -0.095, l + head + 0.095, w + 0.095)
-    pads = {}
-    for net, (a, c) in ((plus, (-head + 0.07, -0.13)), (minus, (l + 0.13, l + head - 0.07))):
-        n = max(1, int((w - 0.1 - 0.19) / 0.71) + 1)
-        y0 = (w - (n - 1) * 0.71 - 0.19) / 2
-        for k in range(n):
-            rect(cell, "licon", a, y0 + k * 0.71, c, y0 + k * 0.71 + 0.19)
-        rect(cell, "li", a - 0.05, 0.0, c + 0.05, w)
-        cuts(cell, "mcon", a, 0.0, c, w)
-        rect(cell, "m1", a - 0.05, -0.05, c + 0.05, w + 0.05)
-        pads[net] = (a - 0.05, -0.05, c + 0.05, w + 0.05)
-    inner = db.DBox(-head - 1.2, -1.2, l + head + 1.2, w + 1.2)
+    rect(cell, "rpm", -head - rpm, -rpm, length + head + rpm, height + rpm)
+    rect(cell, "psdm", -head - 0.11, -0.11, length + head + 0.11, height + 0.11)
+    rect(cell, "npc", -head - 0.095, -0.095, length + head + 0.095, height + 0.095)
+    pads = []
+    for k in range(segments):
+        y = k * pitch
+        rect(cell, "polyres", 0, y, length, y + w)
+        rect(cell, "poly", -head, y, length + head, y + w)
+        ends = []
+        for a, c in ((-head + 0.07, -0.13), (length + 0.13, length + head - 0.07)):
+            n = max(1, int((w - 0.1 - 0.19) / 0.71) + 1)
+            y0 = y + (w - (n - 1) * 0.71 - 0.19) / 2
+            for j in range(n):
+                rect(cell, "licon", a, y0 + j * 0.71, c, y0 + j * 0.71 + 0.19)
+            rect(cell, "li", a - 0.05, y, c + 0.05, y + w)
+            cuts(cell, "mcon", a, y, c, y + w)
+            # at least a via's landing, for the drops
+            half = max(w + 0.1, 0.9) / 2
+            pad = (a - 0.05, y + w / 2 - half, c + 0.05, y + w / 2 + half)
+            rect(cell, "m1", *pad)
+            ends.append(pad)
+        pads.append(ends)
+
+    # series joins, right and left in turn
+    for k in range(segments - 1):
+        side = 1 - k % 2
+        lower, upper = pads[k][side], pads[k + 1][side]
+        rect(cell, "m1", lower[0], lower[1], lower[2], upper[3])
+    first, last = pads[0][0], pads[-1][segments % 2]
+
+    inner = db.DBox(-head - 1.2, -1.2, length + head + 1.2, height + 1.2)
     frame = ring(cell, inner, "ptap")
-    return cell, {"plus": (pads[plus], centre(pads[plus])), "minus": (pads[minus], centre(pads[minus])),
+    return cell, {"plus": (first, centre(first)), "minus": (last, centre(last)),
                   "ring": (frame["top"], frame["bottom"]), "nets": {"plus": plus, "minus": minus, "b": body}}
+
+
+LAND = 2.4    # bottom plate left of the capm, for its vias
 
 
 def mim(name):
@@ -211,10 +241,10 @@ def mim(name):
     model, w, l, nf, (plate, bottom) = DEV[name]
     cell = layout.create_cell(name)
     rect(cell, "capm", 0, 0, w, l)
-    rect(cell, "m3", -0.3, -0.3, w + 0.3, l + 0.3)
+    rect(cell, "m3", -LAND, -0.3, w + 0.3, l + 0.3)
     rect(cell, "m4", 0, 0, w, l)
     cuts(cell, "via3", 0.5, 0.5, w - 0.5, l - 0.5, pitch=2.0)
-    return cell, {"top": ((0, 0, w, l), 0), "bottom": ((-0.3, -0.3, w + 0.3, l + 0.3), 0), "nets": {"top": plate, "bottom": bottom}}
+    return cell, {"top": ((0, 0, w, l), 0), "bottom": ((-LAND, -0.3, w + 0.3, l + 0.3), 0), "nets": {"top": plate, "bottom": bottom}}
 
 
 def draw(name, fingers=None):
@@ -247,39 +277,35 @@ def place(built, x, y, mirror=False):
     return moved
 
 
+def strip(key, net, x1, y, x2):
+    """horizontal wire of a net at y, one bus wide"""
+    rect(top, key, x1, y - BUS / 2, x2, y + BUS / 2)
+    note(net, key, x1, y - BUS / 2, x2, y + BUS / 2)
+
+
 def trunk(net, y, x1, x2, pin=False):
     """horizontal met3 wire of a net"""
-    rect(top, "m3", x1, y - BUS / 2, x2, y + BUS / 2)
-    note(net, "m3", x1, y - BUS / 2, x2, y + BUS / 2)
+    strip("m3", net, x1, y, x2)
     if pin:
         rect(top, "m3pin", x1, y - BUS / 2, x1 + BUS, y + BUS / 2)
         top.shapes(layer["m3pin"]).insert(db.DText(net, db.DTrans(db.DVector(x1 + BUS / 2, y))))
-
-
-def drop(net, anchor, x, y):
-    """vertical met2 from a met1 anchor at x to the trunk at y"""
-    x1, y1, x2, y2 = anchor
-    assert x1 + BUS / 2 - 1e-6 <= x <= x2 - BUS / 2 + 1e-6, f"{net}: drop at {x} off its anchor"
-    yc = (y1 + y2) / 2
-    rect(top, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
-    note(net, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
-    cuts(top, "via1", x - BUS / 2, yc - BUS / 2, x + BUS / 2, yc + BUS / 2)
-    cuts(top, "via2", x - BUS / 2, y - BUS / 2, x + BUS / 2, y + BUS / 2)
 
 
 def centre(anchor):
     return (anchor[0] + anchor[2]) / 2
 
 
-# placement: pmos row on top (sources up), a channel of met3 trunks, nmos rows below
+# placement: pmos row on top (sources up), a channel of met3 trunks, nmos rows below;
+# right of them the mims over met1 runs of the channel's first nets, the level shift's long devices under them
 GAP = 2.0
-CHANNEL = ["vss", "vbn", "vcn", "fold", "core", "csa", "ld", "in", "vcp", "vbp"]
+CHANNEL = ["vss", "core", "shift", "fg", "nd", "vbn", "vcn", "fold", "csa", "ld", "in", "vcp", "vbp", "vbf"]
+RUNS = CHANNEL[:5]
 ty = {net: 1.5 + k * 1.6 for k, net in enumerate(CHANNEL)}
 y_pmos = ty[CHANNEL[-1]] + 1.6
 
 pmos = {}
 x = 0
-for name in ("xm7", "xm8", "xm5", "xm6", "xm1"):
+for name in ("xm7", "xm8", "xm5", "xm6", "xm1", "xm9", "xm12", "xm10"):
     pmos[name] = place(draw(name), x, y_pmos, mirror=True)
     x = pmos[name]["box"].right + GAP
 y_vdd = max(info["box"].top for info in pmos.values()) + 1.5
@@ -296,6 +322,20 @@ y_sink = (nmos["xm2a"]["box"].bottom + nmos["xm2b"]["box"].top) / 2
 rs = draw("xrs")
 nmos["xrs"] = place(rs, nmos["xm2a"]["box"].right + GAP, y_sink - 1.0 - rs[0].dbbox().height())
 
+# the runs start at x_zone; xm13 sits a little right of xm11 so that their drops pass each other
+x_zone = max(info["box"].right for info in (*pmos.values(), *nmos.values())) + 2 * GAP
+zone = {}
+built = draw("xm11")
+zone["xm11"] = place(built, x_zone, -built[0].dbbox().height())
+built = draw("xm13")
+zone["xm13"] = place(built, x_zone + 4, zone["xm11"]["box"].bottom - GAP - built[0].dbbox().height())
+built = draw("xrsh")
+x = max(zone["xm11"]["box"].right, zone["xm13"]["box"].right) + GAP
+zone["xrsh"] = place(built, x, -built[0].dbbox().height())
+
+reach = {}    # net -> x extent of its trunk's drops
+runs = {}     # net -> right end of its met1 run
+
 
 def trunk_y(net):
     if net == "vdd":
@@ -305,6 +345,25 @@ def trunk_y(net):
     if net not in ty:
         raise SystemExit(f"net {net} has no trunk: add it to CHANNEL")
     return ty[net]
+
+
+def drop(net, anchor, x, y):
+    """vertical met2 from a met1 anchor at x to the trunk at y, or to the net's met1 run past x_zone"""
+    x1, y1, x2, y2 = anchor
+    assert x1 + BUS / 2 - 1e-6 <= x <= x2 - BUS / 2 + 1e-6, f"{net}: drop at {x} off its anchor"
+    yc = (y1 + y2) / 2
+    rect(top, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
+    note(net, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
+    cuts(top, "via1", x - BUS / 2, yc - BUS / 2, x + BUS / 2, yc + BUS / 2)
+    if x > x_zone:
+        if net not in RUNS:
+            raise SystemExit(f"{net}: a drop past x_zone needs a run")
+        cuts(top, "via1", x - BUS / 2, y - BUS / 2, x + BUS / 2, y + BUS / 2)
+        runs[net] = max(runs.get(net, x), x + BUS / 2)
+    else:
+        cuts(top, "via2", x - BUS / 2, y - BUS / 2, x + BUS / 2, y + BUS / 2)
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x - BUS / 2), max(high, x + BUS / 2))
 
 
 def connect(info, ring_side):
@@ -323,41 +382,62 @@ for info in pmos.values():
     connect(info, "right")
 for info in nmos.values():
     connect(info, "left" if info is not nmos["xrs"] else "right")
+for info in zone.values():
+    connect(info, "left")
 
-# the mim right of the pmos row, clear of every drop below it
-x_mim = pmos["xm1"]["box"].right + 4
-side = DEV["xcc"][1] + 1.6
-under = [r.bbox() for (key, net), region in wires.items() if key == "m2" for r in region.each()]
-while any(b.right / 1000 > x_mim - 1 and b.left / 1000 < x_mim + side and b.top / 1000 > ty["vss"] - 1 for b in under):
-    x_mim += 1
-cap = place(draw("xcc"), x_mim, ty["vss"] - BUS / 2)
-x_mim = cap["bottom"][0][0]
-plate, bottom = cap["nets"]["top"], cap["nets"]["bottom"]
-note(bottom, "m3", *cap["bottom"][0])
+# mims left to right along the runs, so that fg's is the shortest; each top plate on met4
+# from a met3 island left of its bottom plate, each bottom plate by vias from under its landing
+def blocked(x1, y, x2):
+    """a met2 pad at y would come within 0.3 um of a drop; its own net's too, whose vias would overlap"""
+    probe = db.Region(db.Box(*(int(round(v * 1000)) for v in (x1, y - BUS / 2, x2, y + BUS / 2)))).sized(300)
+    return any(not (region & probe).is_empty() for (key, net), region in wires.items() if key == "m2")
 
-# trunks from the first drop to the last; vss runs on under the mim's plate, core stops short of it
+
+x_plate = x_zone + 2.0
+for name in ("xcfg", "xcsh", "xcc"):
+    plate, bottom = DEV[name][4]
+    # slide right until both via pads miss the drops of the devices below
+    while blocked(x_plate - 2.9, ty[plate], x_plate - 1.3) or blocked(x_plate + 0.1, ty[bottom], x_plate + 1.7):
+        x_plate += 0.5
+    cap = place(draw(name), x_plate, ty["vss"] - BUS / 2 - 0.3)
+    note(bottom, "m3", *cap["bottom"][0])
+    y = ty[plate]
+    strip("m2", plate, x_plate - 2.9, y, x_plate - 1.3)
+    cuts(top, "via1", x_plate - 2.9, y - BUS / 2, x_plate - 2.1, y + BUS / 2)
+    cuts(top, "via2", x_plate - 2.1, y - BUS / 2, x_plate - 1.3, y + BUS / 2)
+    strip("m3", plate, x_plate - 2.1, y, x_plate - 0.5)
+    cuts(top, "via3", x_plate - 1.3, y - BUS / 2, x_plate - 0.5, y + BUS / 2)
+    strip("m4", plate, x_plate - 1.3, y, cap["top"][0][0] + 1.0)
+    runs[plate] = max(runs.get(plate, 0), x_plate - 2.1)
+    y = ty[bottom]
+    strip("m2", bottom, x_plate + 0.1, y, x_plate + 1.7)
+    cuts(top, "via1", x_plate + 0.1, y - BUS / 2, x_plate + 0.9, y + BUS / 2)
+    cuts(top, "via2", x_plate + 0.9, y - BUS / 2, x_plate + 1.7, y + BUS / 2)
+    runs[bottom] = max(runs.get(bottom, 0), x_plate + 0.9)
+    x_plate = cap["box"].right + 3.2
+
+# trunks from the first drop to the last, on into the runs past x_zone through a via2 and via1 pair
 pins = set()
+x_stack = x_zone - 1.6
 for net in CHANNEL + ["sink", "vdd"]:
-    spans = [r.bbox() for (key, name), region in wires.items() if key == "m2" and name == net for r in region.each()]
-    if not spans:
+    if net not in reach:
         continue
-    x1 = min(b.left for b in spans) / 1000
-    x2 = max(b.right for b in spans) / 1000
-    if net == bottom:
-        x2 = max(x2, x_mim + 1)
-    if net == plate:
-        x2 = x_mim - 2.5
+    x1, x2 = reach[net]
+    if net in runs:
+        x2 = x_stack - 0.8
+        strip("m2", net, x_stack - 1.6, ty[net], x_stack)
+        cuts(top, "via2", x_stack - 1.6, ty[net] - BUS / 2, x_stack - 0.8, ty[net] + BUS / 2)
+        cuts(top, "via1", x_stack - 0.8, ty[net] - BUS / 2, x_stack, ty[net] + BUS / 2)
+        strip("m1", net, x_stack - 0.8, ty[net], runs[net])
     trunk(net, trunk_y(net), x1, x2, pin=net in PORTS)
     pins.add(net)
 if set(PORTS) - pins:
     raise SystemExit(f"ports with no trunk to label: {sorted(set(PORTS) - pins)}")
-
-# top plate on met4 from the end of its trunk
-cuts(top, "via3", x_mim - 3.3, ty[plate] - BUS / 2, x_mim - 2.5, ty[plate] + BUS / 2)
-rect(top, "m4", x_mim - 3.3, ty[plate] - BUS / 2, cap["top"][0][0] + 1, ty[plate] + BUS / 2)
+if set(runs) - set(reach):
+    raise SystemExit(f"runs with no trunk: {sorted(set(runs) - set(reach))}")
 
 # no two nets may share a wire
-for key in ("m2", "m3"):
+for key in ("m1", "m2", "m3", "m4"):
     nets = [(net, region.merged()) for (k, net), region in wires.items() if k == key]
     for i, (a, ra) in enumerate(nets):
         for b, rb in nets[i + 1:]:
