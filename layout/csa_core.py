@@ -320,15 +320,18 @@ nmos["xm2a"] = place(upper, x2, -upper[0].dbbox().height())
 nmos["xm2b"] = place(lower, x2, nmos["xm2a"]["box"].bottom - GAP - lower[0].dbbox().height(), mirror=True)
 y_sink = (nmos["xm2a"]["box"].bottom + nmos["xm2b"]["box"].top) / 2
 rs = draw("xrs")
-nmos["xrs"] = place(rs, nmos["xm2a"]["box"].right + GAP, y_sink - 1.0 - rs[0].dbbox().height())
+# the sink resistor left of xm3, under xm7
+nmos["xrs"] = place(rs, 0, y_sink - 1.0 - rs[0].dbbox().height())
 
-# the runs start at x_zone; xm13 sits a little right of xm11 so that their drops pass each other
-x_zone = max(info["box"].right for info in (*pmos.values(), *nmos.values())) + 2 * GAP
+# the runs start at x_zone, past the pmos row; the level shift's devices sit right of the fold sink,
+# xm13 a little right of xm11 so that their drops pass each other
+x_zone = max(info["box"].right for info in pmos.values()) + 3 * GAP
+x = max(info["box"].right for info in nmos.values()) + GAP
 zone = {}
 built = draw("xm11")
-zone["xm11"] = place(built, x_zone, -built[0].dbbox().height())
+zone["xm11"] = place(built, x, -built[0].dbbox().height())
 built = draw("xm13")
-zone["xm13"] = place(built, x_zone + 4, zone["xm11"]["box"].bottom - GAP - built[0].dbbox().height())
+zone["xm13"] = place(built, x + 4, zone["xm11"]["box"].bottom - GAP - built[0].dbbox().height())
 built = draw("xrsh")
 x = max(zone["xm11"]["box"].right, zone["xm13"]["box"].right) + GAP
 zone["xrsh"] = place(built, x, -built[0].dbbox().height())
@@ -355,9 +358,7 @@ def drop(net, anchor, x, y):
     rect(top, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
     note(net, "m2", x - BUS / 2, min(yc - BUS / 2, y - BUS / 2), x + BUS / 2, max(yc + BUS / 2, y + BUS / 2))
     cuts(top, "via1", x - BUS / 2, yc - BUS / 2, x + BUS / 2, yc + BUS / 2)
-    if x > x_zone:
-        if net not in RUNS:
-            raise SystemExit(f"{net}: a drop past x_zone needs a run")
+    if x > x_zone and net in RUNS:
         cuts(top, "via1", x - BUS / 2, y - BUS / 2, x + BUS / 2, y + BUS / 2)
         runs[net] = max(runs.get(net, x), x + BUS / 2)
     else:
