@@ -296,7 +296,8 @@ def centre(anchor):
 
 
 # placement: pmos row on top (sources up), a channel of met3 trunks, nmos rows below;
-# right of them the mims over met1 runs of the channel's first nets, the level shift's long devices under them
+# past the pmos row the channel's first nets go on as met1 runs under the mims, and the level shift's
+# long devices reach up to those runs from below
 GAP = 2.0
 CHANNEL = ["vss", "core", "shift", "fg", "nd", "vbn", "vcn", "fold", "csa", "ld", "in", "vcp", "vbp", "vbf"]
 RUNS = CHANNEL[:5]
@@ -386,14 +387,14 @@ for info in nmos.values():
 for info in zone.values():
     connect(info, "left")
 
-# mims left to right along the runs, so that fg's is the shortest; each top plate on met4
-# from a met3 island left of its bottom plate, each bottom plate by vias from under its landing
 def blocked(x1, y, x2):
     """a met2 pad at y would come within 0.3 um of a drop; its own net's too, whose vias would overlap"""
     probe = db.Region(db.Box(*(int(round(v * 1000)) for v in (x1, y - BUS / 2, x2, y + BUS / 2)))).sized(300)
     return any(not (region & probe).is_empty() for (key, net), region in wires.items() if key == "m2")
 
 
+# mims left to right along the runs, so that fg's is the shortest; each top plate on met4
+# from a met3 island left of its bottom plate, each bottom plate by vias from under its landing
 x_plate = x_zone + 2.0
 for name in ("xcfg", "xcsh", "xcc"):
     plate, bottom = DEV[name][4]
