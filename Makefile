@@ -18,7 +18,8 @@ signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-crossings:
+crossings: layout
+	signoff extract signoff/ormex_csa.toml ormex_csa
 	$(PYTHON) benches/crossings.py --jobs 4
 
 PYTHON_EXE ?= python3

@@ -40,6 +40,7 @@ BLOCKS = ["csa_reset", "csa_loop", "csa_start", "shaper", "shaper_loop", "inj"]
 CHANNEL = {"chain": ("deck", "benches/chain.sp", "benches/chain.py"),
            "noise": ("command", None, "benches/noise.py"),
            "linearity": ("command", None, "benches/linearity.py")}
+DRAWN = ["ormex_csa"]
 LEAVES = ["ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp"]
 
 
@@ -63,13 +64,23 @@ def header(process, passives, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
+def cell_text(leaf):
+    """The drawn core's extracted netlist, the other leaves' schematics."""
+    if leaf in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{leaf}.spice"
+        if not path.is_file():
+            raise SystemExit(f"no {path}: run `signoff extract signoff/ormex_csa.toml {leaf}` first")
+        return path.read_text()
+    return (ROOT / "ip" / f"{leaf}.spice").read_text()
+
+
 def prepare(work, crossing):
     process, passives, temp, vdd, _ = CROSSINGS[crossing]
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     shutil.copy(KIT / "ngspice" / "spinit", work / ".spiceinit")
     (work / "header.spice").write_text(header(process, passives, temp, vdd))
-    (work / "cells.spice").write_text("".join((ROOT / "ip" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    (work / "cells.spice").write_text("".join(cell_text(leaf) for leaf in LEAVES))
     return dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
                 SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                 SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing, SIGNOFF_SEED="1", OMP_NUM_THREADS="1")
@@ -85,8 +96,8 @@ def run_block(crossing, block):
     env = prepare(work, crossing)
     title, *body = (ROOT / "benches" / "blocks" / f"{block}.sp").read_text().splitlines()
     included = {line.split()[1] for line in body if line.startswith(".include ")}
-    leaves = [f".include {ROOT / 'ip' / leaf}.spice" for leaf in LEAVES if f"ip/{leaf}.spice" not in included]
-    deck = [title, f".include {env['SIGNOFF_HEADER']}", *leaves, *absolute_includes(body)]
+    (work / "leaves.spice").write_text("".join(cell_text(leaf) for leaf in LEAVES if f"ip/{leaf}.spice" not in included))
+    deck = [title, f".include {env['SIGNOFF_HEADER']}", f".include {work / 'leaves.spice'}", *absolute_includes(body)]
     return spice.run("\n".join(deck) + "\n", work, "run").figures
 
 
@@ -133,8 +144,10 @@ def report(results):
     lines = [
         "# Crossings",
         "",
-        "Written by `make crossings` (benches/crossings.py), which ran each bench below once, outside sign-off,",
-        "on the schematic. Nothing here gates CI. A failed run is listed with its reason.",
+        "Written by `make crossings` (benches/crossings.py), which ran each bench below once, outside sign-off.",
+        "The CSA is its extracted layout (capacitance only) and the other blocks are schematics, as in the sign-off",
+        "runs, in the channel benches and in the leaf benches alike. Nothing here gates CI.",
+        "A failed run is listed with its reason.",
         "",
         "| Crossing | Process | Passives | Temperature | Supply | Why |",
         "|---|---|---|---|---|---|",
