@@ -38,9 +38,37 @@ With only the replica's nA to charge the gates of Mpz and Mf (several pF) on `vg
 
 The injector's plate returns over more than 1 ms with no upper bound, so a second pulse fired too early injected only part of its charge. The injector's block bench (benches/blocks/inj.sp) measures the time for the plate to return within 1 mV: 3.58 ms at tt, 4.69 ms at ss_cold and 2.38 ms at ff_hot. The minimum tp low time is set at 6 ms, and the chain bench fires a second pulse after it. The two peaks agree within 0.01 % at tt.
 
-## The CSA cascode goes triode at ss_cold
+## The CSA cascode went triode at ss_cold
 
-At ss_cold (1.62 V, 0 C) the core sits one follower Vsg (0.48 V) below `csa` at 0.51 V, while the fold sits at 0.48 V, so the NMOS cascode has 36 mV across it and the CSA's open-loop gain collapses. The gain at code 0 is then 15.3 mV/fC, and the calibration stops at an end code. This failure is open. It needs a lower fold or a higher core at low supply and is listed in signoff/pending.
+At ss_cold (1.62 V, 0 C) the core of the first cut sat one follower Vsg (0.48 V) below `csa`, at 0.51 V, while the fold sat at 0.48 V, so the NMOS cascode had 36 mV across it and the CSA's open-loop gain collapsed. The gain at code 0 was 15.3 mV/fC and the calibration stopped at an end code. At ff_hot the same follower's Vsg fell to 0.117 V and the cascoded load left saturation at 20 fC. The cause was the lvt follower's Vsg, which moved 0.37 V across the corners in the same direction as the input device's. The core now sits a resistor drop below `csa`: xm9 feeds a node `shift` above the core through res_high_po xrsh, the diode xm10 hangs from `shift` at the follower's current density in its own well, and the follower xm7 takes its gate from the diode, so its Vsg cancels and `csa` minus the core is the drop across xrsh (0.354, 0.328 and 0.301 V at ss_cold, tt and ff_hot, benches/blocks/csa_reset.sp, schematic). The follower's current source xm8 is a low-density device on a bias line of its own, `vbf`.
+
+## Level shift: the diode in the wrong well
+
+The diode xm10 first had its well at vdd. Body effect made its Vsg 0.13 V larger than the follower's, and the shift came out at 0.07 to 0.13 V. The diode now sits in its own well tied to its source, as the follower does.
+
+## Level shift: short follower
+
+With the follower at L = 0.35 um, DIBL parted its Vsg from the diode's by 0.04 V at ss_cold and 0.10 V at ff_hot, because the two see different drain voltages. The follower and the diode are now at L = 1 um.
+
+## Level shift: no room for a degenerated sink
+
+A degenerated copy of a fold-sink finger, used to sink the diode's current at `fg`, needed about 0.44 V, while `fg` sits at 0.29 V at ss_cold. The sink is now an undegenerated low-density device, xm11, fed by a local mirror (xm12, xm13) from `vbf`.
+
+## Level shift: the core loaded
+
+A 6.6 uA shift current loaded the core through xrsh and cut the loop gain at 10 kHz at tt from 61.6 to about 43 dB. The shift branch now carries a few uA only.
+
+## Level shift: a pole at `fg`
+
+With the diode's current cut to 0.45 uA, a pole near 26 MHz appeared at `fg` and the CSA's phase margin fell to 52.6 degrees at ss_cold. The diode runs at about 0.8 uA, with 0.5 pF (xcfg) across it and 1 pF (xcsh) across xrsh.
+
+## No room above the core at ff_hot
+
+After the level shift went in, the PMOS cascode xm6 was left 17.9 mV beyond its Vdsat at code 0 and 20 fC at ff_hot. xm6, xm3 and the fold sink's fingers were widened for a lower Vdsat, and the fold bias went back to 250 kohm.
+
+## Level-shift sink noise
+
+The `fg` sink (xm11 with its mirror xm13) made 5.9 % of the output noise power at tt (ENC 184.9 e) when it was 2/2 um. At 4/16 um with the bypass across the diode it makes about 1 % (noise bench, device shares).
 
 ## The peaking code nearest the window's middle was an end code
 
@@ -69,3 +97,15 @@ A wider PMOS row put via2 drops under the compensation MIM, and Magic reported c
 ## Layout: short gates
 
 A single finger at L = 0.15 um gave two overlapping drops, which the layout script's own check reported, and then Magic's licon.1 (poly contact width), because the li strap clipped the contact. Short rows take their drops from the far ends, and the poly and li straps are widened for gates under 0.4 um.
+
+## Layout: metal2 spacing at a MIM's via pad
+
+When the CSA core was redrawn with the level shift, KLayout found 1 and Magic 12 metal2 spacing errors: the via pad of xcfg's bottom plate sat at a fixed offset, 0.1 um from xm11's gate connection. Each MIM now slides right until both of its via pads clear every vertical connection by 0.3 um.
+
+## Layout fault not caught because its build failed
+
+With the planted strap fault applied, xm11's drain connection landed on that same pad and the script's own net-overlap check stopped the build, so sign-off counted the fault as not caught. The same fix cured it.
+
+## Layout: via1 off pitch on a vss pad
+
+The pad slide first ignored connections of the pad's own net, so a vss connection landed on xcc's vss pad and two via1 arrays overlapped off pitch (KLayout via.1a_b and via.2). The pads now clear connections of every net.
