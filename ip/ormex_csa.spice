@@ -15,10 +15,16 @@ xm6 core vcp ld vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.
 * compensation at the core output
 xcc core vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, loop crossover near 5 mhz
 
-* level shift: xrsh carries what xm9 gives beyond xm11's sink, so fg + vsg(xm10) sits a fixed drop
+* level shift: xrsh1..7 carry what xm9 gives beyond xm11's sink, so fg + vsg(xm10) sits a fixed drop
 * above the core; xm10 runs at xm7's density, so csa - core is that drop at every corner
 xm9 shift vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low density, sits near csa; few ua, so its ro barely loads the core
-xrsh shift core vss sky130_fd_pr__res_high_po w=0.35 l=153 $ 153 kohm at the 1.9 ua left after xm11
+xrsh1 shift rsh1 vss sky130_fd_pr__res_high_po w=0.35 l=21.03 $ 153 kohm in seven drawn segments, each with its own heads; 1.9 ua left after xm11
+xrsh2 rsh1 rsh2 vss sky130_fd_pr__res_high_po w=0.35 l=21.03
+xrsh3 rsh2 rsh3 vss sky130_fd_pr__res_high_po w=0.35 l=21.03
+xrsh4 rsh3 rsh4 vss sky130_fd_pr__res_high_po w=0.35 l=21.03
+xrsh5 rsh4 rsh5 vss sky130_fd_pr__res_high_po w=0.35 l=21.03
+xrsh6 rsh5 rsh6 vss sky130_fd_pr__res_high_po w=0.35 l=21.03
+xrsh7 rsh6 core vss sky130_fd_pr__res_high_po w=0.35 l=21.03
 xcsh shift core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf bypass, keeps the shift's pole off the loop
 xm10 fg fg shift shift sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ xm7's density at xm11's current, own well as xm7
 xcfg fg shift sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf bypass: xm11's noise current would otherwise act on fg through 1/gm of xm10
