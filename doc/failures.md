@@ -109,3 +109,7 @@ With the planted strap fault applied, xm11's drain connection landed on that sam
 ## Layout: via1 off pitch on a vss pad
 
 The pad slide first ignored connections of the pad's own net, so a vss connection landed on xcc's vss pad and two via1 arrays overlapped off pitch (KLayout via.1a_b and via.2). The pads now clear connections of every net.
+
+## Drawn fingers that the schematic did not have
+
+The first sign-off run on the extracted core put the core 44 mV lower at ss_cold than the schematic did, and the NMOS cascode xm3 kept only 35 mV beyond its Vdsat at code 15 (linearity bench), against 76 mV on the schematic. The layout had drawn xm5 as five fingers of 5 um and xm9 as two of 6 um where the schematic had one finger each. LVS merges parallel fingers, so it matched, but the kit bins its models by finger width, so the drawn devices carried other currents: the level shift's current rose about 10 %. The shift resistor was also drawn in seven segments, each with its own heads, 3.8 % above one 153 um strip. xm5 and xm9 are now drawn as single fingers, and the schematic carries the resistor as the seven drawn segments of 21.03 um, with the same resistance as before. The extracted core's operating point now equals the schematic's (core at 0.658 V at ss_cold, gain code 15, in both).
