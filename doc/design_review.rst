@@ -93,8 +93,8 @@ gave are kept in Review status.
        ff_hot) because the follower's Vsg moved with the input device's, so the NMOS cascode
        was in triode at ss_cold and the cascoded load left saturation at ff_hot.
      - high
-     - The shift between `csa` and the core is held within its window at every corner (see
-       the CSA's netlist and Review status for the cure chosen).
+     - A level shift: a constant current through res_high_po sets the drop between `csa`
+       and the core, and the follower's Vsg is cancelled by a diode at its own density.
      - linearity bench headroom table at three corners; crossings
    * - R11
      - Poly and MIM put the ss_cold peaking time near 1.32 us, above the 1.25 us limit.
