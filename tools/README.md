@@ -21,19 +21,26 @@ Tests: `cd /work/main && python3 -m pytest -q tests` (`python3 -m` puts the root
 | noise | `ktc_electrons(c_farad, t_kelvin)` | sqrt(k T C) / q |
 | noise | `shot_density(i_amp)` | sqrt(2 q I) in A/rtHz |
 | noise | `device_shares(summary)` | `{device path: % of output noise power}` from a .noise summary's `print all` figures |
+| noise | `white_parts(summary, pattern)` | `{device path: rms}` of the white (.id) part of each MOS whose path matches the regex |
+| noise | `shot_fraction(density, current)` | density^2 / (2 q \|I\|): the share of full shot noise that a device makes |
+| noise | `raised_total(total, white, fraction)` | output rms with the white parts raised from `fraction` of 2qI to all of it |
 | headroom | `upper_margin(v, rail, vdsat)` | rail - sum(vdsat) - max(v), V; negative once a device left saturation |
 | headroom | `lower_margin(v, rail, vdsat)` | min(v) - sum(vdsat) - rail, V |
 | headroom | `saturation_margin(drain, source, vdsat, polarity)` | least Vds - Vdsat over the samples (Vsd for `"p"`), V; either end may be a constant rail |
 | headroom | `least(margins)` | `(key, margin)` of the smallest of `{key: margin}` |
 | timing | `settle_time(t, v, reference, tolerance, start, stop)` | time after `start` from which v stays within the band up to `stop`; None if it never does |
 | timing | `decay_time(t, v, t_step, stop)` | time for a step's excess to fall to 1/e of its peak (tau_f) |
-| channel | `deck`, `hit_run`, `op_values`, `gain_at`, `run_calibration` | channel decks on the sign-off header: hits from the detector model, codes, the calibration |
+| channel | `deck`, `hit_run`, `op_values`, `response`, `gain_at`, `run_calibration` | channel decks on the sign-off header: hits from the detector model, gain, reset and peaking codes, the calibration (`Calibration(peaking_code, peaking_us, code, gain_mv_fc, error_pct)`) |
+| channel | `default_reset_code()` | the reset code that `signoff sim --at rcode=N` sets (`$SIGNOFF_RCODE`), else the nominal 3 |
+| netlist | `find_mos(text, cell, model, gate, drain, source)` | name of a MOS of `cell` with that model and gate between those nets, either way round; a drawn core's first finger |
+| netlist | `finger_owners(text, schematic, cell)` | `{device: schematic device}` for every MOS and kit resistor, by model and terminals; `"unmatched"` for dummies and segments |
 | loop | `tian_loop_gain(v1, i2)` | complex T(f); T(0) > 0 and \|T\| > 1 for negative feedback |
 | loop | `read_probe(vrun_path, irun_path)` | `(f, T)` from the two probe files below |
 | loop | `phase_margin(f, T)` | `(pm_deg, f_cross_hz)`: 180 + phase(T) at the first \|T\| = 1 |
 | spice | `run(deck_text, workdir, name, expect=(), cwd=None)` | `Run(figures, log)`: figures printed as `name = number`; ngspice runs in `cwd` (default `workdir`) |
 | spice | `header_lines()` | `.include` lines for `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | calibrate | `pick_code(measure, target=20.0, codes=range(16))` | `(code, gain, error_pct)` nearest the target; `CalibrationError` at an end code or a rising gain |
+| calibrate | `pick_peaking_code(measure, window=(0.8, 1.25), codes=range(4))` | the middle peaking code (1 or 2) nearer 1.0 us; `CalibrationError` when neither is inside the window or the law does not rise |
 
 ## wrdata layouts (ngspice 45)
 
