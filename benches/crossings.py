@@ -41,6 +41,12 @@ CHANNEL = {"chain": ("deck", "benches/chain.sp", "benches/chain.py"),
            "noise": ("command", None, "benches/noise.py"),
            "linearity": ("command", None, "benches/linearity.py")}
 DRAWN = ["ormex_csa"]
+# the figures a channel bench's row of the report shows
+KEY_FIGURES = {
+    "chain": ["peak_mv", "inj_peak_mv", "return_edge_pct", "inj_repeat_pct"],
+    "noise": ["peaking_code", "code", "gain_mv_fc", "peaking_us", "enc_e", "enc_full_shot_e", "tau_f_us"],
+    "linearity": ["peaking_code", "code", "inl_pct", "headroom_least_mv", "out_margin_mv_cal"],
+}
 LEAVES = ["ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp"]
 
 
@@ -96,7 +102,9 @@ def run_block(crossing, block):
     env = prepare(work, crossing)
     title, *body = (ROOT / "benches" / "blocks" / f"{block}.sp").read_text().splitlines()
     included = {line.split()[1] for line in body if line.startswith(".include ")}
-    (work / "leaves.spice").write_text("".join(cell_text(leaf) for leaf in LEAVES if f"ip/{leaf}.spice" not in included))
+    # leaf benches probe devices by their schematic names, so they run on the schematics
+    (work / "leaves.spice").write_text("".join((ROOT / "ip" / f"{leaf}.spice").read_text()
+                                               for leaf in LEAVES if f"ip/{leaf}.spice" not in included))
     deck = [title, f".include {env['SIGNOFF_HEADER']}", f".include {work / 'leaves.spice'}", *absolute_includes(body)]
     return spice.run("\n".join(deck) + "\n", work, "run").figures
 
@@ -109,26 +117,37 @@ def run_channel(crossing, bench):
         title, *body = (ROOT / deck_path).read_text().splitlines()
         deck = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                 *absolute_includes(body)]
-        spice.run("\n".join(deck) + "\n", work, "run")
+        spice.run("\n".join(deck) + "\n", work, "run", timeout=7200)
     done = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
     (work / "script.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"{script} exited {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    return spice.figures(done.stdout)
+    figures = spice.figures(done.stdout)
+    return {name: value for name, value in figures.items() if name in KEY_FIGURES[bench]}
 
 
 def run_reset_codes(bench):
-    """One bench at both extremes with the reset codes, in turn, since signoff sim has one folder a bench."""
-    rows = {}
+    """One bench at both extremes with the reset codes, in turn, since signoff sim has one folder a bench.
+
+    signoff sim exits 1 when a row it prints is missed, so its figures are read from the run folders.
+    """
+    found = {}
     for corner in RESET_CORNERS:
         codes = ",".join(str(code) for code in RESET_CODES)
         done = subprocess.run(["signoff", "sim", "signoff/ormex.toml", bench, "--corner", corner, "--at", f"rcode={codes}"],
-                              cwd=ROOT, capture_output=True, text=True, timeout=3600)
-        lines = (done.stdout + done.stderr).strip().splitlines()
-        if done.returncode != 0:
-            raise RuntimeError(f"signoff sim at {corner} exited {done.returncode}: {lines[-1:]}")
-        rows.update({line: None for line in lines if line.startswith(f"{bench} ") or line.startswith("row ")})
-    return rows
+                              cwd=ROOT, capture_output=True, text=True, timeout=7200)
+        for code in RESET_CODES:
+            folder = ROOT / "build" / "signoff" / f"ormex.sim.{bench}" / "spec" / bench / f"{corner}_rcode_{float(code)}"
+            logs = [folder / name for name in ("command.log", "post.log") if (folder / name).is_file()]
+            figures = {}
+            for log in logs:
+                figures.update(spice.figures(log.read_text()))
+            if not figures:
+                lines = (done.stdout + done.stderr).strip().splitlines()
+                raise RuntimeError(f"no figures in {folder} (signoff sim exited {done.returncode}: {lines[-1:]})")
+            found.update({f"{name}@{corner}_rcode{code}": value for name, value in figures.items()
+                          if name in KEY_FIGURES[bench]})
+    return found
 
 
 def job(task):
@@ -145,8 +164,8 @@ def report(results):
         "# Crossings",
         "",
         "Written by `make crossings` (benches/crossings.py), which ran each bench below once, outside sign-off.",
-        "The CSA is its extracted layout (capacitance only) and the other blocks are schematics, as in the sign-off",
-        "runs, in the channel benches and in the leaf benches alike. Nothing here gates CI.",
+        "In the channel benches the CSA is its extracted layout (capacitance only) and the other blocks are",
+        "schematics, as in the sign-off runs; the leaf benches run on the schematics. Nothing here gates CI.",
         "A failed run is listed with its reason.",
         "",
         "| Crossing | Process | Passives | Temperature | Supply | Why |",
@@ -159,8 +178,6 @@ def report(results):
         label = " ".join(str(a) for a in task)
         if error:
             lines.append(f"| {label} | FAILED: {error} |")
-        elif task[0] == "reset":
-            lines.append(f"| {label} | {'<br>'.join(figures)} |")
         else:
             lines.append(f"| {label} | {', '.join(f'{k} = {v:.5g}' for k, v in figures.items())} |")
     return "\n".join(lines) + "\n"

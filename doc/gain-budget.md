@@ -39,9 +39,9 @@ The calibration picks the peaking code first and then the gain code nearest 20 m
 
 | Case | Peaking code | Gain code | Error after trim | Source |
 |---|---|---|---|---|
-| tt | 1 | 7 | +1.69 % | trim bench, schematic |
-| ff_hot | 2 | 11 | -0.57 % | trim bench, schematic |
-| ss_cold | 1 | 3 to 4 | -1.6 % to -0.3 % | law and shaper bench |
+| tt | 1 | 7 | +1.59 % | trim bench, extracted CSA |
+| ff_hot | 2 | 11 | +0.68 % | trim bench, extracted CSA |
+| ss_cold | 1 | 4 | +0.31 % | trim bench, extracted CSA |
 | ss 1.98 V 0 C | 1 | 3 to 4 | -1.7 % to -0.3 % | law and shaper bench |
 | ss 1.62 V 70 C | 1 | 3 to 4 | -2.2 % to -0.9 % | law and shaper bench |
 | ff 1.62 V 70 C | 2 | 11 to 12 | -0.6 % to -0.4 % | law and shaper bench |
@@ -56,7 +56,7 @@ Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--c
 
 ## Mismatch
 
-The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread. Each instance draws its own mismatch, so Cd averages 92 cell draws while the Cf base takes one. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.82 % to +1.68 % and the untrimmed error from -2.76 % to -1.75 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). At ff_hot the eight samples calibrate at gain codes 10 and 11 (peaking code 2), with the error after trim from -1.20 % to +1.34 % (`--corner ff_hot --samples 8`). The samples at ss_cold are not run, because the channel does not calibrate there yet.
+The MIM mismatch of the kit (sw_mm_cmim over the square root of the area) gives the small units the largest relative spread. Each instance draws its own mismatch, so Cd averages 92 cell draws while the Cf base takes one. The eight samples of the trim bench at tt calibrate at gain codes 7 and 8 (peaking codes 1 and 2), with the error after trim from -1.82 % to +1.68 % and the untrimmed error from -2.76 % to -1.75 % (`signoff sim signoff/ormex.toml trim --corner tt --samples 8`, schematic). At ff_hot the eight samples calibrate at gain codes 10 and 11 (peaking code 2), with the error after trim from -1.20 % to +1.34 % (`--corner ff_hot --samples 8`). At ss_cold the eight samples all calibrate at gain code 4 (peaking code 1), from -1.76 % to +0.78 % after trim (`--corner ss_cold --samples 8`, extracted CSA). doc/mismatch.md has the samples of both extremes with the extracted CSA.
 
 ## Pole-zero ratio
 
