@@ -47,4 +47,4 @@ For candidate c at ff_hot (kT at 343 K, gm and noise from the ff_hot run) the to
 
 The total is flat across the candidates, within 7 e, because the detector and feedback-device shot terms (170 e together at 1.25 us) dominate. The thermal term falls slowly with W because gm grows while C_T grows with it. The 1/f term falls with W L. Candidate e has the lowest total but its Vsg at ff_hot would be near 0.42 V and its gds is twice the others'. Candidate c (Cin about one third of Cdet, W L = 250 um2) was chosen as the best total that keeps the ff_hot headroom and the output conductance of the L = 1 um devices. The input-device terms together (thermal, induced gate, correlation, 1/f) come to 72 e at tt and 82 e at ff_hot against the 85 e that the architecture's budget allows them (60 and 60 in quadrature). The fold term is 39 to 47 e against a budget of 25 e. The drop across the degeneration resistor is held to 0.18 V by the fold's headroom at low supply, and a larger drop would cut this term.
 
-The noise bench (`signoff sim signoff/ormex.toml noise --corner tt`, schematic) gives 178.4 e for the whole channel at its measured peaking time of 1.054 us, against the 181 e of the table's last row. Its device shares put the input device at 20 % of the output noise power (about 80 e), the detector at 34 % and the fold sink with its resistor at 11.4 % (about 60 e), so the fold term is larger than the estimate above, which left out the sink's 1/f noise.
+In the first cut, the noise bench (`signoff sim signoff/ormex.toml noise --corner tt`, schematic) gave 178.4 e for the whole channel at its measured peaking time of 1.054 us, against the 181 e of the table's last row. In the sign-off run with the drawn core (CSA extracted, the other blocks schematics) it gives 178.8 e at tt, at a peaking time of 0.944 us and gain code 7. Its device shares put the input device at 23 % of the output noise power (about 86 e), the detector at 29 % and the fold sink with its resistor at 12.8 % (about 64 e), so the fold term is larger than the estimate above, which left out the sink's 1/f noise.
