@@ -113,3 +113,11 @@ The pad slide first ignored connections of the pad's own net, so a vss connectio
 ## Drawn fingers that the schematic did not have
 
 The first sign-off run on the extracted core put the core 44 mV lower at ss_cold than the schematic did, and the NMOS cascode xm3 kept only 35 mV beyond its Vdsat at code 15 (linearity bench), against 76 mV on the schematic. The layout had drawn xm5 as five fingers of 5 um and xm9 as two of 6 um where the schematic had one finger each. LVS merges parallel fingers, so it matched, but the kit bins its models by finger width, so the drawn devices carried other currents: the level shift's current rose about 10 %. The shift resistor was also drawn in seven segments, each with its own heads, 3.8 % above one 153 um strip. xm5 and xm9 are now drawn as single fingers, and the schematic carries the resistor as the seven drawn segments of 21.03 um, with the same resistance as before. The extracted core's operating point now equals the schematic's (core at 0.658 V at ss_cold, gain code 15, in both).
+
+## Self-test low at a passives crossing
+
+The crossing runs (`make crossings`) found the chain's 10 fC self-test at 156.2 mV at ss with res and cap low, below the function row's 170 mV, while the detector hit read 221.8 mV there at the same nominal codes. Cinj is a 3 x 3 um MIM, whose edge term moves it by about -16 to -24 % at cap low, far more than the large plates that set the gain. This failure is open and listed in signoff/pending (crossing_self_test). A Cinj drawn from Cf's cell would track the gain, but it needs a step of about 80 mV for 10 fC near the 1.2 V injector levels, where the injector's NMOS switches barely conduct at 1.62 V, so the injector's levels and switches have to be redone with it.
+
+## Peaking margin at two crossings
+
+The peaking time stays inside 0.8 to 1.25 us at every crossing, but it comes within 3 % of the top at ss 1.62 V 70 C (1.216 us) and at ff with res and cap high (1.241 us). The peaking steps were sized from the shaper block bench with an ideal CSA, plus the CSA's rise time measured at tt and ff_hot; the slow hot CSA adds more. This is open and listed in signoff/pending (crossing_peaking_margin).

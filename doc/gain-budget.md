@@ -50,7 +50,7 @@ The calibration picks the peaking code first and then the gain code nearest 20 m
 | ss, res and cap low | 2 | 10 to 12 | -0.2 % to +0.9 % | law and shaper bench |
 | ff, res and cap high | 1 | 3 to 4 | -1.2 % to -0.6 % | law and shaper bench |
 
-The predicted rows scale the tt run (gain code 8, peaking code 1) by the law and by the shaper bench's gain at that case. The ff cases are taken with and without the CSA loss of ff_hot, and the ss cases with a CSA factor of 0.95 and 1. Each range spans those assumptions. They are to be replaced by runs once the CSA works at ss_cold.
+The predicted rows scale the tt run (gain code 8, peaking code 1) by the law and by the shaper bench's gain at that case. The ff cases are taken with and without the CSA loss of ff_hot, and the ss cases with a CSA factor of 0.95 and 1. Each range spans those assumptions. The crossings have since been run on the channel with the extracted core (`make crossings`, doc/crossings.md, noise bench): gain code 4 at peaking code 1 for ss 1.98 V 0 C, ss 1.62 V 70 C, tt with res and cap high and ff with res and cap high, and gain code 11 at peaking code 2 for ff 1.62 V 70 C, tt with res and cap low and ss with res and cap low, away from both end codes, with the noise bench's gain for 1 fC within 1 % of 20 mV/fC at every crossing.
 
 Commands: `signoff sim signoff/ormex.toml trim --corner tt --samples 0` and `--corner ff_hot`. The shaper's gain at a case comes from benches/blocks/shaper.sp at that case's models, temperature and supply, with `pcode` set to the peaking code (benches/blocks/run.py gives the three corners, and the crossings use the same header with their own settings).
 
