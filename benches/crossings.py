@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.ormex import spice
+from tools.ormex import channel, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech"
 
@@ -50,26 +50,6 @@ KEY_FIGURES = {
 LEAVES = ["ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp"]
 
 
-def header(process, passives, temp, vdd):
-    rescap = {"high": "high", "low": "low", "nom": "typical"}[passives]
-    combined = KIT / "combined"
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for part in (f"parameters_fet_{process}", f"parameters_res_{passives}", f"parameters_cap_{passives}",
-                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
-                 "models_capacitors"):
-        lines.append(f".include {combined / 'continuous' / part}.spice")
-    lines += [
-        f".include {combined / 'corners' / process}.spice",
-        f".include {combined / 'corners' / process / 'specialized_cells.spice'}",
-        f".include {combined / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}",
-        f".include {combined / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}",
-        ".option seed=1",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def cell_text(leaf):
     """The drawn core's extracted netlist, the other leaves' schematics."""
     if leaf in DRAWN:
@@ -85,7 +65,7 @@ def prepare(work, crossing):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     shutil.copy(KIT / "ngspice" / "spinit", work / ".spiceinit")
-    (work / "header.spice").write_text(header(process, passives, temp, vdd))
+    (work / "header.spice").write_text("\n".join(spice.kit_header(process, passives, temp, vdd)) + "\n")
     (work / "cells.spice").write_text("".join(cell_text(leaf) for leaf in LEAVES))
     return dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
                 SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
@@ -100,13 +80,10 @@ def absolute_includes(lines):
 def run_block(crossing, block):
     work = ROOT / "build" / "crossings" / crossing / block
     env = prepare(work, crossing)
-    title, *body = (ROOT / "benches" / "blocks" / f"{block}.sp").read_text().splitlines()
-    included = {line.split()[1] for line in body if line.startswith(".include ")}
     # leaf benches probe devices by their schematic names, so they run on the schematics
-    (work / "leaves.spice").write_text("".join((ROOT / "ip" / f"{leaf}.spice").read_text()
-                                               for leaf in LEAVES if f"ip/{leaf}.spice" not in included))
-    deck = [title, f".include {env['SIGNOFF_HEADER']}", f".include {work / 'leaves.spice'}", *absolute_includes(body)]
-    return spice.run("\n".join(deck) + "\n", work, "run").figures
+    text = channel.block_deck(ROOT / "benches" / "blocks" / f"{block}.sp", [f".include {env['SIGNOFF_HEADER']}"],
+                              {leaf: ROOT / "ip" / f"{leaf}.spice" for leaf in LEAVES})
+    return spice.run(text, work, "run").figures
 
 
 def run_channel(crossing, bench):

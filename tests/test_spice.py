@@ -65,3 +65,35 @@ def test_header_lines_unset_or_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "nowhere.spice"))
     with pytest.raises(spice.SpiceError, match="not a file"):
         spice.header_lines()
+
+
+def test_kit_header_loads_the_corner_files(tmp_path):
+    from tools.ormex.spice import kit_header
+    lines = kit_header("ss", "high", 0, 1.62, kit=tmp_path)
+    text = "\n".join(lines)
+    assert "parameters_fet_ss.spice" in text and "parameters_res_high.spice" in text
+    assert "res_high__cap_high.spice" in text and "corners/ss.spice" in text
+    assert lines[-2:] == [".temp 0", ".param vdd=1.62"]
+    assert "res_typical__cap_typical.spice" in "\n".join(kit_header("tt", "nom", 27, 1.8, kit=tmp_path))
+
+
+@pytest.mark.parametrize("process, passives", [("nokit", "nom"), ("tt", "typical"), ("ff", "")])
+def test_kit_header_with_an_unknown_corner_fails(tmp_path, process, passives):
+    from tools.ormex.spice import SpiceError, kit_header
+    with pytest.raises(SpiceError, match="no kit corner"):
+        kit_header(process, passives, 27, 1.8, kit=tmp_path)
+
+
+def test_kit_header_without_the_kit_fails(tmp_path):
+    from tools.ormex.spice import SpiceError, kit_header
+    with pytest.raises(SpiceError, match="no kit models"):
+        kit_header("tt", "nom", 27, 1.8, kit=tmp_path / "missing")
+
+
+def test_block_deck_includes_only_the_leaves_the_bench_does_not(tmp_path):
+    from tools.ormex.channel import ROOT, block_deck
+    bench = tmp_path / "b.sp"
+    bench.write_text("a bench\n.include ip/ormex_inj.spice\n.include /abs/x.spice\nv1 a 0 1\n")
+    text = block_deck(bench, [".temp 27"], {"ormex_inj": "/l/inj.spice", "ormex_csa": "/l/csa.spice"}).splitlines()
+    assert text == ["a bench", ".temp 27", ".include /l/csa.spice", f".include {ROOT / 'ip/ormex_inj.spice'}",
+                    ".include /abs/x.spice", "v1 a 0 1"]

@@ -150,6 +150,20 @@ def run_calibration(workdir, reset_code=None, runs=None):
     return Calibration(peaking_code, measure(peaking_code, code).peaking_us, code, gain, error_pct)
 
 
+def block_deck(path, header, leaves):
+    """Text of a leaf bench: its title, the header lines, the leaves it does not include itself, its body.
+
+    leaves maps each leaf's name to its netlist file; relative includes of the bench are taken from the root.
+    """
+    title, *body = Path(path).read_text().splitlines()
+    included = {line.split()[1] for line in body if line.startswith(".include ")}
+    lines = [title, *header]
+    lines += [f".include {file}" for leaf, file in leaves.items() if f"ip/{leaf}.spice" not in included]
+    lines += [f".include {ROOT / line.split()[1]}" if line.startswith(".include ") and not line.split()[1].startswith("/")
+              else line for line in body]
+    return "\n".join(lines) + "\n"
+
+
 def workdir():
     value = os.environ.get("SIGNOFF_DIR")
     if value is None:

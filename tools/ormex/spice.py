@@ -70,3 +70,34 @@ def header_lines():
             raise SpiceError(f"${var} names {value}, which is not a file")
         lines.append(f".include {value}")
     return lines
+
+
+def kit_header(process, passives, temp, vdd, kit=None):
+    """Model lines of the kit at a process, res and cap corner ("nom", "high" or "low"), temperature and supply.
+
+    For runs outside the sign-off command; it loads the same files as its header does.
+    """
+    rescap = {"nom": "typical", "high": "high", "low": "low"}.get(passives)
+    if rescap is None or process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SpiceError(f"no kit corner for process {process!r} with passives {passives!r}")
+    if kit is None:
+        if "PDK_ROOT" not in os.environ:
+            raise SpiceError("PDK_ROOT is not set")
+        kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    kit = Path(kit)
+    if not kit.is_dir():
+        raise SpiceError(f"no kit models under {kit}")
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{passives}", f"parameters_cap_{passives}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {kit / 'continuous' / part}.spice")
+    lines += [
+        f".include {kit / 'corners' / process}.spice",
+        f".include {kit / 'corners' / process / 'specialized_cells.spice'}",
+        f".include {kit / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}",
+        f".include {kit / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}",
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    return lines
