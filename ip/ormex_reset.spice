@@ -52,7 +52,7 @@ xmpb sa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 
 
 * replica: vsd(mf) = n ut ln(d1/d2), f1 and f2 share source and well
 xmr1 vss vref sa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, weak inversion; lvt leaves sa room below vdd
-xmr2 sc sc sa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ eight of xmr1's fingers, about 70 times sparser: vsd(mf) near 108 mv at 70 c
+xmr2 sc sc sa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ eight of xmr1's fingers, about 70 times sparser: vsd(mf) near 105 mv at 70 c
 xmrep vrep vrep sc vdd sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4 $ mf fingers at gain code 8, mf's density at 1 na
 
 * mrep current, trimmed by the reset code

@@ -21,6 +21,6 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, and R10 
 | R13 | The stability bench opens the vg buffer's loop at its feedback gate in its own copy of ormex_reset, taken from the netlist under sign-off. | stability: vgbuf_pm_deg 90.4, 90.6 and 90.7. | met |
 | R14 | Not built. | | pending (leakage_record) |
 | R15 | One folder of documents, doc/. | the tree | met |
-| R16 | The follower's current source xm8 is a low-density device on a bias line of its own (`vbf`), and the replica holds Vsd of Mf near 106 mV at 70 C at gain code 8. | linearity: xm8 keeps at least 90.4 mV at 20 fC (ff_hot, gain code 0; 20 mV in the first cut), and more at the other corners and codes. | met |
+| R16 | The follower's current source xm8 is a low-density device on a bias line of its own (`vbf`), and the replica holds Vsd of Mf at 104.9 mV at ff_hot, gain code 8 (csa_reset block bench; 88 mV in the first cut). | linearity: xm8 keeps at least 90.4 mV at 20 fC (ff_hot, gain code 0; 20 mV in the first cut), and more at the other corners and codes. | met |
 | R17 | lvt PMOS peaking switches, each in its own well tied to its source on the `inn` side, Rd's switches 120/0.35 um and Ri's 12/0.35 um. | peaking_select block bench: Ron at most 0.50 % of its chain at ss_cold, 0.26 % at ss 1.62 V 70 C, 0.13 % at tt with res and cap high. trim: gain change between adjacent peaking codes at most 1.08 %. | met |
 | R18 | Not built. | | pending (code_write) |
