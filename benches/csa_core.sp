@@ -4,6 +4,7 @@ ormex csa_core: loop gain of the drawn csa with the 3 pf pixel, the largest cf a
 .include ip/ormex_reset.spice
 .include ip/ormex_shaper_net.spice
 .include ip/ormex_shaper_amp.spice
+.include ip/ormex_inj.spice
 .param gcode=15 rcode=3 pcode=0
 
 vdd vdd 0 {vdd}
@@ -39,6 +40,11 @@ xnet csa vg inn out vdd 0 p1 p0 ormex_shaper_net
 xamp vref inn out vdd 0 vbs ormex_shaper_amp
 cload out 0 1p
 xdet in 0 ormex_detector
+
+* the injector idle on in: plate held at vinj_hi, tp and inj_en low
+vhi his 0 1.2
+rhi his vinj_hi 1k
+xinj in 0 0 vinj_hi vinj_hi vdd 0 ormex_inj
 
 * loop probe at the csa pin
 vprobe csa csa_drv dc 0 ac 1

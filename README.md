@@ -44,7 +44,7 @@ Every figure below comes from one `signoff run signoff/ormex.toml` (ngspice 45, 
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | configuration logic | 0 | no bench | | | pending: the logic is not built |
 | inj_repeat (project) | chain.inj_repeat_pct, second pulse 6 ms after tp falls | -1 to 1 % | -0.012 % | -0.026 % | -0.011 % | met |
 | startup_hit (project) | startup.hit_err_pct, 20 fC hit 1 ms after the ramp | -1 to 1 % | 0.000 % | 0.000 % | 0.000 % | met |
-| csa_pm_drawn | csa_core.pm_deg, extracted core alone (signoff/ormex_csa.toml) | at least 55 deg | 67.5 deg | 68.4 deg | 67.5 deg | met |
+| csa_pm_drawn | csa_core.pm_deg, extracted core alone (`signoff run signoff/ormex_csa.toml`) | at least 55 deg | 67.6 deg | 68.5 deg | 67.5 deg | met |
 
 The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS in `signoff run signoff/ormex_csa.toml`. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme; the least is 119.9 mV at tt, 76.6 mV at ss_cold and 68.0 mV at ff_hot. The crossings of process, supply, temperature and passives, run once outside CI, are in doc/crossings.md. Two cases from them are open in signoff/pending: the self-test reads 156.2 mV at ss with res and cap low, and the peaking time comes within 3 % of its 1.25 us limit at two crossings. Every open item is in signoff/pending, with its figure and reason, and CI prints that list. A whole `signoff run signoff/ormex.toml` takes about 10 minutes on 8 cores and ends in SIGNOFF OPEN, because the model and the configuration logic are not built yet.
 
