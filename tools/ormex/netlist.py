@@ -76,3 +76,12 @@ def finger_owners(text, schematic, cell):
             raise NetlistError(f"schematic devices {owners[key]} and {name} of {cell} share model and terminals")
         owners[key] = name
     return {name: owners.get(key, "unmatched") for name, key in _device_keys(cell_lines(text, cell)).items()}
+
+
+def fingers(text, schematic, cell, device):
+    """Lines of every device of cell in text that is device of the schematic (its fingers, once drawn)."""
+    owners = finger_owners(text, schematic, cell)
+    lines = [line for line in cell_lines(text, cell) if owners.get(line.split()[0]) == device.lower()]
+    if not lines:
+        raise NetlistError(f"no device of {cell} in the netlist matches {device} of the schematic")
+    return lines

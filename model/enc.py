@@ -1,0 +1,285 @@
+# Noise terms after 'Estimation and optimisation of the noise in a CMOS charge preamplifier'
+# (in French), sections 2 and 3, reweighted for a CR-RC shaper (n = 1) at its peaking time.
+
+import math
+
+import numpy as np
+
+from tools.ormex.noise import K_B, Q_E, ktc_electrons
+
+E = math.e
+
+# long-channel constants of the induced gate noise: delta and |c| after van der Ziel
+GATE_DELTA = 4 / 3
+GATE_CORRELATION = 0.395
+
+# name: (unit, lowest value allowed, zero allowed)
+PARAMETERS = {
+    "temperature": ("K", 0, False),
+    "peaking_time": ("s", 0, False),
+    "c_detector": ("F", 0, False),
+    "c_gs": ("F", 0, False),
+    "c_gd": ("F", 0, True),
+    "c_feedback": ("F", 0, False),
+    "c_other": ("F", 0, True),
+    "gm": ("S", 0, False),
+    "gamma": ("", 0, False),
+    "flicker": ("V2 Hz^(a-1)", 0, True),
+    "flicker_exponent": ("", 0, False),
+    "leakage": ("A", 0, True),
+    "feedback_current": ("A", 0, False),
+    "feedback_fraction": ("", 0, False),
+    "pz_current": ("A", 0, False),
+    "pz_fraction": ("", 0, False),
+    "c_differentiator": ("F", 0, False),
+    "r_differentiator": ("ohm", 0, False),
+    "r_integrator": ("ohm", 0, False),
+    "fold_white": ("A2/Hz", 0, True),
+    "fold_flicker": ("A2 Hz^(a-1)", 0, True),
+    "fold_flicker_exponent": ("", 0, False),
+}
+
+GAIN_PARAMETERS = {
+    "c_feedback": ("F", 0, False),
+    "c_total": ("F", 0, False),
+    "open_loop_gain": ("", 0, False),
+    "shaper_gain": ("", 0, False),
+    "peaking_time": ("s", 0, False),
+    "rise_time": ("s", 0, True),
+    "collection_time": ("s", 0, True),
+}
+
+# the kit's white noise in weak inversion can reach 2qI and the linear region twice that
+FRACTION_MAX = 2.0
+
+TERMS = ("thermal", "induced_gate", "correlation", "flicker", "feedback", "detector",
+         "fold", "pz", "rd", "ri")
+
+
+class ModelError(ValueError):
+    """A parameter is missing or not physical."""
+
+
+def checked(parameters, rules):
+    values = {}
+    for name, (unit, lowest, zero_allowed) in rules.items():
+        if name not in parameters or parameters[name] is None:
+            raise ModelError(f"parameter {name} ({unit or 'ratio'}) is missing")
+        value = parameters[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise ModelError(f"parameter {name} = {value!r} is not a number")
+        value = float(value)
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} = {value} is not finite")
+        if value < lowest or (value == lowest and not zero_allowed):
+            bound = "at least" if zero_allowed else "above"
+            raise ModelError(f"parameter {name} = {value:g} {unit} is not physical: it must be {bound} {lowest}")
+        values[name] = value
+    for name in ("feedback_fraction", "pz_fraction"):
+        if name in values and values[name] > FRACTION_MAX:
+            raise ModelError(f"parameter {name} = {values[name]:g} is not physical: at most {FRACTION_MAX} of 2qI")
+    for name in ("flicker_exponent", "fold_flicker_exponent"):
+        if name in values and values[name] >= 2:
+            raise ModelError(f"parameter {name} = {values[name]:g} is not physical: a 1/f^a slope needs a below 2")
+    return values
+
+
+# CR-RC weights of the three kinds of noise at peaking time tau, in C^2
+# white series voltage S_v:  e^2/8 S_v C^2 / tau
+# 1/f series voltage K/f^a:  e^2 K C^2 (2 pi tau)^(a-1) G((3-a)/2) G((1+a)/2) / 2, e^2/2 K C^2 at a = 1
+# white parallel current S_i: e^2/8 S_i tau
+
+def series_white(density, capacitance, tau):
+    return E * E / 8 * density * capacitance ** 2 / tau
+
+
+def series_flicker(coefficient, exponent, capacitance, tau):
+    shape = (2 * math.pi * tau) ** (exponent - 1) * math.gamma((3 - exponent) / 2) * math.gamma((1 + exponent) / 2) / 2
+    return E * E * coefficient * capacitance ** 2 * shape
+
+
+def parallel_white(density, tau):
+    return E * E / 8 * density * tau
+
+
+def electrons(charge_squared):
+    return math.sqrt(charge_squared) / Q_E
+
+
+def total_capacitance(p):
+    """C_f + C_det + C_in of the reference's equation (9), with the input's other loads."""
+    return p["c_feedback"] + p["c_detector"] + p["c_gs"] + p["c_gd"] + p["c_other"]
+
+
+def thermal(p):
+    """Channel thermal noise, section 2-1 equation (1): 4 k T gamma / gm at the gate."""
+    kt = K_B * p["temperature"]
+    return series_white(4 * kt * p["gamma"] / p["gm"], total_capacitance(p), p["peaking_time"])
+
+
+def induced_gate(p):
+    """Induced gate current, section 2-1 equation (2): 4 k T delta (w Cgs)^2 / (5 gm).
+
+    The reference writes it with W L Cox = 3/2 Cgs.
+    """
+    kt = K_B * p["temperature"]
+    return series_white(4 * kt * GATE_DELTA / 5 / p["gm"], p["c_gs"], p["peaking_time"])
+
+
+def correlation(p):
+    """Cross term of channel and gate noise, section 2-2 equation (11).
+
+    2 |c| sqrt(8/3 * 16/15) k T Cgs C_T w^2 / gm, which is (8/9) k T W L Cox C_T w^2 / gm with
+    W L Cox = 3/2 Cgs. The reference prints C_T squared there and in equation (20), which does not
+    balance in units, so C_T is taken once.
+    """
+    kt = K_B * p["temperature"]
+    cross = 2 * GATE_CORRELATION * math.sqrt(8 / 3 * 4 * GATE_DELTA / 5) * kt / p["gm"]
+    return series_white(cross, math.sqrt(p["c_gs"] * total_capacitance(p)), p["peaking_time"])
+
+
+def flicker(p):
+    """1/f noise of the input device, section 2-2 equation (13), as K / f^a at the gate.
+
+    The kit's cards give a slope a below 1, so a is a parameter.
+    """
+    return series_flicker(p["flicker"], p["flicker_exponent"], total_capacitance(p), p["peaking_time"])
+
+
+def feedback(p, fraction=None):
+    """Feedback device, section 2-2 equation (5) with Mf in place of R_f: a share of 2 q I_f."""
+    fraction = p["feedback_fraction"] if fraction is None else fraction
+    return parallel_white(fraction * 2 * Q_E * p["feedback_current"], p["peaking_time"])
+
+
+def detector(p):
+    """Detector shot noise 2 q I_0, section 2-2 equation (4)."""
+    return parallel_white(2 * Q_E * p["leakage"], p["peaking_time"])
+
+
+def ratio(p):
+    return p["c_differentiator"] / p["c_feedback"]
+
+
+def fold(p):
+    """Fold sinks: their current noise at the fold is the input device's, over gm^2."""
+    gm2 = p["gm"] ** 2
+    capacitance = total_capacitance(p)
+    return (series_white(p["fold_white"] / gm2, capacitance, p["peaking_time"])
+            + series_flicker(p["fold_flicker"] / gm2, p["fold_flicker_exponent"], capacitance, p["peaking_time"]))
+
+
+def pz(p, fraction=None):
+    """Mpz at the differentiator's node: its current reaches the input divided by N = Cd / Cf."""
+    fraction = p["pz_fraction"] if fraction is None else fraction
+    return parallel_white(fraction * 2 * Q_E * p["pz_current"], p["peaking_time"]) / ratio(p) ** 2
+
+
+def rd(p):
+    """Differentiator resistor: its 4 k T Rd in series with Cd acts as that voltage at csa,
+    which is a series noise on C_f alone."""
+    kt = K_B * p["temperature"]
+    return series_white(4 * kt * p["r_differentiator"], p["c_feedback"], p["peaking_time"])
+
+
+def ri(p):
+    """Integrator resistor at the amplifier's input.
+
+    Its current skips the differentiator's pole, so its weight is e^2/4 tau rather than e^2/8 tau.
+    """
+    kt = K_B * p["temperature"]
+    return 2 * parallel_white(4 * kt / p["r_integrator"], p["peaking_time"]) / ratio(p) ** 2
+
+
+def terms(parameters, full_shot=False):
+    """{term: ENC in electrons}. full_shot raises Mf and Mpz to all of 2qI."""
+    p = checked(parameters, PARAMETERS)
+    fraction = 1.0 if full_shot else None
+    squares = {
+        "thermal": thermal(p),
+        "induced_gate": induced_gate(p),
+        "correlation": correlation(p),
+        "flicker": flicker(p),
+        "feedback": feedback(p, fraction),
+        "detector": detector(p),
+        "fold": fold(p),
+        "pz": pz(p, fraction),
+        "rd": rd(p),
+        "ri": ri(p),
+    }
+    return {name: electrons(value) for name, value in squares.items()}
+
+
+def total(term_values):
+    """Quadrature sum, section 3 equation (21)."""
+    return math.sqrt(sum(value * value for value in term_values.values()))
+
+
+def enc(parameters, full_shot=False):
+    return total(terms(parameters, full_shot))
+
+
+def feedback_ktc(c_feedback, temperature):
+    """ENC_Rf of section 3 equation (22): (C_f / q) sqrt(k T / C_f), the kT/C of the feedback capacitor."""
+    return ktc_electrons(c_feedback, temperature)
+
+
+# gain
+
+def folded_cascode_gain(gm, gds, gm_sink, gds_sink, r_source, gm_cascode, gds_cascode, gds_load,
+                        gm_load_cascode, gds_load_cascode):
+    """Open-loop gain gm R_out of the folded cascode, from the operating point of its devices.
+
+    The fold sink is degenerated by r_source, and both cascodes multiply what lies below them.
+    """
+    for name, value in locals().items():
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"{name} = {value} is not physical: it must be above 0")
+    r_sink = (1 + gm_sink * r_source) / gds_sink + r_source
+    r_fold = 1 / (gds + 1 / r_sink)
+    r_down = r_fold * (1 + gm_cascode / gds_cascode) + 1 / gds_cascode
+    r_up = (1 + gm_load_cascode / gds_load_cascode) / gds_load + 1 / gds_load_cascode
+    return gm * r_down * r_up / (r_down + r_up)
+
+
+def rise_time(c_out, c_total, gm, c_feedback):
+    """CSA rise time, from the denominator of section 2-2 equation (7): C_out C_T / (gm C_f)."""
+    return c_out * c_total / (gm * c_feedback)
+
+
+def loop_factor(p):
+    """Closed-loop CSA step over Q / C_f with a finite open-loop gain A, beta = C_f / C_T."""
+    beta = p["c_feedback"] / p["c_total"]
+    return 1 / (1 + 1 / (p["open_loop_gain"] * beta))
+
+
+def ballistic_deficit(p, points=20001):
+    """Loss of the CR-RC peak to the CSA's rise time and the charge's collection time.
+
+    The ideal response (t / tau) e^(1 - t / tau) is convolved with a one-pole rise and a flat
+    collection of unit area, and the peak is compared with 1.
+    """
+    tau, rise, collection = p["peaking_time"], p["rise_time"], p["collection_time"]
+    span = 8 * tau + 10 * rise + collection
+    t = np.linspace(0.0, span, points)
+    step = t[1] - t[0]
+    response = (t / tau) * np.exp(1 - t / tau)
+    if rise > 0:
+        kernel = np.exp(-t / rise)
+        response = np.convolve(response, kernel / kernel.sum())[:points]
+    if collection > 0:
+        width = max(1, int(round(collection / step)))
+        response = np.convolve(response, np.full(width, 1.0 / width))[:points]
+    return float(1 - response.max())
+
+
+def gain(parameters):
+    """Charge gain in V/C: the shaper's peak per volt at csa, over C_f, with loop and ballistic losses."""
+    p = checked(parameters, GAIN_PARAMETERS)
+    return p["shaper_gain"] / p["c_feedback"] * loop_factor(p) * (1 - ballistic_deficit(p))
+
+
+def gain_error_pct(parameters, target):
+    if not (math.isfinite(target) and target > 0):
+        raise ModelError(f"target gain {target} is not positive")
+    return 100 * (gain(parameters) / target - 1)
