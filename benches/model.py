@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -283,6 +284,13 @@ gain_parameters = {
     "collection_time": channel.HIT_WIDTH + channel.HIT_EDGE,
 }
 gain_model = enc.gain(gain_parameters)
+
+# the parameters stay with the run for the model's sweeps (make model-sweeps)
+Path(work, "model_parameters.json").write_text(json.dumps({
+    "corner": os.environ.get("SIGNOFF_CORNER"), "gain_code": GAIN_CODE, "peaking_code": PEAKING_CODE,
+    "noise": parameters, "gain": gain_parameters, "c_cell": block["cf"],
+    "c_units": [block[f"cu{bit}"] for bit in range(4)], "c_inj": block["cinj"], "c_gate": block["c_gate"],
+    "c_out": block["cout"], "enc_e": enc_transistors, "gain_v_c": gain_measured}, indent=1))
 
 print(f"code = {GAIN_CODE}")
 print(f"peaking_code = {PEAKING_CODE}")

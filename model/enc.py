@@ -253,7 +253,7 @@ def loop_factor(p):
     return 1 / (1 + 1 / (p["open_loop_gain"] * beta))
 
 
-def ballistic_deficit(p, points=20001):
+def ballistic_deficit(p, points=4001):
     """Loss of the CR-RC peak to the CSA's rise time and the charge's collection time.
 
     The ideal response (t / tau) e^(1 - t / tau) is convolved with a one-pole rise and a flat
