@@ -1,6 +1,6 @@
 import pytest
 
-from tools.ormex.netlist import NetlistError, cell_lines, find_mos, finger_owners
+from tools.ormex.netlist import NetlistError, cell_lines, find_mos, finger_owners, fingers
 
 SCHEMATIC = """\
 .subckt ormex_csa in csa vdd vss vbn
@@ -67,3 +67,15 @@ def test_schematic_devices_that_cannot_be_told_apart_fail():
     twin = SCHEMATIC.replace(".ends", "xm4 sink vbn fold vss sky130_fd_pr__nfet_01v8 w=2 l=4\n.ends")
     with pytest.raises(NetlistError, match="share model and terminals"):
         finger_owners(EXTRACTED, twin, "ormex_csa")
+
+
+def test_fingers_of_a_drawn_device():
+    lines = fingers(EXTRACTED, SCHEMATIC, "ormex_csa", "xm2")
+    assert [line.split()[0] for line in lines] == ["x0", "x2"]
+    assert [line.split()[0] for line in fingers(EXTRACTED, SCHEMATIC, "ormex_csa", "xm1")] == ["x1"]
+    assert fingers(SCHEMATIC, SCHEMATIC, "ormex_csa", "xm1")[0].startswith("xm1 fold in vdd vdd")
+
+
+def test_fingers_of_an_unknown_device_fail():
+    with pytest.raises(NetlistError, match="xm9"):
+        fingers(EXTRACTED, SCHEMATIC, "ormex_csa", "xm9")

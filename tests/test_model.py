@@ -1,0 +1,223 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import enc
+from model.enc import ModelError
+
+# round figures: C_T = 3 + 0.8 + 0.05 + 0.15 = 4 pF, N = 9 / 0.15 = 60
+HAND = {
+    "temperature": 300.0,
+    "peaking_time": 1e-6,
+    "c_detector": 3e-12,
+    "c_gs": 0.8e-12,
+    "c_gd": 0.05e-12,
+    "c_feedback": 0.15e-12,
+    "c_other": 0.0,
+    "gm": 2e-3,
+    "gamma": 1.0,
+    "flicker": 1e-12,
+    "flicker_exponent": 1.0,
+    "leakage": 1e-9,
+    "feedback_current": 1e-9,
+    "feedback_fraction": 0.5,
+    "pz_current": 60e-9,
+    "pz_fraction": 0.5,
+    "c_differentiator": 9e-12,
+    "r_differentiator": 100e3,
+    "r_integrator": 1e6,
+    "fold_white": 1e-23,
+    "fold_flicker": 0.0,
+    "fold_flicker_exponent": 1.0,
+}
+
+# worked by hand from the weights e^2/8 S_v C^2 / tau, e^2/2 K C^2 and e^2/8 S_i tau, in electrons
+HAND_TERMS = {
+    "thermal": 69.06,        # S_v = 4 k T / gm, C_T = 4 pF
+    "induced_gate": 7.132,   # S_v = 4 k T (4/3) / (5 gm) on Cgs
+    "correlation": 17.82,    # 2 (0.395) sqrt(8/3 16/15) k T / gm on sqrt(Cgs C_T)
+    "flicker": 47.99,        # K = 1e-12 V^2, a = 1
+    "feedback": 75.93,       # 0.5 of 2 q (1 nA)
+    "detector": 107.38,      # 2 q (1 nA)
+    "fold": 37.94,           # 1e-23 A^2/Hz over gm^2
+    "pz": 9.802,             # 0.5 of 2 q (60 nA), over N^2
+    "rd": 36.62,             # 4 k T Rd on Cf
+    "ri": 18.20,             # e^2/4 (4 k T / Ri) tau over N^2
+}
+
+# the model bench's parameters at tt (signoff sim signoff/ormex.toml model --corner tt), rounded
+TT = {
+    "temperature": 300.15,
+    "peaking_time": 0.9038e-6,
+    "c_detector": 3.05e-12,
+    "c_gs": 1.015e-12,
+    "c_gd": 5.04e-15,
+    "c_feedback": 174.6e-15,
+    "c_other": 62.0e-15,
+    "gm": 2.361e-3,
+    "gamma": 0.935,
+    "flicker": 2.153e-13,
+    "flicker_exponent": 0.881,
+    "leakage": 1.0e-9,
+    "feedback_current": 1.0e-9,
+    "feedback_fraction": 0.349,
+    "pz_current": 66.6e-9,
+    "pz_fraction": 0.349,
+    "c_differentiator": 11.63e-12,
+    "r_differentiator": 60.9e3,
+    "r_integrator": 623.4e3,
+    "fold_white": 2.481e-23,
+    "fold_flicker": 3.50e-19,
+    "fold_flicker_exponent": 0.848,
+}
+TOLERANCE = 0.15
+
+
+def test_feedback_ktc_of_100_ff():
+    # the reference's ENC_Rf for C_f = 0.1 pF at 298.15 K: about 126 e
+    assert enc.feedback_ktc(0.1e-12, 298.15) == pytest.approx(126, rel=0.01)
+
+
+@pytest.mark.parametrize("name", enc.TERMS)
+def test_each_term_by_hand(name):
+    assert enc.terms(HAND)[name] == pytest.approx(HAND_TERMS[name], rel=2e-3)
+
+
+def test_total_is_the_quadrature_sum():
+    expected = math.sqrt(sum(value * value for value in HAND_TERMS.values()))
+    assert enc.enc(HAND) == pytest.approx(expected, rel=2e-3)
+
+
+def weight(f, tau, power):
+    """CR-RC weight of a current density f^power at the input, e^2 tau^2 / (1 + w^2 tau^2)^2."""
+    w = 2 * math.pi * f
+    return math.e ** 2 * f ** power * tau ** 2 / (1 + (w * tau) ** 2) ** 2
+
+
+def integral(tau, power, law):
+    f = np.logspace(-3, 12, 200001)
+    y = weight(f, tau, power) * law(f)
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(f)))
+
+
+def test_weights_match_a_numeric_integral():
+    tau = 0.7e-6
+    assert enc.parallel_white(1.0, tau) == pytest.approx(integral(tau, 0, lambda f: 1.0), rel=1e-3)
+    assert enc.series_white(1.0, 1.0, tau) == pytest.approx(
+        integral(tau, 0, lambda f: (2 * np.pi * f) ** 2), rel=1e-3)
+    for slope in (1.0, 0.88, 1.2):
+        assert enc.series_flicker(1.0, slope, 1.0, tau) == pytest.approx(
+            integral(tau, 0, lambda f: (2 * np.pi * f) ** 2 / f ** slope), rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [("c_feedback", "c_differentiator"), ("c_feedback", "c_detector"),
+                                           ("leakage", "pz_current"), ("r_differentiator", "r_integrator")])
+def test_swapped_parameters_move_the_enc_beyond_the_row(first, second):
+    swapped = {**TT, first: TT[second], second: TT[first]}
+    assert abs(enc.enc(swapped) / enc.enc(TT) - 1) > TOLERANCE
+
+
+@pytest.mark.parametrize("gm", [30e-6, 0.4e-3, 10e-3])
+def test_gm_swapped_for_another_conductance_moves_the_enc(gm):
+    # the input device's gds, the cascode's gm, and four times the input device's gm
+    assert abs(enc.enc({**TT, "gm": gm}) / enc.enc(TT) - 1) > TOLERANCE
+
+
+def test_tt_parameters_give_the_bench_figure():
+    assert enc.enc(TT) == pytest.approx(166.9, rel=0.01)
+
+
+def test_feedback_fraction_moves_the_enc_as_the_equations_say():
+    full = enc.terms({**TT, "feedback_fraction": 1.0})
+    kit = enc.terms({**TT, "feedback_fraction": 0.49})
+    assert full["feedback"] / kit["feedback"] == pytest.approx(math.sqrt(1 / 0.49), rel=1e-9)
+    assert enc.total(full) ** 2 - enc.total(kit) ** 2 == pytest.approx(0.51 * full["feedback"] ** 2, rel=1e-9)
+    assert all(full[name] == kit[name] for name in enc.TERMS if name != "feedback")
+
+
+def test_full_shot_raises_mf_and_mpz_only():
+    kit, full = enc.terms(TT), enc.terms(TT, full_shot=True)
+    for name in ("feedback", "pz"):
+        assert full[name] == pytest.approx(kit[name] / math.sqrt(TT[f"{name}_fraction"]), rel=1e-9)
+    assert enc.enc(TT, full_shot=True) > enc.enc(TT)
+
+
+@pytest.mark.parametrize("name", list(enc.PARAMETERS))
+def test_missing_parameter_is_named(name):
+    parameters = dict(TT)
+    del parameters[name]
+    with pytest.raises(ModelError, match=f"{name} .*missing"):
+        enc.terms(parameters)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("gm", -2e-3, "not physical"),
+    ("gm", 0.0, "not physical"),
+    ("c_detector", 0.0, "not physical"),
+    ("peaking_time", float("nan"), "not finite"),
+    ("temperature", float("inf"), "not finite"),
+    ("leakage", -1e-9, "not physical"),
+    ("feedback_fraction", 2.5, "not physical"),
+    ("flicker_exponent", 2.0, "not physical"),
+    ("gamma", "1", "not a number"),
+    ("r_integrator", None, "missing"),
+])
+def test_bad_parameter_is_rejected(name, value, message):
+    with pytest.raises(ModelError, match=f"{name}.*{message}"):
+        enc.terms({**TT, name: value})
+
+
+def test_zero_leakage_and_flicker_are_allowed():
+    terms = enc.terms({**TT, "leakage": 0.0, "flicker": 0.0})
+    assert terms["detector"] == 0 and terms["flicker"] == 0
+
+
+# gain
+
+GAIN = {
+    "c_feedback": 0.2e-12,
+    "c_total": 4e-12,
+    "open_loop_gain": 1000.0,
+    "shaper_gain": 3.5,
+    "peaking_time": 1e-6,
+    "rise_time": 0.0,
+    "collection_time": 0.0,
+}
+
+
+def test_gain_by_hand():
+    # 3.5 / 0.2 pF = 17.5 mV/fC, times 1 / (1 + 20 / 1000)
+    assert enc.gain(GAIN) == pytest.approx(17.5e12 / 1.02, rel=1e-9)
+    assert enc.gain_error_pct(GAIN, 17.5e12) == pytest.approx(100 * (1 / 1.02 - 1), rel=1e-9)
+
+
+def test_gain_follows_cf_not_the_input_capacitance():
+    swapped = {**GAIN, "c_feedback": GAIN["c_total"], "c_total": GAIN["c_feedback"]}
+    with pytest.raises(ModelError):
+        enc.gain({**GAIN, "c_feedback": 0.0})
+    assert enc.gain(swapped) < 0.1 * enc.gain(GAIN)
+
+
+def test_ballistic_deficit_of_a_flat_collection():
+    # the CR-RC peak is 1 - (t - tau)^2 / (2 tau^2) near its top, so a flat charge of width T loses T^2 / (24 tau^2)
+    assert enc.ballistic_deficit({**GAIN, "collection_time": 0.2e-6}) == pytest.approx(0.04 / 24, rel=0.02)
+
+
+def test_ballistic_deficit_of_a_slow_rise_grows_with_it():
+    small = enc.ballistic_deficit({**GAIN, "rise_time": 0.02e-6})
+    large = enc.ballistic_deficit({**GAIN, "rise_time": 0.05e-6})
+    # a one-pole rise of time constant r loses about r^2 / (2 tau^2)
+    assert small == pytest.approx(0.0002, rel=0.1)
+    assert large == pytest.approx(0.00125, rel=0.1)
+    assert enc.ballistic_deficit(GAIN) == 0
+
+
+def test_folded_cascode_gain_by_hand():
+    # r_sink = (1 + 2e-3 * 1e3) / 1e-5 + 1e3 = 301 kohm; r_fold = 1 / (2e-5 + 1 / 301e3) = 42.89 kohm
+    # r_down = 42.89k * (1 + 100) + 100k = 4.432 Mohm; r_up = (1 + 50) / 1e-5 + 100k = 5.2 Mohm
+    # gm * (r_down || r_up) = 2e-3 * 2.393 Mohm = 4786
+    value = enc.folded_cascode_gain(2e-3, 2e-5, 2e-3, 1e-5, 1e3, 1e-3, 1e-5, 1e-5, 5e-4, 1e-5)
+    assert value == pytest.approx(4786, rel=2e-3)
+    with pytest.raises(ModelError, match="gds"):
+        enc.folded_cascode_gain(2e-3, -2e-5, 2e-3, 1e-5, 1e3, 1e-3, 1e-5, 1e-5, 5e-4, 1e-5)
