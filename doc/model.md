@@ -1,0 +1,118 @@
+# Noise and gain model
+
+The model (model/enc.py) gives the channel's equivalent noise charge as a quadrature sum of the noise sources of a CMOS charge preamplifier, after 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (in French), sections 2 and 3, with the fold, the pole-zero device and the shaper resistors added. The reference integrates each source through the bare CSA. Here each source is weighted for a CR-RC shaper (n = 1) whose peaking time tau is the shaper's measured one. The model also gives the charge gain, and from it the gain error at a code.
+
+Every parameter comes from block runs of the model bench (benches/model.py) at the corner that it runs at, through the sign-off header and netlist, so the extracted CSA core is what the model sees. The bench then runs its own .noise of the whole channel and a 1 fC hit for the gain, and prints the model's ENC beside the transistors' one. The row model_agreement holds the difference within 15 % at tt. Both run at the nominal codes (gain code 8, peaking code 1), so the transistor ENC differs a little from the noise bench's, which calibrates first.
+
+## Weights
+
+For CR-RC with equal time constants tau the peak is Q / (e C_f), and a noise density at the CSA's input gives these squared ENC (C^2).
+
+| Kind of noise | Density | ENC^2 |
+|---|---|---|
+| white series voltage | S_v | e^2/8 S_v C^2 / tau |
+| 1/f series voltage | K / f^a | e^2 K C^2 (2 pi tau)^(a-1) G((3-a)/2) G((1+a)/2) / 2 |
+| white parallel current | S_i | e^2/8 S_i tau |
+
+G is the gamma function. At a = 1 the 1/f weight is e^2/2 K C^2. The slope is a parameter because the kit's flicker exponent is below 1 (0.88 for the input device at tt), and a 1/f law fitted at one frequency would misjudge the pulse band. The tests check the three weights against a numeric integral of the CR-RC response.
+
+## Terms
+
+C_T is the capacitance at the input, C_f + C_det + C_gs + C_gd + C_other, where C_other holds the injector's capacitor and the parked Cf units. N = C_d / C_f.
+
+| Term | Printed as | Density | Capacitance or weight | Reference |
+|---|---|---|---|---|
+| channel thermal | enc_thermal_e | 4 k T gamma / gm | C_T | section 2-1, equation (1) |
+| induced gate | enc_induced_gate_e | 4 k T delta / (5 gm), delta = 4/3 | C_gs | section 2-1, equation (2) |
+| correlation | enc_correlation_e | 2 \|c\| sqrt(8/3 16/15) k T / gm, \|c\| = 0.395 | sqrt(C_gs C_T) | section 2-2, equation (11) |
+| 1/f | enc_flicker_e | K / f^a at the gate | C_T | section 2-2, equation (13) |
+| feedback device | enc_feedback_e | f_Mf 2 q I_Mf | parallel | section 2-2, equation (5) |
+| detector shot | enc_detector_e | 2 q I_0 | parallel | section 2-2, equation (4) |
+| fold sink and load | enc_fold_e | their drain current noise over gm^2, white and 1/f | C_T | |
+| pole-zero device | enc_pz_e | f_Mpz 2 q I_Mpz / N^2 | parallel | |
+| differentiator resistor | enc_rd_e | 4 k T R_d | C_f | |
+| integrator resistor | enc_ri_e | 4 k T / (R_i N^2) | parallel, weight e^2/4 tau | |
+
+The reference writes the gate terms with W L C_ox, which is 3/2 C_gs in strong inversion. Its correlation term (equations 11 and 20) carries C_T squared, which does not balance in units. The model takes C_T once, which is what van der Ziel's correlation coefficient gives, and the result then matches the reference's 8/9 factor. The sign follows the reference (the term adds). The reference's kT/C term of the feedback capacitor (section 3, equation 22) is kept as enc.feedback_ktc and gives 126 e for 0.1 pF at 298.15 K, as its section 4-2 states.
+
+The feedback device replaces the reference's R_f. Mf is a PMOS in weak-inversion saturation, so its noise is shot noise of the detector current that it carries. The kit's BSIM4 cards (tnoimod = 1) give such a device only part of 2qI, so the fraction f_Mf is measured, never typed in. The model reports the ENC with the kit's fraction (enc_model_e) and with Mf and Mpz raised to a full 2qI (enc_model_full_shot_e).
+
+Noise at the differentiator's node (Mpz) reaches the input divided by N. The voltage noise of R_d in series with C_d acts as that voltage at `csa`, which is series noise on C_f alone. The current noise of R_i enters at the amplifier's input and skips the differentiator's pole, so its weight is twice the parallel one.
+
+## Gain
+
+The charge gain is G = g_s / C_f x 1 / (1 + 1 / (A beta)) x (1 - d), where g_s is the shaper's peak per volt of step at `csa`, A is the CSA's open-loop gain, beta = C_f / C_T and d is the ballistic deficit. A is gm R_out of the folded cascode from the operating point of the input device, the degenerated fold sink, the cascode and the cascoded load. The deficit is the loss of the CR-RC peak when its ideal response is convolved with the CSA's one-pole rise, C_out C_T / (gm C_f) from the denominator of section 2-2, equation (7), and with the detector's 55 ns collection. The gain error is G against 20 mV/fC.
+
+## Parameters
+
+| Parameter | Source in the model bench |
+|---|---|
+| gm | operating point of the input device's fingers in the channel |
+| C_gs, C_gd | the input device alone at that point. Its gate capacitance at 1 MHz with the drain held is C_gs + C_gd, and C_gd is read with the drain driven |
+| gamma | the device alone, drain current noise at 10 MHz over 4 k T gm |
+| K, a | the device alone, gate-referred noise at 1 and 10 kHz less its 10 MHz floor |
+| fold noise | the fold sink (xm2 with xrs) and the load (xm5) alone at their operating points, drain current noise at 1 kHz, 10 kHz and 10 MHz |
+| f_Mf, f_Mpz | Mf's base device and Mpz's first half alone at the channel's operating point, drain current noise at 1 MHz over 2 q I |
+| I_Mf, I_Mpz, I_0 | channel operating point (Mf's and Mpz's devices, the detector model's diode) |
+| C_f, C_d, C_i, C_other, C_out | the kit's MIM cards of the netlist under sign-off, at 1 MHz |
+| C_det | the detector model's capacitors |
+| R_d, R_i | channel operating point, Mpz's current through each |
+| g_s, tau | the shaper alone behind a stand-in CSA (a high-gain source with the kit's Cf and Mf of the code) after a 3 ns hit |
+| A | channel operating point, as above |
+| T | the corner's temperature |
+
+A missing parameter, a negative one, zero where zero has no meaning, NaN and infinity are each an error that names the parameter. A fraction of 2qI above 2 and a 1/f slope of 2 or more are rejected too.
+
+## Results
+
+Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on the extracted CSA core at gain code 8 and peaking code 1. The row is judged at tt only. The other corners are printed.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model ENC (e) | 166.92 | 164.26 | 178.52 |
+| transistor ENC, .noise (e) | 179.27 | 175.16 | 194.40 |
+| model against transistors (%) | -6.89 | -6.23 | -8.17 |
+| model ENC, Mf and Mpz at 2qI (e) | 186.38 | 189.58 | 192.98 |
+| channel thermal (e) | 69.62 | 57.61 | 87.33 |
+| induced gate (e) | 8.76 | 6.96 | 11.37 |
+| correlation (e) | 20.17 | 16.42 | 25.59 |
+| 1/f (e) | 49.37 | 46.63 | 53.05 |
+| feedback device Mf (e) | 60.29 | 61.87 | 56.87 |
+| detector shot (e) | 102.19 | 112.71 | 92.52 |
+| fold sink and load (e) | 65.93 | 53.46 | 85.18 |
+| pole-zero device Mpz (e) | 7.39 | 7.64 | 6.91 |
+| R_d (e) | 34.99 | 36.45 | 33.78 |
+| R_i (e) | 19.74 | 19.86 | 20.15 |
+| model gain (mV/fC) | 19.6311 | 17.3445 | 22.0274 |
+| transistor gain, 1 fC hit (mV/fC) | 19.5100 | 17.1935 | 21.8493 |
+| model gain against transistors (%) | 0.62 | 0.88 | 0.82 |
+| model gain against 20 mV/fC (%) | -1.84 | -13.28 | 10.14 |
+| open-loop gain A | 2748.1 | 1602.3 | 2064.7 |
+| ballistic deficit (%) | 0.043 | 0.026 | 0.076 |
+| shaper gain g_s | 3.4591 | 3.5184 | 3.3758 |
+| shaper peaking time (us) | 0.9038 | 1.1039 | 0.7370 |
+| gm (mS) | 2.3614 | 2.5067 | 2.1698 |
+| input device current (uA) | 248.93 | 237.59 | 259.58 |
+| C_gs (fF) | 1014.89 | 962.11 | 1065.90 |
+| C_gd (fF) | 5.04 | 4.87 | 5.22 |
+| C_f (fF) | 174.56 | 200.12 | 151.04 |
+| C_T (pF) | 4.3065 | 4.2909 | 4.3237 |
+| gamma | 0.9352 | 0.9191 | 0.9567 |
+| gate white floor (nV/rtHz) | 2.5686 | 2.3581 | 2.8972 |
+| 1/f slope a | 0.8809 | 0.8809 | 0.8809 |
+| fold white floor (pA/rtHz) | 4.9814 | 4.6076 | 5.4999 |
+| fold 1/f slope | 0.8480 | 0.8498 | 0.8466 |
+| f_Mf | 0.3492 | 0.3025 | 0.3793 |
+| f_Mpz | 0.3492 | 0.3034 | 0.3765 |
+| R_d (kohm) | 60.90 | 67.46 | 54.07 |
+| R_i (kohm) | 623.41 | 690.46 | 553.43 |
+
+The model reads 6 to 8 % low at every corner. It leaves out the shaper amplifier, the filter resistor on the fold sink's gate and the level shift's sinks, which hold 10.9 % of the output noise power at tt among the devices that the noise bench lists (`signoff sim signoff/ormex.toml noise --corner tt --samples 0`).
+
+## Sweeps
+
+`make model-sweeps` runs the model bench at the three corners and writes the model's ENC against peaking time (0.5 to 2 us), detector capacitance (1 to 10 pF) and leakage (0.1 to 10 nA), and the gain against the gain code, under doc/records/. A peaking time other than the measured one scales R_d and R_i in proportion. A leakage other than 1 nA scales Mf's and Mpz's currents with it and keeps their measured fractions of 2qI. Those figures come from the model alone and say so in their first line.
+
+## Planted fault
+
+tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead of 1.2 um. The kit bins the long device to a higher threshold, so that half carries almost nothing, Mpz no longer cancels the pole of Cf and Mf, and part of the pulse is lost to the uncancelled tail. In a copy with the patch applied the model bench at tt gives enc_pz_e = 1.65 e (7.39 e without it), a shaper gain of 2.881 (3.459) and a model gain of 16.35 mV/fC, and the chain bench gives a 10 fC peak of 159.1 mV (196.1 mV without it) against the function_tt row's 180 to 220 mV. The baseline bench misses its row at tt as well (1.31 % at gain code 15).
