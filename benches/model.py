@@ -17,7 +17,7 @@ PEAKING_CODE = channel.NOMINAL_PEAKING_CODE
 GRID = (1e3, 1e4, 1e5, 1e6, 1e7)
 LOW, MID, SPOT, WHITE = 0, 1, 3, 4
 SHAPER_CHARGE = 1e-15
-SCHEMATIC = {cell: (ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("ormex_csa",)}
+CSA_SCHEMATIC = (ROOT / "ip" / "ormex_csa.spice").read_text()
 
 
 def under_test():
@@ -26,7 +26,7 @@ def under_test():
 
 def drawn(device):
     """Fingers of a device of the CSA core, schematic or extracted."""
-    return netlist.fingers(under_test(), SCHEMATIC["ormex_csa"], "ormex_csa", device)
+    return netlist.fingers(under_test(), CSA_SCHEMATIC, "ormex_csa", device)
 
 
 def named(cell, pattern):
@@ -80,8 +80,6 @@ pz = named("ormex_shaper_net", r"xmpz\d*")
 op = channel.op_values(work, "model_op", GAIN_CODE, {
     "gm": op_sum("xch.xcsa.", csa, "gm"),
     "gds": op_sum("xch.xcsa.", csa, "gds"),
-    "cgs": op_sum("xch.xcsa.", csa, "cgs", -1),
-    "cgd": op_sum("xch.xcsa.", csa, "cgd", -1),
     "id": op_sum("xch.xcsa.", csa, "id", -1),
     "gm_sink": op_sum("xch.xcsa.", sink, "gm"),
     "gds_sink": op_sum("xch.xcsa.", sink, "gds"),
@@ -127,8 +125,7 @@ body = ["model block runs", *spice.header_lines()]
 for label, (lines, nets, levels) in blocks.items():
     body += placed(lines, label, nets)
     for net, level in levels.items():
-        source = f"v{net}"
-        body.append(f"{source} {net} 0 dc {level:.6f}" + (" ac 1" if net == "gin" else ""))
+        body.append(f"v{net} {net} 0 dc {level:.6f}" + (" ac 1" if net == "gin" else ""))
     body.append(f"h{label} o{label} 0 vd{label} 1")
 for label, lines in capacitors.items():
     if not lines:
@@ -181,9 +178,9 @@ def spectrum(name):
 gate_white, gate_flicker, gate_slope = split_noise(spectrum("v_in"), "input device")
 fold_white, fold_flicker, fold_slope = split_noise([a + b for a, b in zip(spectrum("s_sk"), spectrum("s_ld"))],
                                                    "fold sink and load")
-gamma = block["s_in_4"] / (4 * noise.K_B * temperature * block["gm_in"])
-fraction_feedback = noise.shot_fraction(block["s_mf_3"] ** 0.5, block["id_mf"])
-fraction_pz = noise.shot_fraction(block["s_pz_3"] ** 0.5, block["id_pz"])
+gamma = block[f"s_in_{WHITE}"] / (4 * noise.K_B * temperature * block["gm_in"])
+fraction_feedback = noise.shot_fraction(block[f"s_mf_{SPOT}"] ** 0.5, block["id_mf"])
+fraction_pz = noise.shot_fraction(block[f"s_pz_{SPOT}"] ** 0.5, block["id_pz"])
 
 # cf of the code; an off unit's plate is parked, so it loads in
 bits = [(GAIN_CODE >> bit) & 1 for bit in range(4)]

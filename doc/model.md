@@ -113,6 +113,13 @@ The model reads 6 to 8 % low at every corner. It leaves out the shaper amplifier
 
 `make model-sweeps` runs the model bench at the three corners and writes the model's ENC against peaking time (0.5 to 2 us), detector capacitance (1 to 10 pF) and leakage (0.1 to 10 nA), and the gain against the gain code, under doc/records/. A peaking time other than the measured one scales R_d and R_i in proportion. A leakage other than 1 nA scales Mf's and Mpz's currents with it and keeps their measured fractions of 2qI. Those figures come from the model alone and say so in their first line.
 
+| Record | Columns |
+|---|---|
+| doc/records/enc_vs_peaking.csv | corner, peaking_us, enc_e, enc_full_shot_e and every term |
+| doc/records/enc_vs_detector_capacitance.csv | corner, c_detector_pf, enc_e, enc_full_shot_e |
+| doc/records/enc_vs_leakage.csv | corner, leakage_na, enc_e, enc_full_shot_e |
+| doc/records/gain_vs_code.csv | corner, gain_code, cf_ff, gain_mv_fc, error_pct |
+
 ## Planted fault
 
 tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead of 1.2 um. The kit bins the long device to a higher threshold, so that half carries almost nothing, Mpz no longer cancels the pole of Cf and Mf, and part of the pulse is lost to the uncancelled tail. In a copy with the patch applied the model bench at tt gives enc_pz_e = 1.65 e (7.39 e without it), a shaper gain of 2.881 (3.459) and a model gain of 16.35 mV/fC, and the chain bench gives a 10 fC peak of 159.1 mV (196.1 mV without it) against the function_tt row's 180 to 220 mV. The baseline bench misses its row at tt as well (1.31 % at gain code 15).
