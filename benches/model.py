@@ -43,7 +43,7 @@ def op_sum(path, lines, parameter, sign=1):
 
 
 def placed(lines, prefix, nets):
-    """The lines renamed with prefix, their terminals moved to nets; a net left out is an error."""
+    """The lines renamed with prefix and their terminals moved to nets. A net left out is an error."""
     out = []
     for line in lines:
         words = line.split()
@@ -182,13 +182,13 @@ gamma = block[f"s_in_{WHITE}"] / (4 * noise.K_B * temperature * block["gm_in"])
 fraction_feedback = noise.shot_fraction(block[f"s_mf_{SPOT}"] ** 0.5, block["id_mf"])
 fraction_pz = noise.shot_fraction(block[f"s_pz_{SPOT}"] ** 0.5, block["id_pz"])
 
-# cf of the code; an off unit's plate is parked, so it loads in
+# cf of the code, and the parked units that load in
 bits = [(GAIN_CODE >> bit) & 1 for bit in range(4)]
 c_feedback = block["cf"] + sum(block[f"cu{bit}"] for bit in range(4) if bits[bit])
 c_parked = sum(block[f"cu{bit}"] for bit in range(4) if not bits[bit])
 
 # shaper alone behind a stand-in csa: a high-gain source with the kit's cf and mf of the code,
-# so mpz cancels mf's decay as in the channel; a 3 ns hit keeps the collection out of its peak
+# so mpz cancels mf's decay as in the channel. a 3 ns hit keeps the collection out of its peak.
 on_units = [f"xcu{bit}" for bit in range(4) if bits[bit]]
 on_feedback = ["xmf"] + [f"xmf{bit}" for bit in range(4) if bits[bit]]
 stand_in = [line for line in netlist.cell_lines(under_test(), "ormex_reset")

@@ -19,7 +19,7 @@ TARGET_V_C = 20e-3 / 1e-15
 
 
 def bench_run(corner):
-    """Parameters that the model bench found at one corner; the bench is run first."""
+    """Parameters that the model bench finds at one corner, read right after its run."""
     done = subprocess.run(["signoff", "sim", "signoff/ormex.toml", "model", "--corner", corner, "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
     path = RUNS / corner / "model_parameters.json"
@@ -36,7 +36,7 @@ def at_peaking(noise, peaking_s):
 
 
 def at_leakage(noise, leakage_a):
-    """Mf carries the leakage and Mpz N times it; their shares of 2qI are held."""
+    """Mf carries the leakage and Mpz N times it. Their shares of 2qI are held."""
     scale = leakage_a / noise["leakage"]
     return {**noise, "leakage": leakage_a, "feedback_current": noise["feedback_current"] * scale,
             "pz_current": noise["pz_current"] * scale}
@@ -55,7 +55,7 @@ def at_code(run, code):
 def write(name, header, rows, source):
     RECORDS.mkdir(parents=True, exist_ok=True)
     with (RECORDS / name).open("w", newline="") as out:
-        out.write(f"# written by make model-sweeps (model/sweeps.py) from {source}; figures from the model\n")
+        out.write(f"# written by make model-sweeps (model/sweeps.py) from {source}. Figures from the model.\n")
         writer = csv.writer(out, lineterminator="\n")
         writer.writerow(header)
         writer.writerows(rows)
