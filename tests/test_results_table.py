@@ -1,0 +1,36 @@
+from pathlib import Path
+
+import pytest
+
+from tools import results_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_margin_of_an_upper_bound_is_the_worst_value():
+    assert results_table.margin({"max": 250}, [180.0, 240.0]) == pytest.approx(10.0)
+    assert results_table.margin({"max": 250}, [240.0, 180.0]) == pytest.approx(10.0)
+
+
+def test_margin_of_a_window_takes_the_nearer_bound():
+    assert results_table.margin({"min": -3, "max": 3}, [-2.5, 1.0]) == pytest.approx(0.5)
+    assert results_table.margin({"min": -3, "max": 3}, [1.0, -2.5]) == pytest.approx(0.5)
+    assert results_table.margin({"min": 55}, [60.0, 50.0]) == pytest.approx(-5.0)
+
+
+def test_reported_row_has_no_margin():
+    assert results_table.margin({"figure": "trim.untrimmed_err_pct"}, [10.0]) is None
+
+
+def test_values_by_row_and_corner():
+    values = results_table.read_values(CASES / "values_good.csv")
+    assert values["enc"] == [("tt", 180.0, "e"), ("ff_hot", 240.0, "e")]
+    specs = {"enc": {"figure": "noise.enc_e", "max": 250, "unit": "e"}}
+    text = results_table.table(specs, values, {"enc": "signoff run signoff/x.toml"})
+    assert "| enc | noise.enc_e | at most 250 e | 180 |  | 240 | 10 e |" in text
+
+
+@pytest.mark.parametrize("name", ["values_garbled.csv", "values_wrong_columns.csv", "no_such_file.csv"])
+def test_bad_values_file_fails(name):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(CASES / name)

@@ -1,0 +1,94 @@
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORDS = ROOT / "doc" / "records"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (4.8, 3.2)
+DPI = 110
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read(name):
+    """Rows of a record as dicts; the comment lines above the header are skipped."""
+    path = RECORDS / name
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record; run `make records` or `make model-sweeps` first")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise RecordError(f"{path}: no rows")
+    return rows
+
+
+def column(rows, name, where=None):
+    try:
+        return [float(row[name]) for row in rows if where is None or where(row)]
+    except (KeyError, ValueError) as error:
+        raise RecordError(f"column {name}: {error}") from None
+
+
+def figure(xlabel, ylabel):
+    fig, axes = plt.subplots(figsize=SIZE)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    return fig, axes
+
+
+def save(fig, out, name):
+    fig.tight_layout()
+    fig.savefig(out / name, dpi=DPI)
+    plt.close(fig)
+
+
+def pulse(out):
+    rows = read("pulse.csv")
+    fig, axes = figure("time after the hit (us)", "out - rest level (mV)")
+    time = [value - 2.0 for value in column(rows, "t_us")]
+    for corner in CORNERS:
+        axes.plot(time, column(rows, corner), color=COLOURS[corner], label=corner, linewidth=1)
+    axes.set_xlim(-1, 10)
+    axes.legend(fontsize=8)
+    axes.set_title("10 fC hit, nominal codes", fontsize=9)
+    save(fig, out, "pulse.png")
+
+
+def inl(out):
+    rows = read("inl.csv")
+    fig, axes = figure("charge (fC)", "deviation from the fit (% of full scale)")
+    for corner in CORNERS:
+        at = lambda row, corner=corner: row["corner"] == corner  # noqa: E731
+        code = next(row["code"] for row in rows if at(row))
+        axes.plot(column(rows, "charge_fc", at), column(rows, "deviation_pct", at), "o-",
+                  color=COLOURS[corner], label=f"{corner}, code {code}", markersize=3, linewidth=1)
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.legend(fontsize=8)
+    axes.set_title("INL at the calibrated code", fontsize=9)
+    save(fig, out, "inl.png")
+
+
+PLOTS = [pulse, inl]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    for plot in PLOTS:
+        plot(arguments.out)
+
+
+if __name__ == "__main__":
+    main()
