@@ -46,7 +46,7 @@ module ormex_ctrl_tb;
     int seed = 1;
 
     function automatic int recent_bit(int k, int age);
-        // age 0 is the bit taken at the last edge; bits never received read as 0
+        // age 0 is the newest bit, and a bit never received reads as 0
         int n = received_count[k];
         return (age < n) ? received[k][(n - 1 - age) % RING] : 0;
     endfunction

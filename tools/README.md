@@ -41,6 +41,10 @@ Tests: `cd /work/main && python3 -m pytest -q tests` (`python3 -m` puts the root
 | spice | `header_lines()` | `.include` lines for `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | calibrate | `pick_code(measure, target=20.0, codes=range(16))` | `(code, gain, error_pct)` nearest the target; `CalibrationError` at an end code or a rising gain |
 | calibrate | `pick_peaking_code(measure, window=(0.8, 1.25), codes=range(4))` | the middle peaking code (1 or 2) nearer 1.0 us; `CalibrationError` when neither is inside the window or the law does not rise |
+| ctrl | `read_summary(text)` | `BenchSummary(checks, failures, unknown_outputs, groups)` of the configuration logic's testbench; `CtrlBenchError` when the summary is missing, garbled, repeated or not the sum of its groups, or a timeout was printed |
+| flow | `worst_slack(text, check)` | slack in ns from OpenSTA's `worst slack max` (`check="max"`, setup) or `min` (hold) line; `FlowReportError` when absent, repeated, garbled or INF |
+| flow | `route_violations(log_text, report_text)` | the detailed router's last `Number of violations`, or the DRC report's entry count if larger; the report is required (empty when clean) |
+| flow | `worst_of(slacks)` | `(corner, slack)` with the least slack of `{corner: slack}` |
 
 ## wrdata layouts (ngspice 45)
 
