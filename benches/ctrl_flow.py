@@ -24,7 +24,7 @@ def fail(message):
 
 def need_file(path):
     if not path.is_file() or path.stat().st_size == 0:
-        fail(f"missing flow output {path}")
+        fail(f"missing {path}")
     return path
 
 
@@ -37,6 +37,8 @@ for tool in ("make", "yosys", "openroad", "klayout"):
 
 flow_home = Path(os.environ["FLOW_HOME"])
 lib_dir = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+for liberty in LIBERTY.values():
+    need_file(lib_dir / liberty)
 work = Path(os.environ.get("SIGNOFF_DIR", root / "build/ctrl_flow"))
 work_home = work / "orfs"
 if work_home.exists():
@@ -44,8 +46,9 @@ if work_home.exists():
 work_home.mkdir(parents=True)
 
 # abc hangs with a long TMPDIR and no usable TERM
-env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm", ORMEX_ROOT=str(root))
-env.pop("MAKEFLAGS", None)
+env = dict(os.environ, TMPDIR="/tmp", TERM="xterm", ORMEX_ROOT=str(root))
+for variable in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+    env.pop(variable, None)
 
 # stock flow, RTL to routed layout
 with open(work / "flow.log", "w") as log:
