@@ -7,6 +7,7 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
 
+from tools.ormex.ctrl import CtrlBenchError, read_summary
 from tools.ormex.flow import FlowReportError, route_violations, worst_of, worst_slack
 
 DESIGN = "ormex_ctrl"
@@ -31,14 +32,16 @@ def need_file(path):
 for variable in ("FLOW_HOME", "PDK_ROOT"):
     if not os.environ.get(variable):
         fail(f"{variable} is not set")
-for tool in ("make", "yosys", "openroad", "klayout"):
+for tool in ("make", "yosys", "openroad", "klayout", "iverilog", "vvp"):
     if shutil.which(tool) is None:
         fail(f"{tool} is not on the path")
 
 flow_home = Path(os.environ["FLOW_HOME"])
-lib_dir = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+cell_dir = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
+lib_dir = cell_dir / "lib"
 for liberty in LIBERTY.values():
     need_file(lib_dir / liberty)
+cell_models = [need_file(cell_dir / "verilog" / name) for name in ("primitives.v", "sky130_fd_sc_hd.v")]
 work = Path(os.environ.get("SIGNOFF_DIR", root / "build/ctrl_flow"))
 work_home = work / "orfs"
 if work_home.exists():
@@ -63,6 +66,7 @@ results = work_home / "results/sky130hd" / DESIGN / "base"
 logs = work_home / "logs/sky130hd" / DESIGN / "base"
 reports = work_home / "reports/sky130hd" / DESIGN / "base"
 odb = need_file(results / "6_final.odb")
+netlist = need_file(results / "6_final.v")
 spef = need_file(results / "6_final.spef")
 route_log = need_file(logs / "5_2_route.log")
 drc_report = reports / "5_route_drc.rpt"
@@ -90,6 +94,24 @@ try:
 except FlowReportError as error:
     fail(str(error))
 
+# the routed netlist in the same testbench, with the kit's functional cell models
+gate = subprocess.run(
+    ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "gate_tb.vvp",
+     *map(str, cell_models), str(netlist), str(root / "benches/ctrl/ormex_ctrl_tb.sv")],
+    cwd=work, capture_output=True, text=True)
+(work / "gate_iverilog.log").write_text(gate.stdout + gate.stderr)
+if gate.returncode != 0:
+    fail(f"iverilog failed on the routed netlist, see {work / 'gate_iverilog.log'}")
+gate = subprocess.run(["vvp", "-n", "gate_tb.vvp", "+seed=1"], cwd=work, capture_output=True, text=True,
+                      timeout=600)
+(work / "gate_vvp.log").write_text(gate.stdout + gate.stderr)
+if gate.returncode != 0:
+    fail(f"vvp failed on the routed netlist, see {work / 'gate_vvp.log'}")
+try:
+    gate_summary = read_summary(gate.stdout)
+except CtrlBenchError as error:
+    fail(f"routed netlist: {error}")
+
 setup_corner, setup_slack = worst_of(setup)
 hold_corner, hold_slack = worst_of(hold)
 for corner in LIBERTY:
@@ -98,4 +120,6 @@ for corner in LIBERTY:
 print(f"setup_slack_ns = {setup_slack:.4f}")
 print(f"hold_slack_ns = {hold_slack:.4f}")
 print(f"violations = {violations}")
+print(f"gate_failures = {gate_summary.failures}")
+print(f"gate_unknown_outputs = {gate_summary.unknown_outputs}")
 print(f"worst setup at {setup_corner}, worst hold at {hold_corner}", file=sys.stderr)

@@ -156,7 +156,7 @@ module ormex_ctrl_tb;
         @(posedge sclk);
         #(offset);
         rst_n = 1'b0;
-        #0.5;
+        #3;
         check("reset asserted");
         repeat (periods)
             cycle($random(seed) & 1, $random(seed) & 1);

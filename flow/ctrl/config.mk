@@ -13,7 +13,7 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# the smallest die that the stock power grid still straps twice
+# room for two straps of the stock power grid each way
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 6 6 64 64
 export PLACE_DENSITY = 0.35

@@ -58,7 +58,7 @@ Connect `sdo` of each part to `sdi` of the next and share `sclk`, `load` and `rs
 
 ## Verification
 
-The testbench (benches/ctrl/ormex_ctrl_tb.sv) chains two parts and checks both against a behavioural reference model that keeps the bits each part has received and decodes the fields on each load. The model follows the pins at every rising edge, so any edge that a sequence did not intend is still modelled. Every output of both parts is compared with the model twice per `sclk` cycle, once before the falling edge and 2 ns after the rising edge, and also directly after each reset is asserted and released. A sample with any output at X or Z counts as an unknown output, and a sample where any output differs from the model counts as a failure. Random traffic uses a fixed seed.
+The testbench (benches/ctrl/ormex_ctrl_tb.sv) chains two parts and checks both against a behavioural reference model that keeps the bits each part has received and decodes the fields on each load. The model follows the pins at every rising edge, so any edge that a sequence did not intend is still modelled. Every output of both parts is compared with the model twice per `sclk` cycle, once before the falling edge and 2 ns after the rising edge, and also 3 ns after each reset is asserted and 1 ns after it is released. A sample with any output at X or Z counts as an unknown output, and a sample where any output differs from the model counts as a failure. Random traffic uses a fixed seed.
 
 | Group | Sequence |
 |---|---|
@@ -86,7 +86,9 @@ The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) ru
 | fast corner | ff, -40 C, 1.95 V |
 | die | 70 um x 70 um, 30 % utilization |
 
-The command bench ctrl_flow prints the worst setup and hold slack of the two corners and the detailed router's violation count. It fails when a tool, report or figure is missing.
+The routed netlist then runs in the same testbench with the PDK's functional cell models and a 1 ns flip-flop delay, which checks that synthesis kept the reset values and the word order.
+
+The command bench ctrl_flow prints the worst setup and hold slack of the two corners, the detailed router's violation count and the testbench figures of the routed netlist. It fails when a tool, report or figure is missing.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -96,5 +98,7 @@ The command bench ctrl_flow prints the worst setup and hold slack of the two cor
 | `ctrl_flow.setup_slack_ns` | 6.61 ns (slow) | ctrl_setup |
 | `ctrl_flow.hold_slack_ns` | 0.10 ns (fast) | ctrl_hold |
 | `ctrl_flow.violations` | 0 | ctrl_route |
+| `ctrl_flow.gate_failures` | 0 | ctrl_routed_bench |
+| `ctrl_flow.gate_unknown_outputs` | 0 | ctrl_routed_reset |
 
 The routed block has 14 flip-flops, 14 multiplexers, 4 clock buffers and inverters, and 33 buffers added by timing repair, most of them for hold. The hold slack is set by the clock uncertainty and the flow's hold margin of 0.1 ns.
