@@ -74,7 +74,7 @@ The command bench ctrl_bench (benches/ctrl_bench.py) compiles and runs the testb
 
 ## Implementation
 
-The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) runs the stock OpenROAD flow on the sky130hd platform from synthesis to routing. The flow repairs timing at a slow and a fast corner, whose Liberty files bracket the supply and temperature range of the specification. After routing, each corner is timed alone with OpenSTA on the final database and its extracted parasitics.
+The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) runs the stock OpenROAD flow on the sky130hd platform from synthesis to routing. The flow repairs timing at a slow and a fast corner, whose Liberty files bracket the supply and temperature range of the specification. The PDK has no fast Liberty file above 1.95 V, and the fast corner's -40 C makes it faster than 0 C at 1.98 V. After routing, each corner is timed alone with OpenSTA on the final database and its extracted parasitics.
 
 | Setting | Value |
 |---|---|
