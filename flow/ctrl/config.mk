@@ -6,8 +6,7 @@ export VERILOG_FILES = $(ORMEX_ROOT)/rtl/ormex_ctrl.sv
 export SDC_FILE = $(ORMEX_ROOT)/flow/ctrl/ormex_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# slow hot and fast cold bracket 1.62 to 1.98 V and 0 to 70 C. No fast Liberty goes above
-# 1.95 V, and -40 C at 1.95 V is faster than 0 C at 1.98 V.
+# the PDK's slowest and fastest sky130hd Liberty, no fast one goes above 1.95 V
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
