@@ -74,7 +74,7 @@ The command bench ctrl_bench (benches/ctrl_bench.py) compiles and runs the testb
 
 ## Implementation
 
-The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) runs the stock OpenROAD flow on the sky130hd platform from synthesis to routing. The flow repairs timing at a slow and a fast corner, whose Liberty files bracket the supply and temperature range of the specification. After routing, each corner is timed alone with OpenSTA on the final database and its extracted parasitics.
+The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) runs the stock OpenROAD flow on the sky130hd platform from synthesis to routing. The flow repairs timing at the slowest and the fastest Liberty files of the PDK, with the derate and clock below. After routing, each corner is timed alone with OpenSTA on the final database and its extracted parasitics.
 
 | Setting | Value |
 |---|---|
@@ -86,7 +86,7 @@ The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) ru
 | fast corner | ff, -40 C, 1.95 V |
 | die | 70 um x 70 um, 30 % utilization |
 
-The PDK has no fast Liberty file above 1.95 V, so the top of the supply range (1.98 V at 0 C) is not timed directly. The other fast files of the PDK, timed on the same routed block, move the hold slack by 0.37 ns per volt of supply (1.76 to 1.95 V at -40 C) and by 0.13 ps per degree (-40 to 100 C at 1.95 V). This puts the hold slack at 1.98 V and 0 C about 6 ps below the fast corner's, near 0.099 ns, which the flow's hold margin of 0.1 ns covers.
+The PDK has no fast Liberty file above 1.95 V, so the top of the supply range (1.98 V at 0 C) is not timed directly. The other fast files of the PDK, timed on the same routed block, move the hold slack by 0.37 ns per volt of supply (1.76 to 1.95 V at -40 C) and by 0.13 ps per degree (-40 to 100 C at 1.95 V). This puts the hold slack at 1.98 V and 0 C about 6 ps below the fast corner's, near 0.099 ns. It stays positive because the flow repairs hold to a margin of 0.1 ns.
 
 The routed netlist then runs in the same testbench with the PDK's functional cell models and a 1 ns flip-flop delay, which checks that synthesis kept the reset values and the word order.
 
@@ -103,4 +103,4 @@ The command bench ctrl_flow prints the worst setup and hold slack of the two cor
 | `ctrl_flow.gate_failures` | 0 | ctrl_routed_bench |
 | `ctrl_flow.gate_unknown_outputs` | 0 | ctrl_routed_reset |
 
-The routed block has 14 flip-flops, 14 multiplexers, 4 clock buffers and inverters, and 33 buffers added by timing repair, most of them for hold. The hold slack is set by the clock uncertainty and the flow's hold margin of 0.1 ns.
+The routed block has 14 flip-flops, 14 multiplexers, 4 clock buffers and inverters, and 33 buffers added by timing repair, most of them for hold.
