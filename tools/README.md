@@ -4,7 +4,7 @@ Python 3.11 with numpy; ngspice 45 on the path for `spice`. Import as `from tool
 from the project root. Every function raises a `...Error` (a `ValueError` or `RuntimeError`) with
 the reason when its input cannot give the figure; none returns 0 or nan in place of a figure.
 
-Tests: `cd /work/main && python3 -m pytest -q tests` (`python3 -m` puts the root on the path).
+Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the root on the path).
 
 | Module | Function | Returns |
 |---|---|---|
