@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-png
+.PHONY: sim test pytest signoff blocks crossings layout layout-png records plots
 
 sim:
 	signoff sim signoff/ormex.toml chain --corner tt
@@ -33,3 +33,11 @@ build/gds/ormex_csa.gds: layout/csa_core.py
 layout-png: layout/csa_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/csa_core.py build/gds/ormex_csa.gds --png doc/csa_core_layout.png
+
+# datasheet curves: records from sign-off benches at three corners, then the PNGs
+records: layout
+	signoff extract signoff/ormex_csa.toml ormex_csa
+	$(PYTHON) tools/records.py --jobs 3
+
+plots: layout-png
+	$(PYTHON) tools/plots.py

@@ -54,13 +54,15 @@ def save(fig, out, name):
 
 def pulse(out):
     rows = read("pulse.csv")
-    fig, axes = figure("time after the hit (us)", "out - rest level (mV)")
-    time = [value - 2.0 for value in column(rows, "t_us")]
+    fig, axes = figure("time after the hit (us)", "out - level before the hit (mV)")
+    time = column(rows, "t_us")
     for corner in CORNERS:
-        axes.plot(time, column(rows, corner), color=COLOURS[corner], label=corner, linewidth=1)
+        name = next(key for key in rows[0] if key.startswith(corner + "_code"))
+        axes.plot(time, column(rows, name), color=COLOURS[corner], linewidth=1,
+                  label=f"{corner}, gain code {name.removeprefix(corner + '_code')}")
     axes.set_xlim(-1, 10)
     axes.legend(fontsize=8)
-    axes.set_title("10 fC hit, nominal codes", fontsize=9)
+    axes.set_title("10 fC hit at the calibrated codes", fontsize=9)
     save(fig, out, "pulse.png")
 
 
