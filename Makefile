@@ -36,7 +36,6 @@ layout-png: layout/csa_core.py
 
 # datasheet curves: records from sign-off benches at three corners, then the PNGs
 records: layout
-	signoff extract signoff/ormex_csa.toml ormex_csa
 	$(PYTHON) tools/records.py --jobs 3
 
 plots: layout-png
