@@ -17,6 +17,13 @@ CAL_CHARGE_FC = 10.0
 HIT_WIDTH = 50e-9
 HIT_EDGE = 5e-9
 
+# the datasheet's wait from a code write to the first hit that meets the gain figure
+WRITE_DELAY = 10e-6
+WRITE_EDGE = 2e-9
+WRITE_TIME = 1e-6
+GAIN_BITS = ("eg3", "eg2", "eg1", "eg0")
+PEAKING_BITS = ("ep1", "ep0")
+
 
 def supply():
     value = os.environ.get("SIGNOFF_VDD")
@@ -49,16 +56,62 @@ def hit_source(name, hits):
     return f"{name} in 0 pwl({' '.join(points)})"
 
 
+def code_bits(code, width):
+    """Bits of a code, most significant first; fails outside 0 to 2**width - 1."""
+    if code != int(code) or not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code!r} does not fit {width} bits")
+    return [(int(code) >> bit) & 1 for bit in reversed(range(width))]
+
+
+def write_sources(gain_code, peaking_code, writes):
+    """PWL sources in place of the fixture's gain and peaking bit sources.
+
+    writes holds (time, peaking_code, gain_code); every bit of both words moves
+    at that time with a WRITE_EDGE ramp, as the shadow register loads them
+    together. The operating point is at the first codes.
+    """
+    times = [time for time, _, _ in writes]
+    if times != sorted(times) or len(set(times)) != len(times) or (times and times[0] <= 0):
+        raise ValueError(f"write times must rise and be positive: {times}")
+    if any(later - earlier <= WRITE_EDGE for earlier, later in zip(times, times[1:])):
+        raise ValueError("two writes closer than one edge")
+    words = [(peaking_code, gain_code)] + [(p, g) for _, p, g in writes]
+    lines = []
+    for names, index, width in ((GAIN_BITS, 1, 4), (PEAKING_BITS, 0, 2)):
+        levels = [code_bits(word[index], width) for word in words]
+        for position, name in enumerate(names):
+            bit = [level[position] for level in levels]
+            points = [f"0 {{vdd*{bit[0]}}}"]
+            for (time, _, _), old, new in zip(writes, bit, bit[1:]):
+                points.append(f"{time:.9g} {{vdd*{old}}} {time + WRITE_EDGE:.9g} {{vdd*{new}}}")
+            lines.append(f"v{name[1:]}w {name[1:]}s 0 pwl({' '.join(points)})")
+    return lines
+
+
+def fixture_lines(gain_code, peaking_code, writes):
+    """The bench fixture with its gain and peaking sources replaced by write_sources()."""
+    text = (ROOT / "benches" / "fixture.spice").read_text().splitlines()
+    replaced = set(GAIN_BITS + PEAKING_BITS)
+    kept = [line for line in text if not line.split() or line.split()[0] not in replaced]
+    if len(text) - len(kept) != len(replaced):
+        raise RuntimeError("the fixture's gain and peaking sources were not all found")
+    return kept + write_sources(gain_code, peaking_code, writes)
+
+
 def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=1.2,
-         peaking_code=NOMINAL_PEAKING_CODE):
+         peaking_code=NOMINAL_PEAKING_CODE, writes=()):
     reset_code = default_reset_code() if reset_code is None else reset_code
+    if writes:
+        fixture = fixture_lines(gain_code, peaking_code, writes)
+    else:
+        fixture = [f".include {ROOT / 'benches' / 'fixture.spice'}"]
     lines = [title]
     lines += spice.header_lines()
     lines += [
         f".include {ROOT / 'ip' / 'ormex_channel.spice'}",
         f".include {ROOT / 'benches' / 'detector.spice'}",
         f".param gcode={gain_code} rcode={reset_code} pcode={peaking_code} inj_enable={inj_en} vinj_lo_v={vinj_lo}",
-        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        *fixture,
         "vdd vdd 0 {vdd}",
         "vtp tps 0 0",
     ]
@@ -68,8 +121,11 @@ def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=1.2,
 
 
 def hit_run(workdir, name, gain_code, hits, stop, reset_code=None, nodes=("v(out)",),
-            peaking_code=NOMINAL_PEAKING_CODE):
-    """Transient from the operating point with the given hits; returns time and one array per node."""
+            peaking_code=NOMINAL_PEAKING_CODE, writes=()):
+    """Transient from the operating point with the given hits and code writes (see write_sources()).
+
+    Returns time and one array per node.
+    """
     body = [
         hit_source("ihit", hits),
         ".control",
@@ -78,7 +134,8 @@ def hit_run(workdir, name, gain_code, hits, stop, reset_code=None, nodes=("v(out
         f"wrdata {name}.dat {' '.join(nodes)}",
         ".endc",
     ]
-    spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code), workdir, name)
+    spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code, writes=writes),
+              workdir, name)
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 
@@ -110,12 +167,22 @@ class Calibration(NamedTuple):
 
 
 def response(workdir, gain_code, reset_code=None, charge_fc=CAL_CHARGE_FC,
-             peaking_code=NOMINAL_PEAKING_CODE):
-    """Charge gain in mV/fC and peaking time in us, from the middle of the hit, of one known charge at 2 us."""
+             peaking_code=NOMINAL_PEAKING_CODE, previous=None):
+    """Charge gain in mV/fC and peaking time in us, from the middle of the hit, of one known charge.
+
+    Without previous the channel starts at these codes and the hit comes at
+    2 us. With previous = (peaking_code, gain_code) the channel starts at those
+    codes, the register writes these at WRITE_TIME and the hit follows
+    WRITE_DELAY later, as the calibration does on the chip.
+    """
     name = f"hit_p{peaking_code}_g{gain_code}"
-    t, (v,) = hit_run(workdir, name, gain_code, [(2e-6, charge_fc)], 14e-6, reset_code,
-                      peaking_code=peaking_code)
-    height, peaking = pulse.peak_height(t, v, 2e-6, 10e-6, base=1.5e-6)
+    writes, hit, start = (), 2e-6, (peaking_code, gain_code)
+    if previous is not None and tuple(previous) != start:
+        writes, hit, start = [(WRITE_TIME, peaking_code, gain_code)], WRITE_TIME + WRITE_DELAY, tuple(previous)
+        name += f"_from_p{start[0]}_g{start[1]}"
+    t, (v,) = hit_run(workdir, name, start[1], [(hit, charge_fc)], hit + 12e-6, reset_code,
+                      peaking_code=start[0], writes=writes)
+    height, peaking = pulse.peak_height(t, v, hit, 10e-6, base=1.5e-6)
     return Response(1e3 * height / charge_fc, 1e6 * (peaking - HIT_EDGE - HIT_WIDTH / 2))
 
 
@@ -125,23 +192,30 @@ def gain_at(workdir, gain_code, reset_code=None, charge_fc=CAL_CHARGE_FC,
     return response(workdir, gain_code, reset_code, charge_fc, peaking_code).gain_mv_fc
 
 
-def cached_response(workdir, runs, peaking_code, gain_code, reset_code=None):
+def cached_response(workdir, runs, peaking_code, gain_code, reset_code=None, previous=None):
     """response() at the given codes, kept in runs[peaking_code, gain_code] and taken from there when present."""
     if (peaking_code, gain_code) not in runs:
-        runs[peaking_code, gain_code] = response(workdir, gain_code, reset_code, peaking_code=peaking_code)
+        runs[peaking_code, gain_code] = response(workdir, gain_code, reset_code, peaking_code=peaking_code,
+                                                 previous=previous)
     return runs[peaking_code, gain_code]
 
 
 def run_calibration(workdir, reset_code=None, runs=None):
     """The trim: a known charge from the detector model sets the peaking code, then the gain code.
 
-    The peaking code is picked at the nominal gain code, and that run is used
-    again by the gain search. Pass a dict as runs to keep every response.
+    The channel starts at the register's reset codes, and each new pair of
+    codes is written WRITE_DELAY before its hit, from the codes of the run
+    before. The peaking code is picked at the nominal gain code, and that run
+    is used again by the gain search. Pass a dict as runs to keep every response.
     """
     runs = {} if runs is None else runs
+    applied = [(NOMINAL_PEAKING_CODE, NOMINAL_GAIN_CODE)]
 
     def measure(peaking_code, gain_code):
-        return cached_response(workdir, runs, peaking_code, gain_code, reset_code)
+        if (peaking_code, gain_code) not in runs:
+            cached_response(workdir, runs, peaking_code, gain_code, reset_code, previous=applied[-1])
+            applied.append((peaking_code, gain_code))
+        return runs[peaking_code, gain_code]
 
     peaking_code, _ = calibrate.pick_peaking_code(
         lambda p: measure(p, NOMINAL_GAIN_CODE).peaking_us)
