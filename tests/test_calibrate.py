@@ -166,7 +166,7 @@ def test_channel_calibration_picks_peaking_first_then_gain(monkeypatch):
 
     calls = []
 
-    def fake_response(workdir, gain_code, reset_code=3, charge_fc=10.0, peaking_code=2):
+    def fake_response(workdir, gain_code, reset_code=3, charge_fc=10.0, peaking_code=2, previous=None):
         calls.append((peaking_code, gain_code))
         # slow corner: peaking code 1 is chosen; the gain law differs by peaking code so a mix-up shows
         return channel.Response(inverse_cf(gain_code) * (1.0 if peaking_code == 1 else 0.8),
@@ -187,7 +187,7 @@ def test_channel_calibration_fails_on_an_end_peaking_code(monkeypatch):
     from tools.ormex import channel
 
     monkeypatch.setattr(channel, "response", lambda workdir, gain_code, reset_code=3, charge_fc=10.0,
-                        peaking_code=2: channel.Response(20.0, 1.5 * peaking_law(peaking_code)))
+                        peaking_code=2, previous=None: channel.Response(20.0, 1.5 * peaking_law(peaking_code)))
     with pytest.raises(CalibrationError, match="only end code 0"):
         channel.run_calibration("unused")
 
