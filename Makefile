@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff blocks crossings layout layout-png
+.PHONY: sim test pytest signoff blocks crossings leakage layout layout-png
 
 sim:
 	signoff sim signoff/ormex.toml chain --corner tt
@@ -21,6 +21,10 @@ signoff: layout
 crossings: layout
 	signoff extract signoff/ormex_csa.toml ormex_csa
 	$(PYTHON) benches/crossings.py --jobs 4
+
+leakage: layout
+	signoff extract signoff/ormex_csa.toml ormex_csa
+	$(PYTHON) benches/leakage.py
 
 PYTHON_EXE ?= python3
 

@@ -44,7 +44,8 @@ for probe in probes:
     print(f"reference_mv_{label} = {1e3 * reference[probe.new_code]:.3f}")
     print(f"err_pct_{label} = {errors[label]:.4f}")
     print(f"kick_mv_{label} = {1e3 * kicks[probe]:.3f}")
-    print(f"kick_fc_{label} = {CHARGE_FC * kicks[probe] / reference[probe.new_code]:.4f}")
+    # as the charge of a hit that moves out as far; positive when out falls, as for a hit
+    print(f"kick_fc_{label} = {-CHARGE_FC * kicks[probe] / reference[probe.new_code]:.4f}")
 
 # how far the parked plates sit from csa at each code of the probes
 levels = {code: channel.op_values(work, f"park{code}", code, {"csa": "v(xch.csa)", "pk": "v(xch.xreset.pk)"},
