@@ -13,7 +13,7 @@ HOLD = 11e-6
 WINDOW = 10e-6
 BASE = 1.5e-6
 
-# start at the register's reset code; every bit switches on 8 to 1, 7 to 8 and 8 to 7
+# from the register's reset code: every bit switches on 7 to 8 and 8 to 7, and 8 to 1 is the largest jump
 SEQUENCE = list(range(1, 16)) + list(range(14, -1, -1))
 PROBED = [(8, 1), (7, 8), (14, 15), (8, 7), (1, 0)]
 
