@@ -19,7 +19,7 @@ xig3n gb3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * unit switches on the csa side; an off unit's plate is parked at pk, near csa, so a write moves little charge
 xsu0 u0 gb0 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 6 ff
-xsu0p u0 g0 pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xsu0, pk sits at csa's level
+xsu0p u0 g0 pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xsu0: pk sits at csa's level
 xsu1 u1 gb1 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 12 ff
 xsu1p u1 g1 pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xsu1
 xsu2 u2 gb2 csa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kohms against 24 ff
@@ -30,8 +30,8 @@ xsu3p u3 g3 pk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * park level: a copy of mf at code 8 density with gate vg, so pk follows csa over corners and reset codes
 xmpk1 pkm pa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two xmpa units in series, about 1.25 na
 xmpk2 pk pa pkm vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit of the series pair
-xmpk vss vg pk vdd sky130_fd_pr__pfet_01v8 w=44 l=1.2 nf=88 ad=6.38 as=6.525 pd=69.52 ps=71.1 $ 88 mf fingers: with 1.25 na and its drain at vss this puts pk on csa near code 8
-xcpk vdd pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf with the copy's 30 mohm: absorbs the plates' charge, and rises with vdd at power-up as csa does
+xmpk vss vg pk vdd sky130_fd_pr__pfet_01v8 w=44 l=1.2 nf=88 ad=6.38 as=6.525 pd=69.52 ps=71.1 $ 88 mf fingers at 1.25 na, drain at vss: pk on csa near code 8
+xcpk vdd pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, takes the plates' charge; to vdd so pk starts high at power-up
 
 * feedback device: 42 base fingers plus 2, 4, 8, 16 switched with the capacitor bits, in cf's proportion
 xmf in vg csa vdd sky130_fd_pr__pfet_01v8 w=21 l=1.2 nf=42 ad=3.045 as=3.19 pd=33.18 ps=34.76 $ 42 fingers of 0.5/1.2, 25.2 um2 at code 0 for the mpz / mf ratio

@@ -31,6 +31,12 @@ Tests: `cd /work/main && python3 -m pytest -q tests` (`python3 -m` puts the root
 | timing | `settle_time(t, v, reference, tolerance, start, stop)` | time after `start` from which v stays within the band up to `stop`; None if it never does |
 | timing | `decay_time(t, v, t_step, stop)` | time for a step's excess to fall to 1/e of its peak (tau_f) |
 | channel | `deck`, `hit_run`, `op_values`, `response`, `gain_at`, `run_calibration` | channel decks on the sign-off header: hits from the detector model, gain, reset and peaking codes, the calibration (`Calibration(peaking_code, peaking_us, code, gain_mv_fc, error_pct)`) |
+| channel | `response(..., previous=None)` | with `previous = (peaking_code, gain_code)` the run starts there, writes the new codes at `WRITE_TIME` and fires the hit `WRITE_DELAY` (10 us, the datasheet's write delay) later |
+| channel | `write_sources(gain_code, peaking_code, writes)`, `fixture_lines(...)` | the fixture with PWL gain and peaking bits; `writes` holds `(time, peaking_code, gain_code)`, every bit moving at once with a 2 ns edge; `deck(..., writes=...)` and `hit_run(..., writes=...)` take them |
+| writes | `schedule(start_code, codes, probed, spacing, delay, hold)` | `(writes, probes)`: writes of codes in turn, a hit `delay` after each probed `(old, new)` step |
+| writes | `error_pct(height, reference)` | signed error of a pulse height against its reference, % |
+| writes | `worst(errors)` | `(key, error)` of the largest magnitude, sign kept |
+| writes | `excursion(t, v, t_write, t_end, span)` | signed largest departure after a write from the mean over `span` before it |
 | channel | `default_reset_code()` | the reset code that `signoff sim --at rcode=N` sets (`$SIGNOFF_RCODE`), else the nominal 3 |
 | netlist | `find_mos(text, cell, model, gate, drain, source)` | name of a MOS of `cell` with that model and gate between those nets, either way round; a drawn core's first finger |
 | netlist | `finger_owners(text, schematic, cell)` | `{device: schematic device}` for every MOS and kit resistor, by model and terminals; `"unmatched"` for dummies and segments |
