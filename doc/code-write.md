@@ -10,6 +10,8 @@ A 1 pF MIM capacitor from `pk` to vdd, with the 30 Mohm or so that the copy pres
 
 The park switches are pfet_01v8 twins of the `csa`-side switches (1 um for `g0` to `g2`, 2 um for `g3`), gated by the code pin itself. `pk` sits within a few millivolts of `csa`, so both switches pass it at every corner, and a short overlap while a bit changes does no harm. Only the levels before and after the write set the charge through the unit, because the plate always ends driven from `csa` or `pk`.
 
+At power-up `vg` starts near vdd and the `vg` buffer takes a few hundred microseconds to bring it down, so Mf and xmpk both turn on late. xmpk pulls `pk` down a little ahead of `csa`, and for about 50 us the off plates sit up to 0.2 V below `csa`. The start-up bench then settles in 356 us at ss_cold, where it took 300 us with the plates at vss (275 and 269 us at tt and ff_hot, against 272 and 273 us). The row allows 1000 us.
+
 `csa` moves with the code, since Mf's width follows Cf at the same current. The offset between `csa` and `pk` at the operating point is given below (`park_offset_mv_g*` of the code_write bench).
 
 | Gain code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
