@@ -58,4 +58,4 @@ With the plates parked at vss, the same bench gave -2.39 % at tt on the 7 to 8 w
 
 ## Calibration
 
-The calibration starts from the reset codes. Each new pair of peaking and gain codes is written from the pair of the run before, and its known charge follows the write delay later, as on the chip. The search order is unchanged. Each response now runs 9 us more of transient. The trim bench takes 20.4, 22.3 and 24.1 s of CPU at tt, ss_cold and ff_hot, against 20.1, 19.0 and 19.1 s when every response ran from its own operating point, because the operating points cost more than the transients.
+The calibration starts from the reset codes. Each new pair of peaking and gain codes is written from the pair of the run before, and its known charge follows the write delay later, as on the chip. The search order is unchanged. Each response now runs 9 us more of transient. The trim bench takes 20.4, 22.3 and 24.1 s of CPU at tt, ss_cold and ff_hot, against 20.1, 19.0 and 19.1 s when every response ran from its own operating point.
