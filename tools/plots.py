@@ -80,7 +80,23 @@ def inl(out):
     save(fig, out, "inl.png")
 
 
-PLOTS = [pulse, inl]
+def leakage(out):
+    rows = read("leakage.csv")
+    at_tt = lambda row: row["corner"] == "tt"  # noqa: E731
+    current = column(rows, "leakage_na", at_tt)
+    fig, axes = figure("detector leakage (nA)", "rest level of out (V)")
+    axes.plot(current, column(rows, "rest_v", at_tt), "o-", color=COLOURS["tt"], markersize=3, linewidth=1,
+              label="tt, nominal codes")
+    for corner in ("ss_cold", "ff_hot"):
+        at = lambda row, corner=corner: row["corner"] == corner  # noqa: E731
+        axes.plot(column(rows, "leakage_na", at), column(rows, "rest_v", at), "s", color=COLOURS[corner],
+                  markersize=4, label=f"{corner}, 1 nA")
+    axes.legend(fontsize=8)
+    axes.set_title("rest level against leakage", fontsize=9)
+    save(fig, out, "rest_level.png")
+
+
+PLOTS = [pulse, inl, leakage]
 
 
 def main():
