@@ -1,5 +1,3 @@
-"""Baseline bench: out 10 us after a 20 fC hit against the baseline before it, at the calibrated code and codes 0 and 15."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Chain figures: the hit, the first self-test pulse, its return edge and the second pulse after the minimum tp low time."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Code-write bench: 10 fC hits a published delay after live gain-code writes, against the same hit from the operating point."""
-
 import sys
 from pathlib import Path
 

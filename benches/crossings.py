@@ -1,14 +1,3 @@
-"""Crossings of process, supply, temperature and passives, run once outside sign-off.
-
-    python3 benches/crossings.py [--jobs N] [--only NAME ...]
-
-The sign-off corners pair slow transistors with high passives and fast with low. Here each leaf
-bench under benches/blocks/ and the channel's chain, noise and linearity benches run at the
-crossings that those corners leave out, on the kit's own model files. Reset codes 0 and 7 run at
-ss_cold and ff_hot through `signoff sim --at rcode=0,7`. Every figure, and every failure with the
-end of its log, goes to doc/crossings.md, which this script writes.
-"""
-
 import argparse
 import os
 import shutil

@@ -1,5 +1,3 @@
-"""Phase margin of the drawn CSA's loop from the probe runs of benches/csa_core.sp."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,8 +1,3 @@
-"""Rest level of `out` and the 10 fC hit against the detector's leakage, written to doc/records/leakage.csv.
-
-    python3 benches/leakage.py      (make leakage; needs build/extracted/ormex_csa.spice)
-"""
-
 import csv
 import os
 import shutil

@@ -1,12 +1,3 @@
-"""Linearity bench: hits of 1 to 20 fC at the calibrated code and at codes 0 and 15, INL of a least-squares line.
-
-Beside the INL it prints the headroom of every device in the CSA's signal path, Vds - Vdsat in mV
-(Vsd for a PMOS) at rest before the first hit and at the worst instant of the 20 fC hit, with the
-saturation voltage of the operating point, and the least of them all (R1, R5, R10, R16). It also
-prints the shaper's margin at `out` (its output sink xm6 to vss). A negative margin means that
-device left saturation.
-"""
-
 import os
 import sys
 from pathlib import Path

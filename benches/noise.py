@@ -1,5 +1,3 @@
-"""Noise bench: calibrate, then the gain and peaking time from a 1 fC hit, the output noise from .noise, ENC and each device's share."""
-
 import os
 import sys
 from pathlib import Path

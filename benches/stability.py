@@ -1,10 +1,3 @@
-"""Phase margins of the CSA loop, the shaper amplifier's loop and the vg buffer's loop from the probe runs.
-
-The vg buffer's feedback closes inside ormex_reset, so the deck takes a copy of that cell from the
-netlist under sign-off in which only the gate of the buffer's feedback device is brought out to a
-new port, vgfb. The probe then sits between vg, with every gate of Mf and Mpz on it, and that gate.
-"""
-
 import os
 import re
 import sys
@@ -18,6 +11,8 @@ from tools.ormex import loop, spice
 FEEDBACK = "xmbb"
 
 
+# the vg buffer's loop closes inside ormex_reset, so the probe needs a copy of the cell with the
+# feedback gate on a port of its own; vg keeps every gate of Mf and Mpz as its load
 def cut_reset(netlist):
     """ormex_reset as ormex_reset_cut, with the gate of the vg buffer's feedback device on port vgfb."""
     lines = netlist.splitlines()

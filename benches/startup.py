@@ -1,5 +1,3 @@
-"""Startup figures: settling of `out` against its operating-point baseline, and the hit 1 ms after the ramp."""
-
 import os
 import sys
 from pathlib import Path

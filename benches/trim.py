@@ -1,5 +1,3 @@
-"""Trim bench: gain before trim at the nominal codes, the calibration's codes and gain, and the gain step of each peaking step."""
-
 import sys
 from pathlib import Path
 

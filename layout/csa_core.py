@@ -1,9 +1,3 @@
-"""Layout of ormex_csa, drawn with klayout.db.
-
-    $PYTHON_EXE layout/csa_core.py build/gds/ormex_csa.gds
-    $PYTHON_EXE layout/csa_core.py build/gds/ormex_csa.gds --png doc/csa_core_layout.png
-"""
-
 import sys
 
 import klayout.db as db

@@ -1,8 +1,3 @@
-"""One block bench at one corner, outside sign-off: python3 benches/blocks/run.py benches/blocks/NAME.sp [tt|ss_cold|ff_hot]
-
-Prints the deck's figures; the run folder is build/blocks/NAME/CORNER.
-"""
-
 import os
 import shutil
 import sys

@@ -1,1 +1,0 @@
-"""Measurement tools for the ORMEX channel benches."""

@@ -1,11 +1,3 @@
-"""Pick the peaking code whose peaking time is nearest the window's middle, then the gain code.
-
-The peaking time rises with the peaking code (longer Rd and Ri), and every
-code is measured, so the whole law is checked. The gain falls as the gain
-code rises (a larger feedback capacitor), so a bisection finds the first code
-at or below the target, and the code just before it is the only other
-candidate.
-"""
 import math
 import numbers
 

@@ -1,5 +1,3 @@
-"""Channel decks for the command benches: hits from the detector model, code settings, calibration."""
-
 import os
 from pathlib import Path
 from typing import NamedTuple

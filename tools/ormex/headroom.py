@@ -1,4 +1,3 @@
-"""Headroom margins of a signal against the devices that bound it."""
 import numpy as np
 
 

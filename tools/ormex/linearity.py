@@ -1,4 +1,3 @@
-"""Integral non-linearity of the charge-to-peak response, and the worst of several codes."""
 import math
 
 import numpy as np

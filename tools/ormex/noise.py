@@ -1,4 +1,3 @@
-"""Noise figures: rms from a spectral density, equivalent noise charge, kT/C."""
 import re
 
 import numpy as np

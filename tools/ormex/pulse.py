@@ -1,11 +1,8 @@
-"""Pulse height, peaking time and baseline of a shaped output.
-
-Times in seconds, voltages in volts. The channel's output falls for a hit,
-so the default polarity is -1 and the height is returned positive.
-"""
 from typing import NamedTuple
 
 import numpy as np
+
+# seconds and volts, and out falls for a hit, so polarity -1 gives a positive height
 
 
 class PulseError(ValueError):

@@ -1,14 +1,10 @@
-"""Run an ngspice deck in batch mode and collect the figures it prints.
-
-A figure is a log line "name = number" (echo, print, meas); a later line of
-the same name replaces an earlier one.
-"""
 import os
 import re
 import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
+# a figure is a log line "name = number", and a later line of the same name wins
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILURES = ("Error", "error:", "fatal", "Timestep too small", "singular matrix")
 

@@ -1,5 +1,3 @@
-"""Time figures of a waveform: settling into a band, and the decay of a step."""
-
 import math
 
 import numpy as np

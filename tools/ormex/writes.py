@@ -1,4 +1,3 @@
-"""Gain-code writes on a running channel: the write schedule and the comparison of each hit with its reference."""
 import math
 import numbers
 from typing import NamedTuple
