@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff blocks crossings model-sweeps layout layout-png
+.PHONY: sim test pytest signoff blocks crossings leakage model-sweeps layout layout-png records plots
 
 sim:
 	signoff sim signoff/ormex.toml chain --corner tt
@@ -26,6 +26,10 @@ model-sweeps: layout
 	signoff extract signoff/ormex_csa.toml ormex_csa
 	$(PYTHON) model/sweeps.py
 
+leakage: layout
+	signoff extract signoff/ormex_csa.toml ormex_csa
+	$(PYTHON) benches/leakage.py
+
 PYTHON_EXE ?= python3
 
 layout: build/gds/ormex_csa.gds
@@ -37,3 +41,10 @@ build/gds/ormex_csa.gds: layout/csa_core.py
 layout-png: layout/csa_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/csa_core.py build/gds/ormex_csa.gds --png doc/csa_core_layout.png
+
+# datasheet curves: records from sign-off benches at three corners, then the PNGs
+records: layout
+	$(PYTHON) tools/records.py --jobs 3
+
+plots: layout-png
+	$(PYTHON) tools/plots.py
