@@ -70,8 +70,8 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model ENC (e) | 166.92 | 164.26 | 178.52 |
-| transistor ENC, .noise (e) | 179.27 | 175.16 | 194.40 |
-| model against transistors (%) | -6.89 | -6.23 | -8.17 |
+| transistor ENC, .noise (e) | 179.67 | 175.74 | 194.67 |
+| model against transistors (%) | -7.10 | -6.53 | -8.30 |
 | model ENC, Mf and Mpz at 2qI (e) | 186.38 | 189.58 | 192.98 |
 | channel thermal (e) | 69.62 | 57.61 | 87.33 |
 | induced gate (e) | 8.76 | 6.96 | 11.37 |
@@ -84,8 +84,8 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 | R_d (e) | 34.99 | 36.45 | 33.78 |
 | R_i (e) | 19.74 | 19.86 | 20.15 |
 | model gain (mV/fC) | 19.6311 | 17.3445 | 22.0274 |
-| transistor gain, 1 fC hit (mV/fC) | 19.5100 | 17.1935 | 21.8493 |
-| model gain against transistors (%) | 0.62 | 0.88 | 0.82 |
+| transistor gain, 1 fC hit (mV/fC) | 19.4945 | 17.1830 | 21.8280 |
+| model gain against transistors (%) | 0.70 | 0.94 | 0.91 |
 | model gain against 20 mV/fC (%) | -1.84 | -13.28 | 10.14 |
 | open-loop gain A | 2748.1 | 1602.3 | 2064.7 |
 | ballistic deficit (%) | 0.043 | 0.026 | 0.076 |
@@ -107,7 +107,7 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 | R_d (kohm) | 60.90 | 67.46 | 54.07 |
 | R_i (kohm) | 623.41 | 690.46 | 553.43 |
 
-The model reads 6 to 8 % low at every corner. It leaves out the shaper amplifier, the filter resistor on the fold sink's gate and the level shift's sinks, which hold 10.9 % of the output noise power at tt among the devices that the noise bench lists (`signoff sim signoff/ormex.toml noise --corner tt --samples 0`).
+The model reads 6.5 to 8.3 % low at every corner. It leaves out the shaper amplifier, the filter resistor on the fold sink's gate and the level shift's sinks, which hold 10.8 % of the output noise power at tt among the devices that the noise bench lists (`signoff sim signoff/ormex.toml noise --corner tt --samples 0`).
 
 ## Sweeps
 
