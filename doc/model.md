@@ -122,4 +122,15 @@ The model reads 6.5 to 8.3 % low at every corner. It leaves out the shaper ampli
 
 ## Planted fault
 
-tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead of 1.2 um. The kit bins the long device to a higher threshold, so that half carries almost nothing, Mpz no longer cancels the pole of Cf and Mf, and part of the pulse is lost to the uncancelled tail. In a copy with the patch applied the model bench at tt gives enc_pz_e = 1.65 e (7.39 e without it), a shaper gain of 2.881 (3.459) and a model gain of 16.35 mV/fC, and the chain bench gives a 10 fC peak of 159.1 mV (196.1 mV without it) against the function_tt row's 180 to 220 mV. The baseline bench misses its row at tt as well (1.31 % at gain code 15).
+tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead of 1.2 um. That half then carries 2.7 nA instead of 33 nA at tt, Mpz no longer cancels the pole of Cf and Mf, and part of the pulse is lost to the uncancelled tail. In a copy with the patch applied, the model bench at tt gives these figures.
+
+| Figure | With the patch | Without it |
+|---|---|---|
+| Mpz current (nA) | 36.1 | 66.6 |
+| f_Mpz, measured on the first half | 0.034 | 0.349 |
+| enc_pz_e (e) | 1.65 | 7.39 |
+| shaper gain g_s | 2.881 | 3.459 |
+| model gain (mV/fC) | 16.35 | 19.63 |
+| model against transistors (%) | -12.14 | -7.10 |
+
+The fraction of 2qI is measured on the first half only, which is right while both halves are alike. With the patch the model therefore understates Mpz's noise, and it leaves out the noise that the uncancelled tail lets through, so its agreement falls to -12.1 %. The chain bench with the patch gives a 10 fC peak of 158.9 mV against the function_tt row's 180 to 220 mV, and `signoff run signoff/ormex.toml --only faults` reports the fault caught by function_tt.
