@@ -96,7 +96,64 @@ def leakage(out):
     save(fig, out, "rest_level.png")
 
 
-PLOTS = [pulse, inl, leakage]
+def by_corner(axes, rows, x, y, style="-", label=""):
+    for corner in CORNERS:
+        at = lambda row, corner=corner: row["corner"] == corner  # noqa: E731
+        axes.plot(column(rows, x, at), column(rows, y, at), style, color=COLOURS[corner], linewidth=1,
+                  markersize=3, label=f"{corner}{label}")
+
+
+def enc_sweep(out, record, x, xlabel, name, title, scale="linear"):
+    rows = read(record)
+    fig, axes = figure(xlabel, "ENC (e rms)")
+    by_corner(axes, rows, x, "enc_e", "-", ", kit's Mf noise")
+    by_corner(axes, rows, x, "enc_full_shot_e", "--", ", Mf and Mpz at 2qI")
+    axes.axhline(250, color="black", linewidth=0.8, linestyle=":")
+    axes.set_xscale(scale)
+    axes.legend(fontsize=6, ncol=2)
+    axes.set_title(f"{title} (model)", fontsize=9)
+    save(fig, out, name)
+
+
+def enc_sweeps(out):
+    enc_sweep(out, "enc_vs_peaking.csv", "peaking_us", "peaking time (us)", "enc_vs_peaking.png",
+              "ENC against peaking time")
+    enc_sweep(out, "enc_vs_detector_capacitance.csv", "c_detector_pf", "detector capacitance (pF)",
+              "enc_vs_detector_capacitance.png", "ENC against detector capacitance")
+    enc_sweep(out, "enc_vs_leakage.csv", "leakage_na", "detector leakage (nA)", "enc_vs_leakage.png",
+              "ENC against leakage", scale="log")
+
+
+def gain(out):
+    rows = read("gain_vs_code.csv")
+    fig, axes = figure("gain code", "charge gain (mV/fC)")
+    by_corner(axes, rows, "gain_code", "gain_mv_fc", "o-")
+    axes.axhspan(20 * 0.97, 20 * 1.03, color="grey", alpha=0.2, label="20 mV/fC +-3 %")
+    axes.legend(fontsize=8)
+    axes.set_title("gain against code, peaking code 1 (model)", fontsize=9)
+    save(fig, out, "gain_vs_code.png")
+
+
+def decomposition(out):
+    rows = [row for row in read("enc_terms.csv") if row["corner"] == "tt"]
+    groups = [row["group"] for row in rows]
+    transistors = column(rows, "transistors_e")
+    model = [float(row["model_e"]) if row["model_e"] else 0.0 for row in rows]
+    fig, axes = plt.subplots(figsize=(6.4, 3.4))
+    places = range(len(groups))
+    axes.barh([place + 0.2 for place in places], transistors, height=0.4, color="tab:blue",
+              label="transistors, .noise (noise bench)")
+    axes.barh([place - 0.2 for place in places], model, height=0.4, color="tab:orange", label="model")
+    axes.set_yticks(list(places), groups, fontsize=8)
+    axes.invert_yaxis()
+    axes.set_xlabel("ENC (e rms), each alone; total in quadrature")
+    axes.grid(True, axis="x", linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("ENC decomposition at tt", fontsize=9)
+    save(fig, out, "enc_decomposition.png")
+
+
+PLOTS = [pulse, inl, leakage, enc_sweeps, gain, decomposition]
 
 
 def main():

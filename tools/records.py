@@ -10,10 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.ormex import linearity, pulse, wrdata
+import re
+
+from tools.ormex import linearity, netlist, noise, pulse, spice, wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BENCHES = ("linearity", "noise")
+BENCHES = ("linearity", "noise", "model")
 CONFIG = "signoff/ormex.toml"
 RUNS = ROOT / "build" / "records"
 RECORDS = ROOT / "doc" / "records"
@@ -113,20 +115,52 @@ def inl():
         writer.writerows(rows)
 
 
+# the model's terms and the devices of the channel that make each
+GROUPS = {
+    "input device": (("thermal", "induced_gate", "correlation", "flicker"), r"xch\.xcsa\.xm1"),
+    "detector shot": (("detector",), r"xdet\..*"),
+    "feedback device Mf": (("feedback",), r"xch\.xreset\.xmf\d*"),
+    "fold sink and load": (("fold",), r"xch\.xcsa\.(xm2|xrs|xm5)"),
+    "pole-zero device Mpz": (("pz",), r"xch\.xnet\.xmpz\d*"),
+    "Rd": (("rd",), r"xch\.xnet\.xrd\d*"),
+    "Ri": (("ri",), r"xch\.xnet\.xri\d*"),
+}
+OTHER = "other devices"
+
+
+def transistor_groups(case):
+    """Share of the output noise power of each group, from the noise bench's .noise summary."""
+    shares = noise.device_shares(spice.figures((case / "noise.log").read_text()))
+    cells = (case / "cells.spice").read_text()
+    owners = netlist.finger_owners(cells, (ROOT / "ip" / "ormex_csa.spice").read_text(), "ormex_csa")
+    grouped = dict.fromkeys(list(GROUPS) + [OTHER], 0.0)
+    for device, share in shares.items():
+        path, _, name = device.rpartition(".")
+        if path == "xch.xcsa" and name in owners:
+            device = f"{path}.{owners[name]}"
+        group = next((group for group, (_, pattern) in GROUPS.items() if re.fullmatch(pattern, device)), OTHER)
+        grouped[group] += share
+    grouped[OTHER] = max(0.0, 100.0 - sum(share for group, share in grouped.items() if group != OTHER))
+    return grouped
+
+
 def shares():
     rows = []
     for corner in CORNERS:
-        values = figures(case_folder("noise", corner) / "command.log")
-        enc = values["enc_e"]
-        for name, value in values.items():
-            if name.startswith("share_pct_"):
-                rows.append([corner, name.removeprefix("share_pct_"), f"{value:.2f}",
-                             f"{enc * (value / 100) ** 0.5:.1f}"])
-        rows.append([corner, "total", "100.00", f"{enc:.1f}"])
-    with open(RECORDS / "enc_shares.csv", "w", newline="") as handle:
-        header(handle, "each device's share of the output noise power from .noise, and its ENC alone", "noise")
+        case = case_folder("noise", corner)
+        measured = figures(case / "command.log")
+        model = figures(case_folder("model", corner) / "command.log")
+        for group, share in transistor_groups(case).items():
+            terms = GROUPS[group][0] if group in GROUPS else ()
+            model_e = sum(model[f"enc_{term}_e"] ** 2 for term in terms) ** 0.5 if terms else ""
+            rows.append([corner, group, f"{share:.2f}", f"{measured['enc_e'] * (share / 100) ** 0.5:.1f}",
+                         model_e if model_e == "" else f"{model_e:.1f}"])
+        rows.append([corner, "total", "100.00", f"{measured['enc_e']:.1f}", f"{model['enc_model_e']:.1f}"])
+    with open(RECORDS / "enc_terms.csv", "w", newline="") as handle:
+        header(handle, "each group's ENC alone from .noise at the calibrated codes (noise bench), beside the model's"
+               " terms at gain code 8 and peaking code 1 (`signoff sim ... model`)", "noise")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "device", "share_pct", "enc_e"])
+        writer.writerow(["corner", "group", "share_pct", "transistors_e", "model_e"])
         writer.writerows(rows)
 
 
