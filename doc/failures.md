@@ -121,3 +121,47 @@ The crossing runs (`make crossings`) found the chain's 10 fC self-test at 156.2 
 ## Peaking margin at two crossings
 
 The peaking time stays inside 0.8 to 1.25 us at every crossing, but it comes within 3 % of the top at ss 1.62 V 70 C (1.216 us) and at ff with res and cap high (1.241 us). The peaking steps were sized from the shaper block bench with an ideal CSA, plus the CSA's rise time measured at tt and ff_hot; the slow hot CSA adds more. This is open and listed in signoff/pending (crossing_peaking_margin).
+
+## Live gain-code writes pushed charge into the input
+
+A unit of Cf that was switched off had its plate held at vss. Writing the code so that the unit switched on moved that plate to `csa`, about 1.3 V, and pushed up to about 30 fC into `in`. The code_write bench (`signoff sim signoff/ormex.toml code_write --corner tt`) read -2.39 % on the 7 to 8 write, and `out` rose by up to 220 mV after each write that switched a unit on. The off plates are now parked at `pk`, a copy of Mf on `vg` that sits within about 10 mV of `csa`, through PMOS twins of the `csa`-side switches. The worst hit after a write then reads -0.03 to -0.04 % at the three corners.
+
+## Park copy loaded vref
+
+The first park copy had its drain at `vref`. Its 1.25 nA raised `vref`, and with it Vsd of Mf, by about 3 mV. The drain now goes to vss.
+
+## Park level off at code 8
+
+With 72 fingers and its drain at vss, the park copy put `pk` 6.5 mV above `csa` at gain code 8, because it matched Mf's density near code 1. It now has 88 fingers, Mf's count at code 8, and `pk` sits 0.3 mV below `csa` at tt.
+
+## Write delays under 6 us
+
+With the hit 2 us after a write, code_write read up to +4.9 %, and with 4 us up to +1.6 %. The error comes from `csa` and the rest level of `out` moving to the new code's level after a write, not from the plates' charge. The published write delay is 10 us, and every corner reads within 0.2 % from 6 us on.
+
+## Model bench lost its spectra
+
+The model bench's block deck runs an operating point, two ac analyses and two noise analyses. After the second ac the deck could not find its noise spectra and lost the gate capacitance. Each noise analysis is now followed by `setplot previous`, and each figure is printed as soon as it is computed.
+
+## Gate-drain capacitance from the operating point
+
+BSIM4's operating-point `cgd` of the input device read 0.02 fF, its intrinsic part only. The model bench now takes the gate capacitance from an ac run of the device alone (1020 fF at tt, of which Cgd is 5 fF).
+
+## Flicker slope below 1
+
+The kit's flicker exponent for the input device is 0.88, not 1, so a 1/f law fitted at one frequency misjudged the 1/f term in the pulse band. The model takes K/f^a with a measured from the block run at 1 and 10 kHz.
+
+## Ballistic deficit slowed the sweeps
+
+The model's ballistic deficit, a direct convolution on 20001 points, made `make model-sweeps` take 7 minutes. It now uses 4001 points, with the same figures.
+
+## Planted circuit fault that no figure saw
+
+A slip of the input device in the CSA schematic could not move any channel figure, because the channel benches simulate the extracted core and the layout script does not read the schematic. The planted circuit fault for the model is on Mpz in the shaper network instead (its first half drawn at L = 12 um). It was first aimed at the baseline row, but that row missed by a small margin (1.31 % against 1 %), and the calibration could reach an end code at ss_cold, so the fault is caught by function_tt (158.9 mV against 180 to 220 mV).
+
+## Configuration register testbench
+
+The first reference model in the testbench was updated only inside the task that drove the pins, so it missed edges where the testbench held its inputs (`load` still high when reset was released), which gave 140 false failures. It now follows the pins at every edge. Icarus 13 also returned 1 from `$isunknown` on a variable-indexed element of the output arrays, which gave 7 false unknown outputs. The check now uses a reduction XOR on a local copy, and a variant without the shift register's reset shows that it still finds X.
+
+## Reset check of the routed netlist
+
+The reset check ran 0.5 ns after reset was asserted, shorter than the 1 ns flip-flop delay of the cell models, and the routed netlist gave 9 false failures. The check now waits 3 ns.
