@@ -85,12 +85,15 @@ Two commands serve the design:
 | Path | Holds |
 |---|---|
 | ip/ | the six leaves, one hand-written SPICE subcircuit a file, and ormex_channel.spice that connects them |
-| benches/ | the channel's benches (decks, and Python for those that calibrate), the detector model and the fixture that drives the pins |
+| rtl/ | ormex_ctrl.sv, the serial configuration register |
+| benches/ | the channel's benches (decks, and Python for those that calibrate or compare), the detector model, the fixture that drives the pins, and the register's testbench and flow script |
 | benches/blocks/ | each leaf's own bench, and run.py, which runs one at a corner |
-| tools/ | the measurements (peak, baseline, INL, ENC, device shares, shot fraction, headroom, calibration, phase margin, device lookup in an extracted netlist) and their tests in tests/ |
+| model/ | enc.py, the noise and gain model, and sweeps.py, which writes its long records |
+| flow/ctrl/ | the register's settings for the stock OpenROAD flow (design, constraints, timing script) |
+| tools/ | the measurements (peak, baseline, INL, ENC, device shares, shot fraction, headroom, calibration, code writes, phase margin, device lookup in an extracted netlist, the register's reports), the records and plots of the datasheet, and their tests in tests/ |
 | layout/ | csa_core.py, the klayout.db script that draws the CSA core |
-| signoff/ | ormex.toml (cells, benches, the drawn core's layout key, a planted circuit fault), ormex_csa.toml (the drawn core alone, with a planted layout fault), the locked limits files (unchanged) and pending |
+| signoff/ | ormex.toml (cells, benches, project rows, the drawn core's layout key, planted faults), ormex_csa.toml (the drawn core alone, with a planted layout fault), the locked limits files (unchanged) and pending |
 | tests/faults/ | the planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| doc/ | the design review record, review status, input device sizing, gain budget and design failures |
+| doc/ | the datasheet, the design review record and its status, input device sizing, gain budget, the model, code writes, the configuration register, crossings, mismatch, design failures, and the records and plots of the datasheet |
 
 One test case is a listed miss and is marked as an expected failure: the calibration's search probes only some codes, so a dip in the gain law between two probed codes is not detected (tests/test_calibrate.py).
