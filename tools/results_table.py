@@ -14,6 +14,8 @@ ORIGINS = {
     "ctrl_setup": "routed layout, OpenSTA",
     "ctrl_hold": "routed layout, OpenSTA",
     "ctrl_route": "routed layout",
+    "ctrl_routed_bench": "routed netlist in Icarus",
+    "ctrl_routed_reset": "routed netlist in Icarus",
 }
 
 
