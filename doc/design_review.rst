@@ -120,9 +120,9 @@ gave are kept in Review status.
    * - R14
      - The rest level of `out` follows vref and moves about 49 mV per nA of leakage.
      - low
-     - Not built yet: the leakage record and the datasheet's rest-level table come with the
-       datasheet.
-     - leakage record (not built)
+     - The chain is recorded at 0.1, 1 and 5 nA at tt. The datasheet gives the rest level at
+       each corner and its slope with leakage (-41.5 mV per nA at tt).
+     - leakage record (`make leakage`)
    * - R15
      - The design review record and the other documents sat in two folders.
      - low
@@ -146,6 +146,6 @@ gave are kept in Review status.
      - A live gain-code write moves the plate of a Cf unit from vss to `csa` and pushes up to
        50 fC into `in`.
      - high
-     - Not built yet: off plates parked near `csa`'s level and the code_write bench come with
-       the configuration logic.
-     - code_write bench (not built)
+     - Off plates are parked at `pk`, a copy of Mf on `vg` that follows `csa`. The write delay
+       is published as 10 us, and the calibration waits it after each write.
+     - code_write bench, project row code_write

@@ -19,8 +19,8 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, and R10 
 | R11 | Peaking select: Rd and Ri in segments switched together by `p1 p0`; the calibration picks peaking code 1 or 2 first. | noise: peaking 0.944, 1.148 and 0.893 us, each at least 3 % inside 0.8 to 1.25 us. At the crossings (doc/crossings.md) it stays inside the window but within 3 % of its top at ss 1.62 V 70 C (1.216 us) and ff with res and cap high (1.241 us). | met at the corners; crossing margin open (crossing_peaking_margin) |
 | R12 | The noise bench measures the fraction of 2qI that a .noise run of Mf's base device, and of one half of Mpz, gives at the channel's operating point, and prints enc_full_shot_e with the white parts of Mf and Mpz divided by it. | noise: shot_fraction_mf 0.360, 0.340 and 0.347; enc_full_shot_e 194.9, 194.2 and 210.2 e. | built (reported) |
 | R13 | The stability bench opens the vg buffer's loop at its feedback gate in its own copy of ormex_reset, taken from the netlist under sign-off. | stability: vgbuf_pm_deg 90.4, 90.6 and 90.7. | met |
-| R14 | Not built. | | pending (leakage_record) |
+| R14 | The rest level of `out` is recorded at 0.1, 1 and 5 nA at tt, and at 1 nA at ss_cold and ff_hot, and the datasheet gives it with its slope. | `make leakage` (doc/records/leakage.csv): 1.148, 1.111 and 0.945 V at tt, -41.5 mV per nA; 0.806 V at ss_cold and 1.438 V at ff_hot at 1 nA. The 10 fC hit reads 193.8, 196.0 and 199.1 mV. | met (recorded) |
 | R15 | One folder of documents, doc/. | the tree | met |
 | R16 | The follower's current source xm8 is a low-density device on a bias line of its own (`vbf`), and the replica holds Vsd of Mf at 104.9 mV at ff_hot, gain code 8 (csa_reset block bench; 88 mV in the first cut). | linearity: xm8 keeps at least 90.4 mV at 20 fC (ff_hot, gain code 0; 20 mV in the first cut), and more at the other corners and codes. | met |
 | R17 | lvt PMOS peaking switches, each in its own well tied to its source on the `inn` side, Rd's switches 120/0.35 um and Ri's 12/0.35 um. | peaking_select block bench: Ron at most 0.50 % of its chain at ss_cold, 0.26 % at ss 1.62 V 70 C, 0.13 % at tt with res and cap high. trim: gain change between adjacent peaking codes at most 1.08 %. | met |
-| R18 | Not built. | | pending (code_write) |
+| R18 | An off Cf unit's plate is parked at `pk`, a copy of Mf on `vg` that sits within about 10 mV of `csa`, through a PMOS twin of its `csa`-side switch. The published write delay is 10 us, and the calibration waits it after each write. | code_write: the worst hit 10 us after a live write reads -0.032, -0.036 and -0.039 % against the same hit from the operating point (row code_write, 1 % allowed). With the plates at vss it read -2.39 % at tt. | met |
