@@ -14,7 +14,7 @@ vtp tps 0 pwl(0 0 22u 0 22.002u {vdd} 72u {vdd} 72.002u 0 6.072m 0 6.07202m {vdd
 
 .control
 set num_threads=1
-tran 10n 6.09m 0 20n
+tran 10n 6.09m 0 50n
 wrdata chain.dat v(out)
 .endc
 .end

@@ -12,7 +12,7 @@ The shaper's block bench first used a single-finger stand-in for Mf (W = 25 um, 
 
 ## Second self-test pulse read 1.1 % low
 
-The chain bench's second self-test pulse came out 1.14 % below the first. The transient's largest step was 0.5 us, so the peak of a 1 us pulse was sampled too coarsely and the two pulses fell on different points of their tops. The chain and start-up benches now limit the step to 20 ns, and the two pulses agree within 0.01 %.
+The chain bench's second self-test pulse came out 1.14 % below the first. The transient's largest step was 0.5 us, so the peak of a 1 us pulse was sampled too coarsely and the two pulses fell on different points of their tops. The chain and start-up benches now limit the step to 20 ns, and the two pulses agree within 0.01 %. The chain bench's 6 ms run later took 9 minutes of CPU a corner at 20 ns, so its limit is now 50 ns (6 minutes). At tt its figures moved by 0.05 % or less (`signoff sim signoff/ormex.toml chain --corner tt`), against 0.2 % at 100 ns.
 
 ## The noise bench aborted
 
