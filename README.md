@@ -54,31 +54,18 @@ The CSA core as drawn by layout/csa_core.py (`make layout-png`), 269 x 79 um.
 
 ## Use
 
-| Pin | Dir | Function |
-|---|---|---|
-| in | in | detector anode; the CSA input |
-| out | out | shaped output, negative-going pulses from a baseline near 1.1 V at tt, drives 1 pF |
-| p1, p0 | in | peaking select (Rd and Ri segments), 0 to 3; nominal 1; set by the calibration, which uses codes 1 and 2 |
-| iref | in | 10 uA bias reference current, sunk by the host |
-| g3..g0 | in | gain code (Cf with Mf), 0 to 15; nominal 8 |
-| r2..r0 | in | reset bias code, 0 to 7; nominal 3 |
-| tp | in | self-test strobe; the charge is injected on the rising edge. Minimum low time 6 ms |
-| inj_en | in | injector enable |
-| vinj_hi, vinj_lo | in | injector levels, Q = Cinj (vinj_hi - vinj_lo) |
-| vdd, vss | supply | 1.62 to 1.98 V |
-
-The channel is used calibrated. The calibration applies a known 10 fC charge and measures the peaking time at peaking codes 0 to 3 (gain code 8). It picks whichever of codes 1 and 2 is nearer 1.0 us, and then the gain code whose gain is nearest 20 mV/fC at that peaking code. It fails when neither middle peaking code lies inside 0.8 to 1.25 us, when the gain law does not fall with the code, and on gain code 0 or 15. The gain budget is in doc/gain-budget.md.
+The datasheet (doc/datasheet.md) gives the pins with their levels, the codes, the calibration sequence with its 10 us write delay, the noise, the rest level against leakage and the curves. The serial configuration register that drives the gain, peaking and injector pins is described in doc/ctrl.md. The channel is used calibrated: the calibration applies a known charge, picks the peaking code and then the gain code, and waits the write delay after each code write.
 
 ## Commands
 
 Two commands serve the design:
 
     make sim     # the chain bench at tt: a 10 fC hit and two 10 fC self-test pulses, with its figures
-    make test    # the pytest tests of tools/, then `signoff run` on each configuration in signoff/
+    make test    # the pytest tests, then `signoff run` on each configuration in signoff/
 
-`make blocks` runs each leaf's own bench (benches/blocks/) at tt outside sign-off. `make layout` draws the CSA core into build/gds/ormex_csa.gds (the GDS is not committed), and `make layout-png` redraws doc/csa_core_layout.png. `make crossings` runs the leaf benches and the chain, noise and linearity benches once at the crossings of process, supply, temperature and passives, and the reset codes 0 and 7 at ss_cold and ff_hot, and writes doc/crossings.md; it is not part of CI.
+`make blocks` runs each leaf's own bench (benches/blocks/) at tt outside sign-off. `make records` runs the linearity, noise and model benches at the three corners and writes the datasheet's records under doc/records/, `make model-sweeps` writes the model's sweeps, `make leakage` the leakage record, and `make plots` draws the datasheet's curves from them into doc/plots/. `make layout` draws the CSA core into build/gds/ormex_csa.gds (the GDS is not committed), and `make layout-png` redraws doc/csa_core_layout.png. `make crossings` runs the leaf benches and the chain, noise and linearity benches once at the crossings of process, supply, temperature and passives, and the reset codes 0 and 7 at ss_cold and ff_hot, and writes doc/crossings.md; it is not part of CI.
 
-`signoff` is a tool the project needs: it is the sign-off command installed on the design machines, and it runs the benches at the specification's corners and holds every figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice 45, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), Python 3 with numpy and pytest, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and the SKY130 kit under `$PDK_ROOT/sky130A`. .ci/run installs pytest and numpy (and the klayout module where `$PYTHON_EXE` lacks it) and runs `make test`.
+`signoff` is a tool the project needs: it is the sign-off command installed on the design machines, and it runs the benches at the specification's corners and holds every figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice 45, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), Icarus Verilog (the register's testbench), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the register's stock flow on sky130hd), Python 3 with numpy and pytest, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and the SKY130 kit under `$PDK_ROOT/sky130A`. matplotlib is needed only by `make plots`. .ci/run installs pytest and numpy, Icarus from the distribution where it is missing, and the klayout module where `$PYTHON_EXE` lacks it. It fails with a message when another tool or kit file is missing, and then runs `make test`.
 
 ## Layout of the tree
 
