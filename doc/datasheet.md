@@ -55,7 +55,7 @@ The configuration register (ormex_ctrl) is a separate logic block whose outputs 
 
 ## Calibration
 
-The channel is used calibrated, once per part and supply. The host applies a known charge (10 fC in the benches, from the detector model standing in for a calibration source) and follows these steps:
+The channel is used calibrated at its own supply and temperature. The host applies a known charge (10 fC in the benches, from the detector model standing in for a calibration source) and follows these steps:
 
 1. Write gain code 8 and peaking code 0, wait the write delay, apply the charge and measure the peaking time. Repeat for peaking codes 1 to 3.
 2. Keep whichever of peaking codes 1 and 2 gives a peaking time nearer 1.0 us. Neither inside 0.8 to 1.25 us is a failure.
