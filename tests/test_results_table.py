@@ -27,10 +27,16 @@ def test_values_by_row_and_corner():
     assert values["enc"] == [("tt", 180.0, "e"), ("ff_hot", 240.0, "e")]
     specs = {"enc": {"figure": "noise.enc_e", "max": 250, "unit": "e"}}
     text = results_table.table(specs, values, {"enc": "signoff run signoff/x.toml"})
-    assert "| enc | noise.enc_e | at most 250 e | 180 |  | 240 | 10 e |" in text
+    assert "| enc | noise.enc_e | at most 250 e | 180.0 |  | 240.0 | 10.00 e |" in text
 
 
 @pytest.mark.parametrize("name", ["values_garbled.csv", "values_wrong_columns.csv", "no_such_file.csv"])
 def test_bad_values_file_fails(name):
     with pytest.raises(results_table.TableError):
         results_table.read_values(CASES / name)
+
+
+def test_counts_print_as_integers():
+    specs = {"ctrl_bench": {"figure": "ctrl_bench.failures", "max": 0}}
+    text = results_table.table(specs, {"ctrl_bench": [("tt", 0.0, "")]}, {"ctrl_bench": "run"})
+    assert "| ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  | 0 |" in text

@@ -16,6 +16,7 @@ ORIGINS = {
     "ctrl_route": "routed layout",
     "ctrl_routed_bench": "routed netlist in Icarus",
     "ctrl_routed_reset": "routed netlist in Icarus",
+    "model_spread": "model against the same transistors",
 }
 
 
@@ -76,8 +77,10 @@ def limit_text(spec):
     return "reported"
 
 
-def number(value):
-    return f"{value:.4g}"
+def number(value, count=False):
+    if count and value == int(value):
+        return str(int(value))
+    return f"{value:#.4g}".rstrip(".")
 
 
 def table(specs, values, runs):
@@ -88,16 +91,17 @@ def table(specs, values, runs):
         if not found:
             continue
         cells = []
+        count = not spec.get("unit")
         for corner in CORNERS:
             at = [value for where, value, _ in found if where.split()[0] == corner]
             if not at:
                 cells.append("")
             elif len(at) == 1:
-                cells.append(number(at[0]))
+                cells.append(number(at[0], count))
             else:
                 cells.append(f"{number(min(at))} to {number(max(at))} ({len(at)} samples)")
         least = None if spec.get("stretch") else margin(spec, [value for _, value, _ in found])
-        least_text = "" if least is None else f"{number(least)} {spec.get('unit', '')}".strip()
+        least_text = "" if least is None else f"{number(least, count)} {spec.get('unit', '')}".strip()
         origin = ORIGINS.get(name, EXTRACTED_CORE)
         lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | " + " | ".join(cells)
                      + f" | {least_text} | {origin} | {runs[name]} |")
