@@ -34,8 +34,10 @@ def saturation_voltages():
 
 
 CHARGES_FC = (1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
+INJECTOR_CHARGES_FC = (14.0, 16.0, 18.0, 20.0)
 SPACING = 30e-6
 FIRST = 5e-6
+TP_RISE = 2e-6
 
 work = channel.workdir()
 cal = channel.run_calibration(work)
@@ -55,6 +57,8 @@ for gain_code, tag in ((code, "cal"), (0, "code0"), (15, "code15")):
     out = waves[0]
     peaks = [pulse.peak_height(t, out, time, 10e-6)[0] for time, _ in hits]
     results[gain_code] = linearity.inl_pct(CHARGES_FC, peaks)
+    if tag == "cal":
+        detector_peaks = dict(zip(CHARGES_FC, peaks))
     print(f"inl_pct_{tag} = {results[gain_code]:.4f}")
 
     # headroom at rest and at 20 fC against the operating point's saturation voltages
@@ -79,3 +83,24 @@ print(f"headroom_least_mv = {1e3 * least_margin:.1f}")
 worst_code, worst_inl = linearity.worst(results, key=abs)
 print(f"worst_code = {worst_code}")
 print(f"inl_pct = {worst_inl:.4f}")
+
+# self-test sweep at the calibrated code
+# The injector's NMOS switches pass a vinj_lo near vinj_hi too slowly at ss_cold (10 fC settles in 1.7 us,
+# 5 fC never), so the sweep covers only the levels that settle within 0.5 us at every corner.
+# Each level is its own run from the operating point, because the plate needs the 6 ms minimum tp low time.
+inj_peaks = []
+plate_offsets = []
+for charge in INJECTOR_CHARGES_FC:
+    label = f"q{charge:g}"
+    t, (out, plate, low) = channel.injection_run(work, f"inj_{label}", code, charge, TP_RISE, TP_RISE + 12e-6,
+                                                 nodes=("v(out)", "v(xch.xinj.plate)", "v(vinj_lo)"),
+                                                 peaking_code=cal.peaking_code)
+    height, _ = pulse.peak_height(t, out, TP_RISE, 10e-6, base=1.5e-6)
+    inj_peaks.append(height)
+    plate_offsets.append(plate[-1] - low[-1])
+    print(f"inj_peak_mv_{label} = {1e3 * height:.3f}")
+
+print(f"inj_plate_offset_mv = {1e3 * max(plate_offsets, key=abs):.3f}")
+print(f"inj_inl_pct_q14_q20 = {linearity.inl_pct(INJECTOR_CHARGES_FC, inj_peaks):.4f}")
+ratio = inj_peaks[-1] / detector_peaks[INJECTOR_CHARGES_FC[-1]]
+print(f"inj_gain_ratio_pct_q20 = {100 * (ratio - 1):.3f}")

@@ -20,6 +20,11 @@ WRITE_DELAY = 10e-6
 WRITE_EDGE = 2e-9
 WRITE_TIME = 1e-6
 GAIN_BITS = ("eg3", "eg2", "eg1", "eg0")
+
+# injector: the fixture holds vinj_hi at 1.2 V, and chain.sp's vinj_lo of 0.707 V gives 10 fC at tt
+INJECTOR_HIGH_V = 1.2
+INJECTOR_V_FC = (INJECTOR_HIGH_V - 0.707) / 10.0
+TP_EDGE = 2e-9
 PEAKING_BITS = ("ep1", "ep0")
 
 
@@ -96,8 +101,24 @@ def fixture_lines(gain_code, peaking_code, writes):
     return kept + write_sources(gain_code, peaking_code, writes)
 
 
-def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=1.2,
-         peaking_code=NOMINAL_PEAKING_CODE, writes=()):
+def injector_low(charge_fc):
+    """vinj_lo in V for a nominal self-test charge in fC, at INJECTOR_V_FC below vinj_hi."""
+    if not isinstance(charge_fc, (int, float)) or not 0 < charge_fc < INJECTOR_HIGH_V / INJECTOR_V_FC:
+        raise ValueError(f"charge {charge_fc!r} fC needs a vinj_lo outside 0 to {INJECTOR_HIGH_V} V")
+    return INJECTOR_HIGH_V - charge_fc * INJECTOR_V_FC
+
+
+def tp_source(rise):
+    """tp low, or with rise a time in s, one TP_EDGE ramp to vdd at rise and high after it."""
+    if rise is None:
+        return "vtp tps 0 0"
+    if not rise > 0:
+        raise ValueError(f"tp rise at {rise!r} s is not after the operating point")
+    return f"vtp tps 0 pwl(0 0 {rise:.9g} 0 {rise + TP_EDGE:.9g} {{vdd}})"
+
+
+def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=INJECTOR_HIGH_V,
+         peaking_code=NOMINAL_PEAKING_CODE, writes=(), tp_rise=None):
     reset_code = default_reset_code() if reset_code is None else reset_code
     if writes:
         fixture = fixture_lines(gain_code, peaking_code, writes)
@@ -108,10 +129,10 @@ def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=1.2,
     lines += [
         f".include {ROOT / 'ip' / 'ormex_channel.spice'}",
         f".include {ROOT / 'benches' / 'detector.spice'}",
-        f".param gcode={gain_code} rcode={reset_code} pcode={peaking_code} inj_enable={inj_en} vinj_lo_v={vinj_lo}",
+        f".param gcode={gain_code} rcode={reset_code} pcode={peaking_code} inj_enable={inj_en} vinj_lo_v={vinj_lo:.6g}",
         *fixture,
         "vdd vdd 0 {vdd}",
-        "vtp tps 0 0",
+        tp_source(tp_rise),
     ]
     lines += body
     lines.append(".end")
@@ -134,6 +155,25 @@ def hit_run(workdir, name, gain_code, hits, stop, reset_code=None, nodes=("v(out
     ]
     spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code, writes=writes),
               workdir, name)
+    return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
+
+
+def injection_run(workdir, name, gain_code, charge_fc, tp_rise, stop, nodes=("v(out)",),
+                  peaking_code=NOMINAL_PEAKING_CODE):
+    """Transient from the operating point with the injector enabled and one tp rise for charge_fc.
+
+    Returns time and one array per node.
+    """
+    body = [
+        ".control",
+        "set num_threads=1",
+        f"tran 5n {stop:.6g} 0 50n",
+        f"wrdata {name}.dat {' '.join(nodes)}",
+        ".endc",
+    ]
+    text = deck(f"ormex {name}", body, gain_code, inj_en=1, vinj_lo=injector_low(charge_fc),
+                peaking_code=peaking_code, tp_rise=tp_rise)
+    spice.run(text, workdir, name)
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 

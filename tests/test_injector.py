@@ -1,0 +1,35 @@
+import pytest
+
+from tools.ormex import channel
+
+
+def test_injector_low_follows_the_chain_level():
+    assert channel.injector_low(10.0) == pytest.approx(0.707)
+    assert channel.injector_low(20.0) == pytest.approx(0.214)
+    assert channel.injector_low(1.0) == pytest.approx(1.1507)
+
+
+@pytest.mark.parametrize("charge", [0.0, -5.0, 25.0, float("nan"), "10", None])
+def test_injector_low_rejects_charges_out_of_reach(charge):
+    with pytest.raises(ValueError):
+        channel.injector_low(charge)
+
+
+def test_tp_source_rises_once_in_one_edge():
+    assert channel.tp_source(None) == "vtp tps 0 0"
+    assert channel.tp_source(2e-6) == "vtp tps 0 pwl(0 0 2e-06 0 2.002e-06 {vdd})"
+
+
+@pytest.mark.parametrize("rise", [0.0, -1e-6, float("nan")])
+def test_tp_source_rejects_a_rise_at_or_before_the_operating_point(rise):
+    with pytest.raises(ValueError):
+        channel.tp_source(rise)
+
+
+def test_deck_enables_the_injector_at_its_level(monkeypatch):
+    monkeypatch.setattr(channel.spice, "header_lines", lambda: [])
+    text = channel.deck("ormex inj", [], 8, reset_code=3, inj_en=1, vinj_lo=channel.injector_low(20.0),
+                        tp_rise=2e-6)
+    lines = text.splitlines()
+    assert ".param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=0.214" in lines
+    assert "vtp tps 0 pwl(0 0 2e-06 0 2.002e-06 {vdd})" in lines
