@@ -38,7 +38,7 @@ Levels are at tt (1.8 V, 27 C) unless a range is given. Digital levels are CMOS 
 | tp | input | 0 or vdd, rising edge, high at least 50 us, low at least 6 ms | self-test strobe. The charge is injected on the rising edge |
 | inj_en | input | 0 or vdd | injector enable, from the configuration register |
 | vinj_hi | input | 1.2 V | injector rest level |
-| vinj_lo | input | 0.7 to 1.2 V | injector level during tp. Q = Cinj (vinj_hi - vinj_lo), with Cinj about 20 fF (0.707 V gives 10 fC at tt) |
+| vinj_lo | input | 0.21 to 0.71 V | injector level during tp. Q = Cinj (vinj_hi - vinj_lo), with Cinj about 20 fF, so 0.707 V gives 10 fC and 0.21 V gives 20 fC at tt. Above 0.51 V (under 14 fC) the plate settles in more than 0.5 us at ss_cold, 1.7 us at 10 fC |
 | vdd | supply | 1.62 to 1.98 V | supply, 0.69 mW at tt |
 | vss | supply | 0 V | ground |
 
@@ -52,6 +52,10 @@ The configuration register (ormex_ctrl) is a separate logic block whose outputs 
 | peaking | p1 p0 | 0 to 3 | 1 | Rd and Ri segments, about 12 % a step in peaking time |
 | reset | r2..r0 | 0 to 7 | 3 | current of the Mf replica, which sets Vsd of Mf |
 | injector | inj_en | 0 or 1 | 0 | enables the test charge on the rising edge of tp |
+
+## Self-test
+
+With `inj_en` set, a rising edge of `tp` moves the injector's plate from `vinj_hi` to `vinj_lo` and injects Cinj (vinj_hi - vinj_lo) into `in`, with the sign of a hit. The plate returns over about 1 ms through a current-limited path while `tp` is low, so the falling edge makes no pulse, and `tp` must stay low for at least 6 ms before the next pulse. The chain bench's second pulse after 6 ms reads within 0.03 % of the first (row inj_repeat). The injector's sweep of 14 to 20 fC at the calibrated code has an INL of 0.027 % at worst (row inl_injector, linearity bench). Cinj is a small MIM plate, so the injected charge follows the capacitor corner (+15.8 % at ss_cold and -18.2 % at ff_hot against the detector's charge at 20 fC). The self-test therefore checks function and linearity, and the gain is calibrated with an external charge.
 
 ## Calibration
 
