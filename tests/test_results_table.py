@@ -27,7 +27,7 @@ def test_values_by_row_and_corner():
     assert values["enc"] == [("tt", 180.0, "e"), ("ff_hot", 240.0, "e")]
     specs = {"enc": {"figure": "noise.enc_e", "max": 250, "unit": "e"}}
     text = results_table.table(specs, values, {"enc": "signoff run signoff/x.toml"})
-    assert "| enc | noise.enc_e | at most 250 e | 180.0 |  | 240.0 | 10.00 e |" in text
+    assert "| enc | noise.enc_e | at most 250 e | 180.0 |  | 240.0 | 10.0 e |" in text
 
 
 @pytest.mark.parametrize("name", ["values_garbled.csv", "values_wrong_columns.csv", "no_such_file.csv"])
@@ -40,3 +40,9 @@ def test_counts_print_as_integers():
     specs = {"ctrl_bench": {"figure": "ctrl_bench.failures", "max": 0}}
     text = results_table.table(specs, {"ctrl_bench": [("tt", 0.0, "")]}, {"ctrl_bench": "run"})
     assert "| ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  | 0 |" in text
+
+
+def test_small_values_keep_their_digits():
+    assert results_table.number(0.0032) == "0.0032"
+    assert results_table.number(196.0) == "196.0"
+    assert results_table.number(-7.1) == "-7.1"

@@ -80,7 +80,8 @@ def limit_text(spec):
 def number(value, count=False):
     if count and value == int(value):
         return str(int(value))
-    return f"{value:#.4g}".rstrip(".")
+    text = f"{value:.4g}"
+    return text if "." in text or "e" in text else f"{text}.0"
 
 
 def table(specs, values, runs):
