@@ -86,11 +86,11 @@ The flow script (benches/ctrl_flow.py, with its design settings in flow/ctrl) ru
 | fast corner | ff, -40 C, 1.95 V |
 | die | 70 um x 70 um, 30 % utilization |
 
-The PDK has no fast Liberty file above 1.95 V, so the top of the supply range (1.98 V at 0 C) is not timed directly. The other fast files of the PDK, timed on the same routed block, move the hold slack by 0.37 ns per volt of supply (1.76 to 1.95 V at -40 C) and by 0.13 ps per degree (-40 to 100 C at 1.95 V). This puts the hold slack at 1.98 V and 0 C about 6 ps below the fast corner's, near 0.099 ns. It stays positive because the flow repairs hold to a margin of 0.1 ns.
+The PDK has no fast Liberty file above 1.95 V, so the top of the supply range (1.98 V at 0 C) is not timed directly. The other fast files of the PDK, timed on the same routed block in OpenSTA runs made once by hand (not part of the flow script), move the hold slack by 0.37 ns per volt of supply (1.76 to 1.95 V at -40 C) and by 0.13 ps per degree (-40 to 100 C at 1.95 V). This puts the hold slack at 1.98 V and 0 C about 6 ps below the fast corner's, near 0.099 ns. It stays positive because the flow repairs hold to a margin of 0.1 ns.
 
 The routed netlist then runs in the same testbench with the PDK's functional cell models and a 1 ns flip-flop delay, which checks that synthesis kept the reset values and the word order.
 
-The command bench ctrl_flow prints the worst setup and hold slack of the two corners, the detailed router's violation count and the testbench figures of the routed netlist. It fails when a tool, report or figure is missing.
+The command bench ctrl_flow prints the worst setup and hold slack of the two corners, the detailed router's violation count and the testbench figures of the routed netlist. It fails when a tool, report or figure is missing. The figures below come from `signoff run signoff/ormex.toml`, which runs both command benches.
 
 | Figure | Value | Row |
 |---|---|---|

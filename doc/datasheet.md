@@ -170,4 +170,13 @@ The CSA core as drawn by layout/csa_core.py, 269 x 79 um (`make layout-png`).
 
 ## Open items
 
-OPEN_ITEMS
+Every row of the specification is met at the three corners. These cases are open and listed in signoff/pending, which CI prints.
+
+| Item | Figure | Reason |
+|---|---|---|
+| fold_sink_noise | the fold sink with its resistor gives about 64 e at tt and 79 e at ff_hot (noise bench shares), against the 25 e of the noise budget | the resistor's drop is bounded by the fold's headroom at 1.62 V. The ENC rows are met |
+| crossing_self_test | the 10 fC self-test reads 156.2 mV at ss with resistors and capacitors low (1.62 V, 0 C), against 170 to 230 mV | the small Cinj plate follows the MIM edge term far more than the large plates that set the gain |
+| crossing_peaking_margin | the peaking time comes within 3 % of 1.25 us at ss 1.62 V 70 C (1.216 us) and at ff with resistors and capacitors high (1.241 us) | the peaking steps leave little room for the CSA's rise time at the slow hot crossing |
+| injector_small_charges | under 14 fC the injector's plate settles slowly at ss_cold (10 fC in 1.7 us) | the plate switches are NMOS devices whose source sits near 1.15 V |
+
+The crossing figures come from `make crossings` (doc/crossings.md), run once on the design before the plates of the off Cf units were parked at `pk`.
