@@ -17,11 +17,11 @@ ORMEX is one readout channel for a pixel of a CdZnTe X-ray dosimeter, on SKY130 
 
 ## Operation
 
-The pixel is read at its anode, so a photon draws electrons out of `in`. The CSA is a PMOS common-source input device with an NMOS folded cascode and a PMOS cascoded load. A resistor level shift and a PMOS source follower inside the loop drive `csa`, which steps up by Q/Cf. Cf is a base cell of 126 fF plus four binary units. Mf, a PMOS device in weak-inversion saturation, discharges Cf with the detector's own leakage current, so the CSA needs no reset and its noise is the shot noise of that current. Mf is built of units switched by the same bits as the Cf units.
+The pixel is read at its anode, so a photon draws electrons out of `in`. The CSA is a PMOS common-source input device with an NMOS folded cascode and a PMOS cascoded load. A resistor level shift and a PMOS source follower inside the loop drive `csa`, which steps up by Q/Cf. Cf is a base cell of 126 fF plus four binary units. Mf, a PMOS device in weak-inversion saturation, discharges Cf with the detector's own leakage current, so the CSA needs no switched reset, and Mf's noise is the shot noise of that current. Mf is built of units switched by the same bits as the Cf units.
 
-The shaper differentiates `csa` through Cd (92 cells of the Cf base) in parallel with Mpz, a copy of Mf 92 times wider on the same gate voltage `vg`. Mpz cancels the pole of Cf and Mf at every gain code and at every signal size. Rd and the integrator's Ri and Ci set two equal time constants. The shaper amplifier inverts, so `out` falls from its rest level by 20 mV/fC. Its rest level sits N Ri I_L below `vref` (N = Cd/Cf), so it depends on the corner and on the pixel's leakage. A replica of Mf biased from `irst` sets `vg`, and a small buffer drives the gates of Mpz.
+The shaper differentiates `csa` through Cd (92 cells of the Cf base) in parallel with Mpz, a copy of Mf's base device 92 times wider, on the same gate voltage `vg`. Mpz cancels the pole of Cf and Mf at every gain code and at every signal size. Rd and the integrator's Ri and Ci set two equal time constants. The shaper amplifier inverts, so `out` falls from its rest level by 20 mV/fC. Its rest level sits N Ri I_L below `vref` (N = Cd/Cf), so it depends on the corner and on the pixel's leakage. A replica of Mf biased from `irst` sets `vg`, and a small buffer drives the gates of Mpz.
 
-The charge gain is (Q/Cf)(Cd/Ci)/e for equal time constants. It depends on Cd/Cf, which is true by construction, and on the absolute value of Ci, which the gain code trims. The peaking select switches Rd and Ri segments together, so it moves the peaking time and leaves the gain and the pole-zero ratio alone.
+The charge gain is (Q/Cf)(Cd/Ci)/e for equal time constants. It depends on Cd/Cf, which is true by construction, and on the absolute value of Ci, whose spread the gain code trims out through Cf. The peaking select switches Rd and Ri segments together, so it moves the peaking time and leaves the gain and the pole-zero ratio alone.
 
 ## Pins
 
@@ -29,13 +29,13 @@ Levels are at tt (1.8 V, 27 C) unless a range is given. Digital levels are CMOS 
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| in | input | 1.16 V at tt (vdd less the input device's Vsg) | detector anode, the CSA input. Up to 20 fC a hit, leakage 0.1 to 5 nA |
+| in | input | 1.16 V at tt (vdd less the input device's Vsg) | detector anode, the CSA input. Up to 20 fC a hit, leakage 1 nA (recorded from 0.1 to 5 nA at tt) |
 | out | output | rest level 1.11 V at tt, falls 20 mV/fC, 400 mV at 20 fC | shaped output, drives 1 pF |
 | iref | input | 10 uA sunk by the host, the pin sits near 1.15 V at tt | bias reference current |
 | g3..g0 | input | 0 or vdd, static between writes | gain code, 0 to 15, from the configuration register |
 | p1, p0 | input | 0 or vdd, static between writes | peaking code, 0 to 3, from the configuration register |
 | r2..r0 | input | 0 or vdd, static pins | reset bias code, 0 to 7, nominal 3 |
-| tp | input | 0 or vdd, rising edge, high at least 50 us, low at least 6 ms | self-test strobe. The charge is injected on the rising edge |
+| tp | input | 0 or vdd, low at least 6 ms between pulses (the benches hold it high for 50 us) | self-test strobe. The charge is injected on the rising edge |
 | inj_en | input | 0 or vdd | injector enable, from the configuration register |
 | vinj_hi | input | 1.2 V | injector rest level |
 | vinj_lo | input | 0.21 to 0.71 V | injector level during tp. Q = Cinj (vinj_hi - vinj_lo), with Cinj about 20 fF, so 0.707 V gives 10 fC and 0.21 V gives 20 fC at tt. Above 0.51 V (under 14 fC) the plate settles in more than 0.5 us at ss_cold, 1.7 us at 10 fC |
@@ -62,7 +62,7 @@ With `inj_en` set, a rising edge of `tp` moves the injector's plate from `vinj_h
 The channel is used calibrated at its own supply and temperature. The host applies a known charge (10 fC in the benches, from the detector model standing in for a calibration source) and follows these steps:
 
 1. Write gain code 8 and peaking code 0, wait the write delay, apply the charge and measure the peaking time. Repeat for peaking codes 1 to 3.
-2. Keep whichever of peaking codes 1 and 2 gives a peaking time nearer 1.0 us. Neither inside 0.8 to 1.25 us is a failure.
+2. Keep whichever of peaking codes 1 and 2 gives a peaking time nearer 1.0 us in ratio (the geometric middle of 0.8 to 1.25 us). Neither inside 0.8 to 1.25 us is a failure.
 3. At that peaking code, write gain codes and measure the pulse height of the charge after the write delay each time, and keep the gain code whose gain is nearest 20 mV/fC. The search assumes that the gain falls with the code. Codes 0 and 15 are failures, because the trim range has run out.
 
 The write delay is 10 us. A hit that arrives at least 10 us after a code write reads within 1 % of the same hit at a steady code (row code_write, -0.04 % at worst over the three corners). A write moves less than 1 fC into `in`, because an off Cf unit's plate is parked at `pk`, a copy of the level of `csa` (the code-write note, doc/code-write.md).
@@ -155,11 +155,11 @@ The channel was carried from a 3.3 V design in a 0.35 um process, described with
 
 | Part | 0.35 um, 3.3 V | ORMEX, SKY130, 1.8 V | Reason |
 |---|---|---|---|
-| CSA | single gain stage | PMOS input with an NMOS folded cascode, a cascoded load, a resistor level shift and a PMOS source follower | A telescopic stack does not fit in 1.62 V. The fold gives the input device and the cascode their own branches, and the follower lifts `csa` by one Vsg so that the core keeps its headroom at every corner. |
+| CSA | an amplifier with the headroom of a 3.3 V supply | PMOS input with an NMOS folded cascode, a cascoded load, a resistor level shift and a PMOS source follower | A telescopic stack does not fit in 1.62 V. The fold gives the input device and the cascode their own branches, and the follower lifts `csa` by one Vsg so that the core keeps its headroom at every corner. |
 | Feedback | 100 Mohm resistor | PMOS device in weak-inversion saturation (Mf), biased by a replica | 100 Mohm of the kit's high-resistance poly (325 ohm/sq) is about 300 000 squares, over 100 mm of a 0.35 um line, and the drop across it would follow the leakage by 0.1 V a nA. Mf carries whatever leakage the pixel has with a shot noise of 2qI_L, the least that the leakage allows, and a scaled copy of it (Mpz) cancels its pole in the shaper. |
-| Input device | NMOS, L = 2 um, W above 400 um, I_D above 300 uA | PMOS lvt, W/L = 250/1 um in 25 fingers, 250 uA | The PMOS device has less flicker noise in the kit (noia 3e41 against 1.5e42 for the regular device). The oxide is thinner (Cox 8.4 against 4.48 fF/um2), so the same gate capacitance takes about half the area. The width was set by matching Cgs to about one third of the detector capacitance from the full ENC decomposition, and the lvt device was chosen for its lower Vsg (0.64 V at tt). |
-| Peaking time | fixed | 2-bit select of Rd and Ri segments, picked by the calibration | The kit's poly resistor and MIM capacitor together move the time constant from 0.765 to 1.255 of nominal over the corners, more than the 0.8 to 1.25 us window allows. |
-| Reset bias | a fixed resistor | replica Mrep from a nanoamp current, with a buffer on `vg` | Mf and Mpz share `vg`, and the gates of Mpz are several picofarads. The replica holds Vsd of Mf near 100 to 115 mV at 70 C, so Mf and Mpz stay saturated at every gain and reset code. |
+| Input device | NMOS, L = 2 um, least noise for W above 400 um and I_D above 300 uA (the reference's section 4) | PMOS lvt, W/L = 250/1 um in 25 fingers, 250 uA | The PMOS device has less flicker noise in the kit (noia 3e41 against 1.5e42 for the regular device). The oxide is thinner (Cox 8.4 against 4.48 fF/um2), so the same gate capacitance takes about half the area. The width was set by matching Cgs to about one third of the detector capacitance from the full ENC decomposition, and the lvt device was chosen for its lower Vsg (0.64 V at tt). |
+| Peaking time | no select | 2-bit select of Rd and Ri segments, picked by the calibration | The kit's poly resistor and MIM capacitor together move the time constant from 0.765 to 1.255 of nominal over the corners, more than the 0.8 to 1.25 us window allows. |
+| Reset bias | none, the feedback resistor needs no bias | replica Mrep from a nanoamp current, with a buffer on `vg` | Mf and Mpz share `vg`, and the gates of Mpz are several picofarads. The replica holds Vsd of Mf near 100 to 115 mV at 70 C, so Mf and Mpz stay saturated at every gain and reset code. |
 
 The input device's candidates, with their figures at tt, are in the sizing note (doc/sizing.md). The chosen device gives gm = 2.37 mS, Cin = 1.02 pF, Cgs = 0.76 pF and a flicker coefficient of 5.0e-13 V^2 (benches/blocks/input_device.sp at tt, schematic).
 
