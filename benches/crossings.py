@@ -1,6 +1,5 @@
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,36 +28,18 @@ BLOCKS = ["csa_reset", "csa_loop", "csa_start", "shaper", "shaper_loop", "inj"]
 CHANNEL = {"chain": ("deck", "benches/chain.sp", "benches/chain.py"),
            "noise": ("command", None, "benches/noise.py"),
            "linearity": ("command", None, "benches/linearity.py")}
-DRAWN = ["ormex_csa"]
 # the figures a channel bench's row of the report shows
 KEY_FIGURES = {
     "chain": ["peak_mv", "inj_peak_mv", "return_edge_pct", "inj_repeat_pct"],
     "noise": ["peaking_code", "code", "gain_mv_fc", "peaking_us", "enc_e", "enc_full_shot_e", "tau_f_us"],
     "linearity": ["peaking_code", "code", "inl_pct", "headroom_least_mv", "out_margin_mv_cal"],
 }
-LEAVES = ["ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp"]
-
-
-def cell_text(leaf):
-    """The drawn core's extracted netlist, the other leaves' schematics."""
-    if leaf in DRAWN:
-        path = ROOT / "build" / "extracted" / f"{leaf}.spice"
-        if not path.is_file():
-            raise SystemExit(f"no {path}: run `signoff extract signoff/ormex_csa.toml {leaf}` first")
-        return path.read_text()
-    return (ROOT / "ip" / f"{leaf}.spice").read_text()
+LEAVES = channel.LEAVES
 
 
 def prepare(work, crossing):
     process, passives, temp, vdd, _ = CROSSINGS[crossing]
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    shutil.copy(KIT / "ngspice" / "spinit", work / ".spiceinit")
-    (work / "header.spice").write_text("\n".join(spice.kit_header(process, passives, temp, vdd)) + "\n")
-    (work / "cells.spice").write_text("".join(cell_text(leaf) for leaf in LEAVES))
-    return dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
-                SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
-                SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing, SIGNOFF_SEED="1", OMP_NUM_THREADS="1")
+    return channel.outside_signoff(work, crossing, process, passives, temp, vdd)
 
 
 def absolute_includes(lines):

@@ -1,6 +1,5 @@
 import csv
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,18 +10,9 @@ from tools.ormex import channel, pulse, spice, wrdata
 
 RECORD = ROOT / "doc" / "records" / "leakage.csv"
 CORNERS = {"tt": ("tt", "nom", 27, 1.8), "ss_cold": ("ss", "high", 0, 1.62), "ff_hot": ("ff", "low", 70, 1.98)}
-LEAVES = ["ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp"]
 RUNS = [("tt", 0.1), ("tt", 1.0), ("tt", 5.0), ("ss_cold", 1.0), ("ff_hot", 1.0)]
 HIT = 2e-6
 CHARGE_FC = 10.0
-
-
-def netlist():
-    extracted = ROOT / "build" / "extracted" / "ormex_csa.spice"
-    if not extracted.is_file():
-        raise SystemExit(f"no {extracted}: run `signoff extract signoff/ormex_csa.toml ormex_csa` first")
-    return "".join(extracted.read_text() if leaf == "ormex_csa" else (ROOT / "ip" / f"{leaf}.spice").read_text()
-                   for leaf in LEAVES)
 
 
 def detector(leakage_na):
@@ -34,15 +24,8 @@ def detector(leakage_na):
 
 def run(corner, leakage_na):
     work = ROOT / "build" / "leakage" / f"{corner}_{leakage_na:g}na"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit", work / ".spiceinit")
-    process, passives, temp, vdd = CORNERS[corner]
-    (work / "header.spice").write_text("\n".join(spice.kit_header(process, passives, temp, vdd)) + "\n")
-    (work / "cells.spice").write_text(netlist())
+    os.environ.update(channel.outside_signoff(work, corner, *CORNERS[corner]))
     (work / "detector.spice").write_text(detector(leakage_na))
-    os.environ.update(SIGNOFF_HEADER=str(work / "header.spice"), SIGNOFF_NETLIST=str(work / "cells.spice"),
-                      SIGNOFF_VDD=str(vdd))
 
     body = [channel.hit_source("ihit", [(HIT, CHARGE_FC)]), ".control", "set num_threads=1",
             f"tran 5n {HIT + 12e-6:.6g} 0 50n", "wrdata hit.dat v(out)", ".endc"]

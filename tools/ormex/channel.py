@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 from typing import NamedTuple
 
@@ -274,6 +275,35 @@ def block_deck(path, header, leaves):
     lines += [f".include {ROOT / line.split()[1]}" if line.startswith(".include ") and not line.split()[1].startswith("/")
               else line for line in body]
     return "\n".join(lines) + "\n"
+
+
+LEAVES = ("ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp")
+DRAWN = ("ormex_csa",)
+
+
+def leaf_netlist():
+    """Every leaf, the drawn ones as extracted by `signoff extract` and the rest as schematics."""
+    texts = []
+    for leaf in LEAVES:
+        path = ROOT / "build" / "extracted" / f"{leaf}.spice" if leaf in DRAWN else ROOT / "ip" / f"{leaf}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"no {path}: run `signoff extract signoff/ormex_csa.toml {leaf}` first")
+        texts.append(path.read_text())
+    return "".join(texts)
+
+
+def outside_signoff(work, corner, process, passives, temp, vdd):
+    """A run folder for a record made outside sign-off, and the environment that its benches read."""
+    work = Path(work)
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    shutil.copy(kit, work / ".spiceinit")
+    (work / "header.spice").write_text("\n".join(spice.kit_header(process, passives, temp, vdd)) + "\n")
+    (work / "cells.spice").write_text(leaf_netlist())
+    return dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
+                SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
+                SIGNOFF_PROCESS=process, SIGNOFF_CORNER=corner, SIGNOFF_SEED="1", OMP_NUM_THREADS="1")
 
 
 def workdir():
