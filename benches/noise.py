@@ -116,14 +116,8 @@ print(f"enc_full_shot_e = {noise.enc_electrons(total_full, gain):.2f}")
 
 # each device's share of the output noise power (R9), the largest first
 # a drawn core's fingers are added up under their schematic devices
-owners = netlist.finger_owners(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                               (ROOT / "ip" / "ormex_csa.spice").read_text(), "ormex_csa")
-shares = {}
-for device, share in noise.device_shares(figures).items():
-    path, _, name = device.rpartition(".")
-    if path == "xch.xcsa" and name in owners:
-        device = f"{path}.{owners[name]}"
-    shares[device] = shares.get(device, 0.0) + share
+shares = netlist.merged_shares(noise.device_shares(figures), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                               (ROOT / "ip" / "ormex_csa.spice").read_text())
 for device, share in sorted(shares.items(), key=lambda item: -item[1]):
     if share >= SHARE_FLOOR_PCT:
         label = device.removeprefix("xch.").replace(".", "_")

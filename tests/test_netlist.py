@@ -1,6 +1,6 @@
 import pytest
 
-from tools.ormex.netlist import NetlistError, cell_lines, find_mos, finger_owners, fingers
+from tools.ormex.netlist import NetlistError, cell_lines, find_mos, finger_owners, fingers, merged_shares
 
 SCHEMATIC = """\
 .subckt ormex_csa in csa vdd vss vbn
@@ -79,3 +79,14 @@ def test_fingers_of_a_drawn_device():
 def test_fingers_of_an_unknown_device_fail():
     with pytest.raises(NetlistError, match="xm9"):
         fingers(EXTRACTED, SCHEMATIC, "ormex_csa", "xm9")
+
+
+def test_fingers_add_up_under_their_schematic_device():
+    shares = {"xch.xcsa.x0": 3.0, "xch.xcsa.x2": 5.0, "xch.xcsa.x1": 20.0, "xdet.dleak": 30.0,
+              "xch.xamp.x0": 1.0}
+    merged = merged_shares(shares, EXTRACTED, SCHEMATIC)
+    assert merged["xch.xcsa.xm2"] == pytest.approx(8.0)
+    assert merged["xch.xcsa.xm1"] == pytest.approx(20.0)
+    # another cell's device of the same name stays as it is
+    assert merged["xch.xamp.x0"] == 1.0 and merged["xdet.dleak"] == 30.0
+    assert sum(merged.values()) == pytest.approx(sum(shares.values()))

@@ -130,14 +130,10 @@ OTHER = "other devices"
 
 def transistor_groups(case):
     """Share of the output noise power of each group, from the noise bench's .noise summary."""
-    shares = noise.device_shares(spice.figures((case / "noise.log").read_text()))
-    cells = (case / "cells.spice").read_text()
-    owners = netlist.finger_owners(cells, (ROOT / "ip" / "ormex_csa.spice").read_text(), "ormex_csa")
+    shares = netlist.merged_shares(noise.device_shares(spice.figures((case / "noise.log").read_text())),
+                                   (case / "cells.spice").read_text(), (ROOT / "ip" / "ormex_csa.spice").read_text())
     grouped = dict.fromkeys(list(GROUPS) + [OTHER], 0.0)
     for device, share in shares.items():
-        path, _, name = device.rpartition(".")
-        if path == "xch.xcsa" and name in owners:
-            device = f"{path}.{owners[name]}"
         group = next((group for group, (_, pattern) in GROUPS.items() if re.fullmatch(pattern, device)), OTHER)
         grouped[group] += share
     grouped[OTHER] = max(0.0, 100.0 - sum(share for group, share in grouped.items() if group != OTHER))

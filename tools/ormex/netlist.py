@@ -85,3 +85,16 @@ def fingers(text, schematic, cell, device):
     if not lines:
         raise NetlistError(f"no device of {cell} in the netlist matches {device} of the schematic")
     return lines
+
+
+def merged_shares(shares, text, schematic, cell="ormex_csa", path="xch.xcsa"):
+    """Shares of {device path: pct} with the drawn fingers of cell under path added up under their
+    schematic devices; other paths pass through."""
+    owners = finger_owners(text, schematic, cell)
+    merged = {}
+    for device, share in shares.items():
+        parent, _, name = device.rpartition(".")
+        if parent == path and name in owners:
+            device = f"{parent}.{owners[name]}"
+        merged[device] = merged.get(device, 0.0) + share
+    return merged
