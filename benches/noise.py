@@ -122,3 +122,9 @@ for device, share in sorted(shares.items(), key=lambda item: -item[1]):
     if share >= SHARE_FLOOR_PCT:
         label = device.removeprefix("xch.").replace(".", "_")
         print(f"share_pct_{label} = {share:.2f}")
+
+# the budget's two groups: the fold sink and load, and every device outside the model's terms
+grouped = noise.group_shares(shares)
+enc_e = noise.enc_electrons(v_rms, gain)
+print(f"fold_e = {noise.group_enc(enc_e, grouped['fold sink and load']):.2f}")
+print(f"other_e = {noise.group_enc(enc_e, grouped[noise.OTHER_GROUP]):.2f}")

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from tools.ormex import noise
 from tools.ormex.noise import (NoiseError, device_shares, enc_electrons, ktc_electrons, output_rms, raised_total,
                                shot_fraction, white_parts)
 
@@ -146,3 +147,38 @@ def test_raised_total_follows_the_fraction():
 def test_raised_total_bad_input_fails(total, white, fraction):
     with pytest.raises(NoiseError):
         raised_total(total, white, fraction)
+
+
+def test_groups_take_their_devices_and_other_takes_the_rest():
+    shares = {"xch.xcsa.xm1": 20.0, "xch.xcsa.xm2": 10.0, "xch.xcsa.xrs": 5.0, "xdet.dleak": 30.0,
+              "xch.xreset.xmf2": 4.0, "xch.xbias.xrfbn": 6.0}
+    grouped = noise.group_shares(shares)
+    assert grouped["input device"] == pytest.approx(20.0)
+    assert grouped["fold sink and load"] == pytest.approx(15.0)
+    assert grouped["feedback device Mf"] == pytest.approx(4.0)
+    assert grouped["detector shot"] == pytest.approx(30.0)
+    # 31 % is left for the bias filter and every device under the printing floor
+    assert grouped[noise.OTHER_GROUP] == pytest.approx(31.0)
+
+
+def test_group_does_not_take_a_longer_name():
+    grouped = noise.group_shares({"xch.xcsa.xm11": 5.0, "xch.xcsa.xm1": 10.0})
+    assert grouped["input device"] == pytest.approx(10.0)
+
+
+def test_group_enc_is_the_root_of_its_share():
+    assert noise.group_enc(200.0, 25.0) == pytest.approx(100.0)
+    assert noise.group_enc(200.0, 4.0) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("shares", [{}, {"xch.xcsa.xm1": float("nan")}, {"a": 80.0, "b": 40.0},
+                                    {"xch.xcsa.xm1": -1.0}])
+def test_bad_group_input_fails(shares):
+    with pytest.raises(noise.NoiseError):
+        noise.group_shares(shares)
+
+
+@pytest.mark.parametrize("enc, share", [(0.0, 10.0), (100.0, 120.0), (float("inf"), 1.0)])
+def test_bad_group_enc_fails(enc, share):
+    with pytest.raises(noise.NoiseError):
+        noise.group_enc(enc, share)

@@ -10,7 +10,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import re
 
 from tools.ormex import linearity, netlist, noise, pulse, spice, wrdata
 
@@ -115,29 +114,23 @@ def inl():
         writer.writerows(rows)
 
 
-# the model's terms and the devices of the channel that make each
-GROUPS = {
-    "input device": (("thermal", "induced_gate", "correlation", "flicker"), r"xch\.xcsa\.xm1"),
-    "detector shot": (("detector",), r"xdet\..*"),
-    "feedback device Mf": (("feedback",), r"xch\.xreset\.xmf\d*"),
-    "fold sink and load": (("fold",), r"xch\.xcsa\.(xm2|xrs|xm5)"),
-    "pole-zero device Mpz": (("pz",), r"xch\.xnet\.xmpz\d*"),
-    "Rd": (("rd",), r"xch\.xnet\.xrd\d*"),
-    "Ri": (("ri",), r"xch\.xnet\.xri\d*"),
+# the model's terms of each noise group
+TERMS = {
+    "input device": ("thermal", "induced_gate", "correlation", "flicker"),
+    "detector shot": ("detector",),
+    "feedback device Mf": ("feedback",),
+    "fold sink and load": ("fold",),
+    "pole-zero device Mpz": ("pz",),
+    "Rd": ("rd",),
+    "Ri": ("ri",),
 }
-OTHER = "other devices"
 
 
 def transistor_groups(case):
     """Share of the output noise power of each group, from the noise bench's .noise summary."""
     shares = netlist.merged_shares(noise.device_shares(spice.figures((case / "noise.log").read_text())),
                                    (case / "cells.spice").read_text(), (ROOT / "ip" / "ormex_csa.spice").read_text())
-    grouped = dict.fromkeys(list(GROUPS) + [OTHER], 0.0)
-    for device, share in shares.items():
-        group = next((group for group, (_, pattern) in GROUPS.items() if re.fullmatch(pattern, device)), OTHER)
-        grouped[group] += share
-    grouped[OTHER] = max(0.0, 100.0 - sum(share for group, share in grouped.items() if group != OTHER))
-    return grouped
+    return noise.group_shares(shares)
 
 
 def shares():
@@ -147,7 +140,7 @@ def shares():
         measured = figures(case / "command.log")
         model = figures(case_folder("model", corner) / "command.log")
         for group, share in transistor_groups(case).items():
-            terms = GROUPS[group][0] if group in GROUPS else ()
+            terms = TERMS.get(group, ())
             model_e = sum(model[f"enc_{term}_e"] ** 2 for term in terms) ** 0.5 if terms else ""
             rows.append([corner, group, f"{share:.2f}", f"{measured['enc_e'] * (share / 100) ** 0.5:.1f}",
                          model_e if model_e == "" else f"{model_e:.1f}"])

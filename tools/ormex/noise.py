@@ -135,3 +135,48 @@ def raised_total(total, white, fraction):
         raise NoiseError(f"white parts must be rms figures no larger than the total: {white}")
     extra = sum(w * w for w in white) * (1 / fraction - 1)
     return float(np.sqrt(total * total + extra))
+
+
+# devices of the channel by noise group; what no pattern takes is OTHER_GROUP
+GROUPS = {
+    "input device": r"xch\.xcsa\.xm1",
+    "detector shot": r"xdet\..*",
+    "feedback device Mf": r"xch\.xreset\.xmf\d*",
+    "fold sink and load": r"xch\.xcsa\.(xm2|xrs|xm5)",
+    "pole-zero device Mpz": r"xch\.xnet\.xmpz\d*",
+    "Rd": r"xch\.xnet\.xrd\d*",
+    "Ri": r"xch\.xnet\.xri\d*",
+}
+OTHER_GROUP = "other devices"
+
+
+def group_shares(shares, groups=GROUPS):
+    """{group: % of output noise power} of {device path: %}; OTHER_GROUP takes what is left of 100 %.
+
+    Devices under the printing floor are missing from shares, so OTHER_GROUP is taken as the
+    remainder rather than as its own sum.
+    """
+    if not shares:
+        raise NoiseError("no device shares")
+    total = 0.0
+    grouped = dict.fromkeys(list(groups) + [OTHER_GROUP], 0.0)
+    for device, share in shares.items():
+        if not (np.isfinite(share) and 0 <= share <= 100.5):
+            raise NoiseError(f"{device}: share {share} is not a percentage")
+        total += share
+        group = next((name for name, pattern in groups.items() if re.fullmatch(pattern, device)), None)
+        if group is not None:
+            grouped[group] += share
+    if total > 100.5:
+        raise NoiseError(f"the shares add up to {total:.2f} %, above 100 %")
+    grouped[OTHER_GROUP] = max(0.0, 100.0 - sum(share for name, share in grouped.items() if name != OTHER_GROUP))
+    return grouped
+
+
+def group_enc(enc, share_pct):
+    """ENC in electrons of a group that makes share_pct of the output noise power of a total enc."""
+    if not (np.isfinite(enc) and enc > 0):
+        raise NoiseError(f"enc must be positive, not {enc}")
+    if not (np.isfinite(share_pct) and 0 <= share_pct <= 100.5):
+        raise NoiseError(f"share {share_pct} is not a percentage")
+    return float(enc * np.sqrt(share_pct / 100.0))
