@@ -5,6 +5,7 @@ ormex chain: 10 fC hit, then two 10 fC self-test pulses 6 ms apart
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
+vddi vddi 0 {vdd}
 
 * 10 fC hit at 2 us: 50 ns with 5 ns edges
 ihit in 0 pwl(0 0 2u 0 2.005u 181.8n 2.055u 181.8n 2.06u 0)

@@ -8,6 +8,7 @@ ormex csa_core: loop gain of the drawn csa with the 3 pf pixel, the largest cf a
 .param gcode=15 rcode=3 pcode=0
 
 vdd vdd 0 {vdd}
+vddi vddi 0 {vdd}
 giref iref 0 vdd 0 {10u/vdd}
 rref iref 0 10meg
 
@@ -33,8 +34,8 @@ ep0 p0s 0 vdd 0 {pcode-2*floor(pcode/2)}
 rp1 p1s p1 1k
 rp0 p0s p0 1k
 
-xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
-xcsa in csa_drv vdd 0 vbp vcp vcn vbn vbf ormex_csa
+xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa_drv vdd vddi 0 vbp vcp vcn vbn vbf ormex_csa
 xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xnet csa vg inn out vdd 0 p1 p0 ormex_shaper_net
 xamp vref inn out vdd 0 vbs ormex_shaper_amp

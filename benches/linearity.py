@@ -8,7 +8,7 @@ from tools.ormex import channel, headroom, linearity, netlist, pulse
 
 # csa signal path: drain, source (node or rail), polarity, model, gate
 CSA_DEVICES = {
-    "xm1": ("fold", "vdd", "p", "pfet_01v8_lvt", "in"),
+    "xm1": ("fold", "vddi", "p", "pfet_01v8_lvt", "in"),
     "xm2": ("fold", "sink", "n", "nfet_01v8", "vbn"),
     "xm3": ("core", "fold", "n", "nfet_01v8", "vcn"),
     "xm5": ("ld", "vdd", "p", "pfet_01v8_lvt", "vbp"),
@@ -63,7 +63,7 @@ for gain_code, tag in ((code, "cal"), (0, "code0"), (15, "code15")):
 
     # headroom at rest and at 20 fC against the operating point's saturation voltages
     trace = dict(zip(("out", "csa") + CSA_NODES, waves))
-    rails = {"vdd": vdd, "vss": 0.0}
+    rails = {"vdd": vdd, "vddi": vdd, "vss": 0.0}
     last = hits[-1][0]
     windows = {"rest": (t >= FIRST - 1e-6) & (t < FIRST), "q20": (t >= last) & (t <= last + 10e-6)}
     sat = channel.op_values(work, f"vdsat{gain_code}", gain_code, saturation_voltages(), peaking_code=cal.peaking_code)

@@ -3,6 +3,7 @@ ormex stability: loop gains of the CSA, the shaper amplifier and the vg buffer b
 .param gcode=15 rcode=3 pcode=0
 
 vdd vdd 0 {vdd}
+vddi vddi 0 {vdd}
 giref iref 0 vdd 0 {10u/vdd}
 rref iref 0 10meg
 
@@ -27,8 +28,8 @@ rp1 p1s p1 1k
 rp0 p0s p0 1k
 
 * the channel's own loops, each cut by a probe
-xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
-xcsa in csa_drv vdd 0 vbp vcp vcn vbn vbf ormex_csa
+xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa_drv vdd vddi 0 vbp vcp vcn vbn vbf ormex_csa
 vcsa csa csa_drv dc 0 ac 0
 icsa 0 csa_drv dc 0 ac 0
 * the reset's own copy with its vg buffer's feedback gate brought out as vgfb (benches/stability.py)

@@ -7,6 +7,7 @@ ormex startup: a 20 fC hit 1 ms after a 10 us supply ramp, then the same hit fro
 
 * supply from 0 V; the codes and the reference current follow it
 vsup vdd vramp {vdd}
+vsupi vddi vramp {vdd}
 vramp vramp 0 pwl(0 {-vdd} {ramp} 0)
 vtp tps 0 0
 ihit in 0 pwl(0 0 1.01m 0 1.010005m 363.6n 1.010055m 363.6n 1.01006m 0)

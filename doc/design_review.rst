@@ -4,8 +4,9 @@ Design review
 The plan of the channel was read by reviewers who had no part in it, each working concrete
 cases through it. Every finding that held is listed below with the fix that was made and the
 run or test that covers it. Cases S1 and S2 come from a second reading of the plan after the
-first fixes, and cases R10 to R18 from a review of the first cut. The figures that each run
-gave are kept in Review status.
+first fixes, cases R10 to R18 from a review of the first cut, and cases R19 to R25 from a
+review of the counting pixel, the channel's repairs and the drawn blocks. The figures that each
+run gave are kept in Review status.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +150,50 @@ gave are kept in Review status.
      - Off plates are parked at `pk`, a copy of Mf on `vg` that follows `csa`. The write delay
        is published as 10 us, and the calibration waits it after each write.
      - code_write bench, project row code_write
+   * - R19
+     - A linear low-pass of `out` holds its average, which sits 0.41 fC below the rest level
+       at 20 kcps of 10 fC hits, and a max-tracking holder rides the noise peaks, so the
+       threshold would move with the rate and the leakage.
+     - high
+     - A slow linear holder whose input opens while `hit` is high and for about 10 us after
+       it, so that it averages pulse-free baseline. Not built yet.
+     - threshold bench at 20 kcps and at 0.1 and 5 nA; the holder's noise offset from .noise
+   * - R20
+     - `count_en` synchronised by flops clocked by `hit` loses the first two hits after a
+       start and counts two after a stop, and a read of a live counter can tear.
+     - high
+     - `hit` through the kit's latch-based clock gate enabled by `count_en`; capture and clear
+       only while `count_en` is low. Not built yet.
+     - count bench; the logic bench's case of a `hit` edge within 1 ns of `count_en`
+   * - R21
+     - An offset trim alone leaves the threshold DAC's resistor scale, 0.28 fC at 3 fC at
+       ss_cold, and a hysteresis above the smallest threshold stops `hit` from releasing.
+     - medium
+     - A scale trim beside the offset trim, set at a second charge; the hysteresis kept
+       below the smallest trimmed threshold. Not built yet.
+     - threshold bench at two targets and a code between; count bench at the lowest code
+   * - R22
+     - An extracted Mpz merged into one instance of 1932 um is beyond the kit's size bins,
+       so every channel bench would stop once the shaper network is drawn.
+     - medium
+     - The merger of extracted fingers keeps every instance below 1000 um. Not built yet.
+     - a test that loads a merged Mpz and compares its current with the schematic's
+   * - R23
+     - Two MIM cells in series for Cinj leave a middle node with no DC path, and a failed
+       operating point silently becomes a transient one.
+     - medium
+     - Cinj of the Cf base cell, with every injector node on a DC path.
+     - the injector's block bench prints every injector node's operating point
+   * - R24
+     - With the input device's source on `vdd`, 1 mV of ripple on `vdd` puts about 20,800 e
+       at `in`, because the pixel returns to `vss`.
+     - high
+     - A pin `vddi` for the input device and the diode that sets `vref`; the bias mirrors
+       keep their master diode on `vdd`, so their legs do not see the ripple.
+     - supply bench, project row supply_vdd; vddi printed (supply_vddi)
+   * - R25
+     - A `hit` edge drawing from the supply of the channel could put 0.33 fC at `in` through
+       a real supply impedance and make the pixel count itself.
+     - high
+     - The comparator's output stage and the logic on their own pin `vddd`. Not built yet.
+     - count bench with the supplies behind a bond-wire model, row idle_counts

@@ -1,10 +1,15 @@
-.subckt ormex_bias vdd vss iref vbp vcp vcn vbn vbs vref irst vbf
+.subckt ormex_bias vdd vddi vss iref vbp vcp vcn vbn vbs vref irst vbf
 
-* reference diode: one finger of the csa input device at its density
+* mirror master: one finger of the csa input device at its density; the legs below share its vdd
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input finger, 1 ua/um at 10 ua
 
-* vref: the diode's gate through a low-pass, tracks the csa input; gates only, so no drop
-xrref iref vref vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
+* vref diode on vddi beside the input device, so vref tracks the csa input and not vdd
+xmvr vrd vrd vddi vddi sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the input's density at 5 ua
+xmvs vrd vbnd svs vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the sink diode, 5 ua; degenerated so its noise stays off vref
+xrvs svs vss vss sky130_fd_pr__res_high_po w=2 l=245 $ as xrbn
+
+* vref: the diode's gate through a low-pass; gates only, so no drop
+xrref vrd vref vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pf
 xcrefm vss vref vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf; 30 pf x 2 mohm puts the corner near 2.7 khz, far below the pulse band
 cwref vref vss 20f $ est. wire

@@ -1,6 +1,6 @@
-.subckt ormex_channel in out tp inj_en vinj_hi vinj_lo iref g3 g2 g1 g0 r2 r1 r0 p1 p0 vdd vss
-xbias vdd vss iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
-xcsa in csa vdd vss vbp vcp vcn vbn vbf ormex_csa
+.subckt ormex_channel in out tp inj_en vinj_hi vinj_lo iref g3 g2 g1 g0 r2 r1 r0 p1 p0 vdd vddi vss
+xbias vdd vddi vss iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa vdd vddi vss vbp vcp vcn vbn vbf ormex_csa
 xreset in csa vg vdd vss irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xinj in tp inj_en vinj_hi vinj_lo vdd vss ormex_inj
 xnet csa vg inn out vdd vss p1 p0 ormex_shaper_net

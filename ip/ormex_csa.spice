@@ -1,7 +1,8 @@
-.subckt ormex_csa in csa vdd vss vbp vcp vcn vbn vbf
+.subckt ormex_csa in csa vdd vddi vss vbp vcp vcn vbn vbf
 
 * input device, lvt: its 1/f is five times lower and its vsg leaves csa headroom
-xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.54 ps=267.54 $ 250 um2, cgs near cdet/4 for the enc
+* source and well on vddi: the pixel returns to vss, so a ripple here would be charge at in
+xm1 fold in vddi vddi sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.54 ps=267.54 $ 250 um2, cgs near cdet/4 for the enc
 
 * fold sink, degenerated
 xm2 fold vbn sink vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=62 ad=26.97 as=27.84 pd=203.98 ps=210.56 $ 62 bias fingers (the bias legs run 11% light), 275 ua; 3 um fingers keep vdsat low at ff

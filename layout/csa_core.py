@@ -4,9 +4,9 @@ import klayout.db as db
 
 # devices: name, model, w (um, total), l, fingers (segments of a resistor), nets
 # nets are d g s b for a mos, plus minus body for a resistor, top bottom for a mim
-PORTS = "in csa vdd vss vbp vcp vcn vbn vbf".split()
+PORTS = "in csa vdd vddi vss vbp vcp vcn vbn vbf".split()
 DEVICES = [
-    ("xm1", "pfet_01v8_lvt", 250, 1, 25, "fold in vdd vdd"),
+    ("xm1", "pfet_01v8_lvt", 250, 1, 25, "fold in vddi vddi"),
     ("xm2", "nfet_01v8", 186, 4, 62, "fold vbn sink vss"),
     ("xm3", "nfet_01v8", 40, 0.5, 4, "core vcn fold vss"),
     ("xm5", "pfet_01v8_lvt", 25, 1, 1, "ld vbp vdd vdd"),
@@ -304,6 +304,7 @@ for name in ("xm7", "xm8", "xm5", "xm6", "xm1", "xm9", "xm12", "xm10"):
     pmos[name] = place(draw(name), x, y_pmos, mirror=True)
     x = pmos[name]["box"].right + GAP
 y_vdd = max(info["box"].top for info in pmos.values()) + 1.5
+y_vddi = y_vdd + 1.6
 
 nmos = {}
 xm3 = draw("xm3")
@@ -338,6 +339,8 @@ runs = {}     # net -> right end of its met1 run
 def trunk_y(net):
     if net == "vdd":
         return y_vdd
+    if net == "vddi":
+        return y_vddi
     if net == "sink":
         return y_sink
     if net not in ty:
@@ -415,7 +418,7 @@ for name in ("xcfg", "xcsh", "xcc"):
 # trunks from the first drop to the last, on into the runs past x_zone through a via2 and via1 pair
 pins = set()
 x_stack = x_zone - 1.6
-for net in CHANNEL + ["sink", "vdd"]:
+for net in CHANNEL + ["sink", "vdd", "vddi"]:
     if net not in reach:
         continue
     x1, x2 = reach[net]

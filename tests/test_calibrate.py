@@ -97,9 +97,9 @@ def test_peaking_measures_every_code_once():
     assert calls == [0, 1, 2, 3]
 
 
-@pytest.mark.parametrize("scale, expected", [(1.2, 1), (0.8, 2)])
+@pytest.mark.parametrize("scale, expected", [(1.2, 1), (0.8, 3)])
 def test_peaking_slow_and_fast_corners(scale, expected):
-    # slow: 1.08 and 1.296 us for codes 1 and 2; fast: 0.72 and 0.864 us
+    # slow: 1.08 and 1.296 us for codes 1 and 2; fast: 0.864 and 1.008 us for codes 2 and 3
     code, time = pick_peaking_code(lambda c: scale * peaking_law(c))
     assert (code, time) == (expected, pytest.approx(scale * peaking_law(expected)))
 
@@ -116,27 +116,31 @@ def test_peaking_ratio_not_difference_decides():
     assert pick_peaking_code(lambda c: times[c])[0] == 2
 
 
-@pytest.mark.parametrize("times, expected", [((0.6, 0.7, 0.85, 0.98), 2), ((1.02, 1.2, 1.35, 1.5), 1)])
-def test_peaking_end_code_nearer_the_middle_is_not_chosen(times, expected):
+@pytest.mark.parametrize("times, expected", [((0.6, 0.7, 0.85, 0.98), 3), ((1.02, 1.2, 1.35, 1.5), 0)])
+def test_peaking_end_code_nearer_the_middle_is_chosen(times, expected):
     assert pick_peaking_code(lambda c: times[c])[0] == expected
 
 
-def test_peaking_too_slow_at_the_middle_codes_leaves_end_code_0():
-    # codes 1 and 2 give 1.35 and 1.62 us; code 0 at 1.08 us would do, but it is an end code
-    with pytest.raises(CalibrationError, match="only end code 0"):
-        pick_peaking_code(lambda c: 1.5 * peaking_law(c))
+def test_peaking_slow_crossing_takes_code_0():
+    # codes 1 and 2 give 1.35 and 1.62 us, code 0 1.08 us
+    assert pick_peaking_code(lambda c: 1.5 * peaking_law(c)) == (0, pytest.approx(1.08))
 
 
-def test_peaking_too_fast_at_the_middle_codes_leaves_end_code_3():
-    # codes 1 and 2 give 0.63 and 0.756 us; code 3 at 0.882 us would do, but it is an end code
-    with pytest.raises(CalibrationError, match="only end code 3"):
-        pick_peaking_code(lambda c: 0.7 * peaking_law(c))
+def test_peaking_fast_crossing_takes_code_3():
+    # codes 1 and 2 give 0.63 and 0.756 us, code 3 0.882 us
+    assert pick_peaking_code(lambda c: 0.7 * peaking_law(c)) == (3, pytest.approx(0.882))
 
 
-def test_peaking_middle_codes_straddling_the_window_fail():
-    times = (0.3, 0.5, 1.4, 3.0)  # code 2 is nearer 1.0 us but over 1.25 us
-    with pytest.raises(CalibrationError, match="no middle peaking code lies inside 0.8 to 1.25"):
+def test_peaking_codes_straddling_the_window_fail():
+    times = (0.3, 0.5, 1.4, 3.0)  # code 2 is nearest 1.0 us but over 1.25 us
+    with pytest.raises(CalibrationError, match="no peaking code lies inside 0.8 to 1.25"):
         pick_peaking_code(lambda c: times[c])
+
+
+@pytest.mark.parametrize("scale, code", [(2.0, 0), (0.4, 3)])
+def test_peaking_law_out_of_reach_at_both_ends_fails(scale, code):
+    with pytest.raises(CalibrationError, match=f"the nearest, code {code}"):
+        pick_peaking_code(lambda c: scale * peaking_law(c))
 
 
 @pytest.mark.parametrize("times", [(1.1, 0.9, 1.0, 1.2), (0.9, 1.0, 1.0, 1.1), (0.8, 0.9, 1.05, 1.0)])
@@ -146,7 +150,7 @@ def test_peaking_law_that_does_not_rise_fails(times):
 
 
 def test_peaking_law_in_seconds_is_not_taken_for_microseconds():
-    with pytest.raises(CalibrationError, match="only end code 3"):
+    with pytest.raises(CalibrationError, match="no peaking code lies inside"):
         pick_peaking_code(lambda c: 1e-6 * peaking_law(c))
 
 
@@ -183,12 +187,12 @@ def test_channel_calibration_picks_peaking_first_then_gain(monkeypatch):
     assert set(runs) == set(calls)
 
 
-def test_channel_calibration_fails_on_an_end_peaking_code(monkeypatch):
+def test_channel_calibration_fails_with_no_peaking_code_in_the_window(monkeypatch):
     from tools.ormex import channel
 
     monkeypatch.setattr(channel, "response", lambda workdir, gain_code, reset_code=3, charge_fc=10.0,
-                        peaking_code=2, previous=None: channel.Response(20.0, 1.5 * peaking_law(peaking_code)))
-    with pytest.raises(CalibrationError, match="only end code 0"):
+                        peaking_code=2, previous=None: channel.Response(20.0, 2.0 * peaking_law(peaking_code)))
+    with pytest.raises(CalibrationError, match="no peaking code lies inside"):
         channel.run_calibration("unused")
 
 

@@ -5,11 +5,13 @@ vddc vddc 0 {vdd}
 vddr vddr 0 {vdd}
 vddb vddb 0 {vdd}
 vdd vdd 0 {vdd}
+vddic vddic 0 {vdd}
+vddib vddib 0 {vdd}
 iref iref 0 10u
 rref iref 0 10meg
 
-xbias vddb 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
-xcsa in csa vddc 0 vbp vcp vcn vbn vbf ormex_csa
+xbias vddb vddib 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xcsa in csa vddc vddic 0 vbp vcp vcn vbn vbf ormex_csa
 xrst in csa vg vddr 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xdet in 0 ormex_detector
 
@@ -40,7 +42,7 @@ ihit in 0 pwl(0 0 2u 0 2.005u 0.1818u 2.055u 0.1818u 2.06u 0 40u 0 40.005u 0.363
 
 .control
 set num_threads=1
-save vdd in csa vg vref x xcsa.fold xcsa.core xcsa.fg xcsa.shift xrst.vrep i(vddc) i(vddr) i(vddb) @m.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vdd in csa vg vref x xcsa.fold xcsa.core xcsa.fg xcsa.shift xrst.vrep i(vddc) i(vddic) i(vddr) i(vddb) i(vddib) @m.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 let vdsat8 = @m.xcsa.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm1_ms = 1e3*@m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -70,9 +72,9 @@ meas tran vref_v find v(vref) at=1.9u
 meas tran csa_pk max v(csa) from=2u to=6u
 meas tran csa_pk20 max v(csa) from=40u to=44u
 meas tran csa_base20 find v(csa) at=39.9u
-meas tran icsa avg i(vddc) from=0.5u to=1.9u
+meas tran icsa avg i(vddc)+i(vddic) from=0.5u to=1.9u
 meas tran irst avg i(vddr) from=0.5u to=1.9u
-meas tran ibias avg i(vddb) from=0.5u to=1.9u
+meas tran ibias avg i(vddb)+i(vddib) from=0.5u to=1.9u
 let vdd = v(vdd)[0]
 let dv = v(csa) - csa_v
 meas tran t1 when dv=10m fall=1 from=2.1u

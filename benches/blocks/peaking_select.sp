@@ -5,11 +5,12 @@ peaking select block bench
 
 .param pcode=0
 vdd vdd 0 {vdd}
+vddi vddi 0 {vdd}
 
 * bias block at the bench's 10 ua
 giref iref 0 vdd 0 {10u/vdd}
 rref iref 0 10meg
-xbias vdd 0 iref vbp vcp vcn vbn vbs vref irst ormex_bias
+xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
 
 * csa held above vref, mf stand-in at code 8 sets vg for 1 na
 vcsa csa vref 0.12

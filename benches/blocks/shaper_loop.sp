@@ -3,6 +3,7 @@ shaper amplifier loop gain
 
 .param vrefdc = {1.25 + 1.4*(vdd - 1.8)}
 vdd vdd 0 {vdd}
+vddi vddi 0 {vdd}
 
 * bias stand-ins
 ibs 0 vbs 5u

@@ -46,12 +46,11 @@ PEAKING_WINDOW_US = (0.8, 1.25)
 
 
 def pick_peaking_code(measure, window=PEAKING_WINDOW_US, codes=range(4)):
-    """(code, peaking_us) of the middle code whose peaking_us = measure(code) is nearest the window's middle.
+    """(code, peaking_us) of the code whose peaking_us = measure(code) is nearest the window's middle.
 
-    Every code is measured and the law must rise strictly with the code. The
-    end codes bound the law and are never chosen: when neither middle code lies
-    inside the window, only an end code could serve, and that is a failure
-    (CalibrationError), as it is for the gain.
+    Every code is measured, the end codes too, and the law must rise strictly with the code. The
+    middle is the window's geometric mean, so a ratio counts alike at both ends. When even the
+    nearest code lies outside the window, the calibration fails (CalibrationError).
     """
     codes = list(codes)
     if len(codes) < 3 or codes != sorted(set(codes)):
@@ -70,11 +69,9 @@ def pick_peaking_code(measure, window=PEAKING_WINDOW_US, codes=range(4)):
             raise CalibrationError(f"peaking time does not rise from code {c0} ({times[c0]:g}) "
                                    f"to code {c1} ({times[c1]:g})")
 
-    # nearest in ratio, so that the window's two ends weigh alike
     middle = math.sqrt(low * high)
-    code = min(codes[1:-1], key=lambda c: abs(math.log(times[c] / middle)))
+    code = min(codes, key=lambda c: abs(math.log(times[c] / middle)))
     if not low <= times[code] <= high:
-        side = codes[0] if times[code] > high else codes[-1]
-        raise CalibrationError(f"no middle peaking code lies inside {low:g} to {high:g} (code {code} gives "
-                               f"{times[code]:g}): only end code {side} is left, and an end code is a failure")
+        raise CalibrationError(f"no peaking code lies inside {low:g} to {high:g}: the nearest, code {code}, "
+                               f"gives {times[code]:g}")
     return code, times[code]

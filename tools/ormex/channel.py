@@ -133,6 +133,7 @@ def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=INJECTOR_HIG
         f".param gcode={gain_code} rcode={reset_code} pcode={peaking_code} inj_enable={inj_en} vinj_lo_v={vinj_lo:.6g}",
         *fixture,
         "vdd vdd 0 {vdd}",
+        "vddi vddi 0 {vdd}",
         tp_source(tp_rise),
     ]
     lines += body

@@ -38,6 +38,9 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | writes | `worst(errors)` | `(key, error)` of the largest magnitude, sign kept |
 | writes | `excursion(t, v, t_write, t_end, span)` | signed largest departure after a write from the mean over `span` before it |
 | channel | `default_reset_code()` | the reset code that `signoff sim --at rcode=N` sets (`$SIGNOFF_RCODE`), else the nominal 3 |
+| supply | `electrons_per_mv(f, ripple, current, at)` | charge at `in`, e, equal to 1 mV of ripple at `at` (a sweep point): \|ripple\| / (2 pi f \|current\|), ripple the output per volt on a pin, current the output per ampere into `in` |
+| supply | `worst(figures)` | `(key, value)` of the largest charge per mV |
+| supply | `allowed_density(f, ripple, enc_e, gain_v_per_c, rise=0.1)` | white noise on a pin, V/rtHz, that raises the ENC by `rise` |
 | netlist | `find_mos(text, cell, model, gate, drain, source)` | name of a MOS of `cell` with that model and gate between those nets, either way round; a drawn core's first finger |
 | netlist | `finger_owners(text, schematic, cell)` | `{device: schematic device}` for every MOS and kit resistor, by model and terminals; `"unmatched"` for dummies and segments |
 | loop | `tian_loop_gain(v1, i2)` | complex T(f); T(0) > 0 and \|T\| > 1 for negative feedback |
@@ -46,7 +49,7 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | spice | `run(deck_text, workdir, name, expect=(), cwd=None)` | `Run(figures, log)`: figures printed as `name = number`; ngspice runs in `cwd` (default `workdir`) |
 | spice | `header_lines()` | `.include` lines for `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | calibrate | `pick_code(measure, target=20.0, codes=range(16))` | `(code, gain, error_pct)` nearest the target; `CalibrationError` at an end code or a rising gain |
-| calibrate | `pick_peaking_code(measure, window=(0.8, 1.25), codes=range(4))` | the middle peaking code (1 or 2) nearer 1.0 us; `CalibrationError` when neither is inside the window or the law does not rise |
+| calibrate | `pick_peaking_code(measure, window=(0.8, 1.25), codes=range(4))` | the peaking code, of all four, nearest 1.0 us in ratio; `CalibrationError` when that code is outside the window or the law does not rise |
 | ctrl | `read_summary(text)` | `BenchSummary(checks, failures, unknown_outputs, groups)` of the configuration logic's testbench; `CtrlBenchError` when the summary is missing, garbled, repeated or not the sum of its groups, or a timeout was printed |
 | flow | `worst_slack(text, check)` | slack in ns from OpenSTA's `worst slack max` (`check="max"`, setup) or `min` (hold) line; `FlowReportError` when absent, repeated, garbled or INF |
 | flow | `route_violations(log_text, report_text)` | the detailed router's last `Number of violations`, or the DRC report's entry count if larger; the report is required (empty when clean) |
