@@ -72,9 +72,11 @@ meas tran vref_v find v(vref) at=1.9u
 meas tran csa_pk max v(csa) from=2u to=6u
 meas tran csa_pk20 max v(csa) from=40u to=44u
 meas tran csa_base20 find v(csa) at=39.9u
-meas tran icsa avg i(vddc)+i(vddic) from=0.5u to=1.9u
+let icsa_all = i(vddc) + i(vddic)
+meas tran icsa avg icsa_all from=0.5u to=1.9u
 meas tran irst avg i(vddr) from=0.5u to=1.9u
-meas tran ibias avg i(vddb)+i(vddib) from=0.5u to=1.9u
+let ibias_all = i(vddb) + i(vddib)
+meas tran ibias avg ibias_all from=0.5u to=1.9u
 let vdd = v(vdd)[0]
 let dv = v(csa) - csa_v
 meas tran t1 when dv=10m fall=1 from=2.1u

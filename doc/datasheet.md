@@ -29,7 +29,7 @@ Levels are at tt (1.8 V, 27 C) unless a range is given. Digital levels are CMOS 
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| in | input | 1.16 V at tt (vdd less the input device's Vsg) | detector anode, the CSA input. Up to 20 fC a hit, leakage 1 nA (recorded from 0.1 to 5 nA at tt) |
+| in | input | 1.16 V at tt (vddi less the input device's Vsg) | detector anode, the CSA input. Up to 20 fC a hit, leakage 1 nA (recorded from 0.1 to 5 nA at tt) |
 | out | output | rest level 1.11 V at tt, falls 20 mV/fC, 400 mV at 20 fC | shaped output, drives 1 pF |
 | iref | input | 10 uA sunk by the host, the pin sits near 1.15 V at tt | bias reference current |
 | g3..g0 | input | 0 or vdd, static between writes | gain code, 0 to 15, from the configuration register |
@@ -39,7 +39,8 @@ Levels are at tt (1.8 V, 27 C) unless a range is given. Digital levels are CMOS 
 | inj_en | input | 0 or vdd | injector enable, from the configuration register |
 | vinj_hi | input | 1.2 V | injector rest level |
 | vinj_lo | input | 0.21 to 0.71 V | injector level during tp. Q = Cinj (vinj_hi - vinj_lo), with Cinj about 20 fF, so 0.707 V gives 10 fC and 0.21 V gives 20 fC at tt. Above 0.51 V (under 14 fC) the plate settles in more than 0.5 us at ss_cold, 1.7 us at 10 fC |
-| vdd | supply | 1.62 to 1.98 V | supply, 0.69 mW at tt |
+| vdd | supply | 1.62 to 1.98 V | supply of every block but the input device and the vref diode |
+| vddi | supply | the level of vdd | quiet supply of the input device's source and well and of the diode that sets `vref`, filtered off chip. The pixel returns to vss, so ripple on this pin is charge at `in` (see Supplies) |
 | vss | supply | 0 V | ground |
 
 The configuration register (ormex_ctrl) is a separate logic block whose outputs drive `g3..g0`, `p1 p0` and `inj_en`. Its pins, register map and write sequence are in the configuration logic's page (doc/ctrl.md).
@@ -62,7 +63,7 @@ With `inj_en` set, a rising edge of `tp` moves the injector's plate from `vinj_h
 The channel is used calibrated at its own supply and temperature. The host applies a known charge (10 fC in the benches, from the detector model standing in for a calibration source) and follows these steps:
 
 1. Write gain code 8 and peaking code 0, wait the write delay, apply the charge and measure the peaking time. Repeat for peaking codes 1 to 3.
-2. Keep whichever of peaking codes 1 and 2 gives a peaking time nearer 1.0 us in ratio (the geometric middle of 0.8 to 1.25 us). Neither inside 0.8 to 1.25 us is a failure.
+2. Keep the peaking code whose peaking time is nearest 1.0 us in ratio (the geometric middle of 0.8 to 1.25 us). Any of the four codes may be kept, and a nearest code outside 0.8 to 1.25 us is a failure.
 3. At that peaking code, write gain codes and measure the pulse height of the charge after the write delay each time, and keep the gain code whose gain is nearest 20 mV/fC. The search assumes that the gain falls with the code. Codes 0 and 15 are failures, because the trim range has run out.
 
 The write delay is 10 us. A hit that arrives at least 10 us after a code write reads within 1 % of the same hit at a steady code (row code_write, -0.04 % at worst over the three corners). A write moves less than 1 fC into `in`, because an off Cf unit's plate is parked at `pk`, a copy of the level of `csa` (the code-write note, doc/code-write.md).
@@ -134,6 +135,21 @@ The decomposition at tt, each group's ENC alone (the total is their quadrature s
 | total | 179.2 | 166.9 |
 
 The transistor figures come from the device shares of the noise bench's .noise at the calibrated codes (doc/records/enc_terms.csv, `make records`) and the model's from the model bench at the nominal codes. The fold sink with its resistor is over the 25 e that the architecture's budget gives it (signoff/pending, fold_sink_noise). The ENC rows are met with 54 e to spare at the worst corner.
+
+## Supplies
+
+The input device's source and well and the diode that sets `vref` sit on `vddi`, and every other block on `vdd`. The pixel returns to `vss`, so the CSA holds `in` one Vsg below `vddi` and a ripple on `vddi` moves the 3 pF pixel with it. That charge is indistinguishable from a signal, and `vddi` must be the quietest supply on the board, filtered off chip. The bias mirrors keep their master diode on `vdd`, so a ripple on `vdd` does not modulate their legs.
+
+The supply bench puts a ripple in series with one pin at a time, the bench's codes and reference current staying on the quiet rail, and gives the charge at `in` that makes the same output, per mV of ripple. It also gives the white noise that each pin may carry for the ENC to rise by at most 10 %, as an rms over 10 kHz to 1 MHz. The figures come from `signoff sim signoff/ormex.toml supply --corner C --samples 0` at the nominal codes (gain 8, peaking 1), schematic channel with the extracted CSA core.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdd, e per mV at 10 kHz / 100 kHz / 1 MHz | 258 / 271 / 278 | 330 / 312 / 319 | 196 / 232 / 236 |
+| vddi, e per mV at 10 kHz / 100 kHz / 1 MHz | 21 626 / 21 072 / 21 066 | 21 755 / 21 306 / 21 300 | 21 566 / 20 863 / 20 854 |
+| noise allowed on vdd, uV rms in 10 kHz to 1 MHz | 201 | 203 | 213 |
+| noise allowed on vddi, uV rms in 10 kHz to 1 MHz | 3.85 | 4.11 | 3.81 |
+
+The row supply_vdd holds the figure from `vdd` at most 500 e per mV at every corner and frequency. The figure from `vddi` is printed (supply_vddi), since it is set by the pixel's capacitance and not by the channel.
 
 ## Rest level and leakage
 
