@@ -69,12 +69,14 @@ The datasheet (doc/datasheet.md) gives the pins with their levels, the codes, th
 
 Two commands serve the design:
 
-    make sim     # the chain bench at tt: a 10 fC hit and two 10 fC self-test pulses, with its figures
+    make sim     # draws the CSA core, then the chain bench at tt: a 10 fC hit and two 10 fC self-test pulses
     make test    # the pytest tests, then `signoff run` on each configuration in signoff/
+
+Both commands first make their own Python environment in build/venv (pytest and numpy, and the klayout module where `$PYTHON_EXE` lacks it), so they work on a fresh clone with nothing built.
 
 `make blocks` runs each leaf's own bench (benches/blocks/) at tt outside sign-off. `make records` runs the linearity, noise and model benches at the three corners and writes the datasheet's records under doc/records/, `make model-sweeps` writes the model's sweeps, `make leakage` the leakage record, and `make plots` draws the datasheet's curves from them into doc/plots/. `make layout` draws the CSA core into build/gds/ormex_csa.gds (the GDS is not committed), and `make layout-png` redraws doc/csa_core_layout.png. `make crossings` runs the leaf benches and the chain, noise and linearity benches once at the crossings of process, supply, temperature and passives, and the reset codes 0 and 7 at ss_cold and ff_hot, and writes doc/crossings.md; it is not part of CI.
 
-`signoff` is a tool the project needs: it is the sign-off command installed on the design machines, and it runs the benches at the specification's corners and holds every figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice 45, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), Icarus Verilog (the register's testbench), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the register's stock flow on sky130hd), Python 3 with numpy and pytest, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and the SKY130 kit under `$PDK_ROOT/sky130A`. matplotlib is needed only by `make plots`. .ci/run installs pytest and numpy, Icarus from the distribution where it is missing, and the klayout module where `$PYTHON_EXE` lacks it. It fails with a message when another tool or kit file is missing, and then runs `make test`.
+`signoff` is a tool the project needs: it is the sign-off command installed on the design machines, and it runs the benches at the specification's corners and holds every figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice 45, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), Icarus Verilog (the register's testbench), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the register's stock flow on sky130hd), Python 3 with its venv module, a Python with the klayout module in `$PYTHON_EXE` for the layout script (else the environment gets one from PyPI), and the SKY130 kit under `$PDK_ROOT/sky130A`. matplotlib is needed only by `make plots`, which installs it into the environment. .ci/run installs make, Icarus and Python's venv module from the distribution where they are missing, fails with a message when another tool or kit file is missing, prints the open items, and then runs `make sim` and `make test`.
 
 ## Layout of the tree
 
