@@ -169,3 +169,11 @@ The reset check ran 0.5 ns after reset was asserted, shorter than the 1 ns flip-
 ## Injector sweep below 14 fC
 
 The first injector sweep used the detector's charges of 1 to 20 fC with `vinj_hi` at 1.2 V. At tt the 1 and 2 fC pulses came out at 0.43 and 2.4 mV instead of about 20 and 40 mV, with the plate still 43 to 65 mV above `vinj_lo` after 12 us. At ss_cold the 1 fC run gave no pulse at all. The injector's NMOS switches see a source near 1.15 V with their gates at vdd, so they barely conduct, and even 10 fC takes 1.7 us to settle at ss_cold. The sweep now uses 14 to 20 fC, where the plate settles within 0.5 us at every corner. The switches themselves are not changed yet, and the case is open in signoff/pending (injector_small_charges).
+
+## The bias legs rippled with vdd
+
+The first `vddi` moved the reference diode that every bias leg mirrors onto the new pin, as the one diode that `vref` copies. The legs kept their sources on `vdd`, so a ripple on `vdd` appeared across their gates and modulated every bias current: the supply bench read 9,575 e per mV from `vdd` at 10 kHz and 1,032 at 100 kHz at tt. The master diode is back on `vdd`, and `vref` now comes from a diode of its own on `vddi`, fed by a degenerated copy of the sink leg. A first version fed it from an undegenerated copy of the shaper's 5 uA diode, and that copy's noise raised the ENC from 179.2 to 181.8 e at tt (noise bench). With the degenerated copy the ENC is 179.2 e again and the figure from `vdd` is 278 e per mV at worst (`signoff sim signoff/ormex.toml supply --corner tt`).
+
+## The peaking-select block bench had lost a pin
+
+benches/blocks/peaking_select.sp instantiated ormex_bias without its `vbf` pin, which was added to the bias block after the bench was written, so the bench no longer ran. It was found while adding `vddi` to every instance, and the instance now names every pin.

@@ -1,6 +1,6 @@
 # Review status
 
-The design review's cases (R1 to R9, S1 and S2 from its second reading, and R10 to R18 from its review of the first cut) are listed in the design review record with their fixes. This page gives, for each, what was built and the run that shows it. Unless a row says otherwise, every figure comes from one `signoff run signoff/ormex.toml`, in which the CSA is its extracted layout (capacitance only) and the other blocks are schematics, at tt, ss_cold and ff_hot in that order. A block figure comes from `benches/blocks/run.py` on the block bench named (schematic), and a crossing figure from `make crossings` (doc/crossings.md).
+The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R18 from its review of the first cut, and R19 to R25 from its review of the counting pixel, the channel's repairs and the drawn blocks) are listed in the design review record with their fixes. This page gives, for each, what was built and the run that shows it. Unless a row says otherwise, every figure comes from one `signoff run signoff/ormex.toml`, in which the CSA is its extracted layout (capacitance only) and the other blocks are schematics, at tt, ss_cold and ff_hot in that order. A block figure comes from `benches/blocks/run.py` on the block bench named (schematic), and a crossing figure from `make crossings` (doc/crossings.md).
 
 | Case | Built | Run and figure | Status |
 |---|---|---|---|
@@ -24,3 +24,8 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, and R10 
 | R16 | The follower's current source xm8 is a low-density device on a bias line of its own (`vbf`), and the replica holds Vsd of Mf at 104.9 mV at ff_hot, gain code 8 (csa_reset block bench; 88 mV in the first cut). | linearity: xm8 keeps at least 90.4 mV at 20 fC (ff_hot, gain code 0; 20 mV in the first cut), and more at the other corners and codes. | met |
 | R17 | lvt PMOS peaking switches, each in its own well tied to its source on the `inn` side, Rd's switches 120/0.35 um and Ri's 12/0.35 um. | peaking_select block bench: Ron at most 0.50 % of its chain at ss_cold, 0.26 % at ss 1.62 V 70 C, 0.13 % at tt with res and cap high. trim: gain change between adjacent peaking codes at most 1.08 %. | met |
 | R18 | An off Cf unit's plate is parked at `pk`, a copy of Mf on `vg` that sits within about 10 mV of `csa`, through a PMOS twin of its `csa`-side switch. The published write delay is 10 us, and the calibration waits it after each write. | code_write: the worst hit 10 us after a live write reads -0.032, -0.036 and -0.039 % against the same hit from the operating point (row code_write, 1 % allowed). With the plates at vss it read -2.39 % at tt. | met |
+| R19 | Not built yet: the discriminator and its rest-level holder come with the counting pixel. | | not built |
+| R20 | Not built yet: the counter and its clock gate come with the counting pixel. | | not built |
+| R21 | Not built yet: the threshold DAC's scale trim comes with the counting pixel. | | not built |
+| R22 | Not built yet: the merger of extracted fingers comes with the drawn shaper network. | | not built |
+| R24 | `vddi` feeds the input device's source and well and a diode of 2.5 uA at the input's density that sets `vref`. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 278, 330 and 236 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,626, 21,755 and 21,566 e per mV (printed). | met |
