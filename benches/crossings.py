@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.ormex import channel, spice
+from tools.ormex import calibrate, channel, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech"
 
@@ -35,6 +35,9 @@ KEY_FIGURES = {
     "linearity": ["peaking_code", "code", "inl_pct", "headroom_least_mv", "out_margin_mv_cal"],
 }
 LEAVES = channel.LEAVES
+# the function row's window for the self-test, and the margin every crossing keeps inside the peaking window
+SELF_TEST_MV = (170.0, 230.0)
+PEAKING_MARGIN_PCT = 3.0
 
 
 def prepare(work, crossing):
@@ -127,7 +130,33 @@ def report(results):
             lines.append(f"| {label} | FAILED: {error} |")
         else:
             lines.append(f"| {label} | {', '.join(f'{k} = {v:.5g}' for k, v in figures.items())} |")
+    lines += summary(results)
     return "\n".join(lines) + "\n"
+
+
+def summary(results):
+    """Each crossing's calibrated peaking time and 10 fC self-test against their windows."""
+    found = {}
+    for task, figures, error in results:
+        if task[0] == "channel" and not error:
+            found.setdefault(task[1], {}).update({f"{task[2]}.{name}": value for name, value in figures.items()})
+    lines = ["", "| Crossing | Peaking (us) | Inside 0.8 to 1.25 us | Self-test (mV) | Inside 170 to 230 mV |",
+             "|---|---|---|---|---|"]
+    for name in CROSSINGS:
+        figures = found.get(name, {})
+        cells = []
+        for key, window, least in (("noise.peaking_us", calibrate.PEAKING_WINDOW_US, PEAKING_MARGIN_PCT),
+                                   ("chain.inj_peak_mv", SELF_TEST_MV, 0.0)):
+            if key not in figures:
+                cells += ["not run", "not run"]
+                continue
+            margin = calibrate.window_margin_pct(figures[key], window)
+            verdict = "yes" if margin >= least else "NO"
+            cells += [f"{figures[key]:.4g}", f"{verdict}, {margin:.1f} %"]
+        lines.append(f"| {name} | {' | '.join(cells)} |")
+    lines += ["", f"A peaking time must lie at least {PEAKING_MARGIN_PCT:g} % inside its window; the margin is"
+              " taken from the nearer end."]
+    return lines
 
 
 def main(argv):

@@ -212,3 +212,24 @@ def test_reset_code_out_of_range_fails(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_RCODE", value)
     with pytest.raises(ValueError):
         channel.default_reset_code()
+
+
+@pytest.mark.parametrize("value, expected", [(1.0, 20.0), (0.824, 3.0), (1.2125, 3.0), (0.9, 12.5), (1.15, 8.0)])
+def test_window_margin_from_the_nearer_end(value, expected):
+    from tools.ormex.calibrate import window_margin_pct
+    assert window_margin_pct(value) == pytest.approx(expected)
+
+
+def test_window_margin_is_negative_outside():
+    from tools.ormex.calibrate import window_margin_pct
+    assert window_margin_pct(1.3) == pytest.approx(-4.0)
+    assert window_margin_pct(0.76) == pytest.approx(-5.0)
+    assert window_margin_pct(200.0, (170.0, 230.0)) == pytest.approx(100 * (30 / 230))
+
+
+@pytest.mark.parametrize("value, window", [(float("nan"), (0.8, 1.25)), (None, (0.8, 1.25)), (1.0, (1.25, 0.8)),
+                                           (-1.0, (0.8, 1.25))])
+def test_window_margin_bad_input_fails(value, window):
+    from tools.ormex.calibrate import window_margin_pct
+    with pytest.raises(CalibrationError):
+        window_margin_pct(value, window)

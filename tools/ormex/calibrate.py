@@ -75,3 +75,13 @@ def pick_peaking_code(measure, window=PEAKING_WINDOW_US, codes=range(4)):
         raise CalibrationError(f"no peaking code lies inside {low:g} to {high:g}: the nearest, code {code}, "
                                f"gives {times[code]:g}")
     return code, times[code]
+
+
+def window_margin_pct(value, window=PEAKING_WINDOW_US):
+    """How far inside the window value lies, % of the nearer end; negative outside it."""
+    low, high = window
+    if not 0 < low < high:
+        raise CalibrationError(f"window {window} is not a rising pair of positive limits")
+    if not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
+        raise CalibrationError(f"{value!r} is not a positive figure")
+    return 100 * min(value / low - 1, 1 - value / high)
