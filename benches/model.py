@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import enc
+from model import enc, spectra
 from tools.ormex import channel, netlist, noise, pulse, spice, wrdata
 
 GAIN_CODE = channel.NOMINAL_GAIN_CODE
@@ -18,6 +18,11 @@ GRID = (1e3, 1e4, 1e5, 1e6, 1e7)
 LOW, MID, SPOT, WHITE = 0, 1, 3, 4
 SHAPER_CHARGE = 1e-15
 CSA_SCHEMATIC = (ROOT / "ip" / "ormex_csa.spice").read_text()
+# spectra of the groups that the model carries beyond the reference's terms
+SWEEP = "dec 20 10 100meg"
+# every supply pin of a cell is driven from vdd
+SUPPLIES = {"vdd": "vdd", "vddi": "vdd", "vss": "0"}
+CSA_OFFSET_MAX = 0.02
 
 
 def under_test():
@@ -54,6 +59,28 @@ def placed(lines, prefix, nets):
         out.append(" ".join([f"x{prefix}{words[0]}", *(nets[net] for net in words[1:1 + count]),
                              *words[1 + count:]]))
     return out
+
+
+def instance(name, cell, nets):
+    """An instance of a cell of the netlist under sign-off, its pins joined by name. A pin left out is an error."""
+    for line in under_test().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            missing = [pin for pin in words[2:] if pin not in nets]
+            if missing:
+                raise netlist.NetlistError(f"{cell} has pins {missing} that the block run does not drive")
+            return " ".join([name, *(nets[pin] for pin in words[2:]), cell])
+    raise netlist.NetlistError(f"no .subckt {cell} in the netlist")
+
+
+def in_channel(owners):
+    """Device path of a block run as the channel names it, the drawn core's fingers under their schematic devices."""
+    def rename(device):
+        parent, _, name = device.rpartition(".")
+        if parent == "xcsa" and name in owners:
+            device = f"xcsa.{owners[name]}"
+        return f"xch.{device}"
+    return rename
 
 
 def split_noise(spectrum, what):
@@ -96,7 +123,7 @@ op = channel.op_values(work, "model_op", GAIN_CODE, {
     "vdd": "v(vdd)", "in": "v(in)", "fold": "v(xch.xcsa.fold)", "sink": "v(xch.xcsa.sink)",
     "ld": "v(xch.xcsa.ld)", "vbn": "v(xch.vbn)", "vbp": "v(xch.vbp)", "csa": "v(xch.csa)",
     "vg": "v(xch.vg)", "x": "v(xch.xnet.x)", "inn": "v(xch.inn)", "out": "v(out)",
-    "vref": "v(xch.vref)", "vbs": "v(xch.vbs)",
+    "vref": "v(xch.vref)", "vbs": "v(xch.vbs)", "irst": "v(xch.irst)",
 }, peaking_code=PEAKING_CODE)
 
 # devices alone at that point, each drain current read through a 1 ohm transresistance
@@ -221,6 +248,64 @@ height, peak_time = pulse.peak_height(t, out, 2e-6, 8e-6, base=1.5e-6)
 shaper_gain = height / (SHAPER_CHARGE / c_feedback)
 peaking_time = peak_time - 1.5e-9
 
+# the csa with its bias cell, open loop: in held at its level, csa loaded by cf to the virtual
+# ground and cd through rd, as in the channel. the group spectra at csa over the gain are input-referred.
+body = [
+    "model csa loop block", *spice.header_lines(),
+    "vdd vdd 0 {vdd}",
+    "giref iref 0 vdd 0 {10u/vdd}",
+    "rref iref 0 10meg",
+    f"virst irst 0 dc {op['irst']:.9f}",
+    instance("xbias", "ormex_bias", {**SUPPLIES, **{pin: pin for pin in
+                                                     ("iref", "vbp", "vcp", "vcn", "vbn", "vbs", "vref", "irst", "vbf")}}),
+    instance("xcsa", "ormex_csa", {**SUPPLIES, **{pin: pin for pin in ("in", "csa", "vbp", "vcp", "vcn", "vbn", "vbf")}}),
+    f"vin in 0 dc {op['in']:.9f} ac 1",
+    f"ccf csa 0 {c_feedback:.6g}",
+    f"ccd csa cdx {block['cd']:.6g}",
+    f"rrd cdx 0 {(op['x'] - op['inn']) / abs(op['i_pz']):.6g}",
+    ".control", "set num_threads=1", "op", "let csa_level = v(csa)", "print csa_level",
+    f"noise v(csa) vin {SWEEP} 1", "setplot noise1", "set filetype=ascii", "write model_loop_noise.raw",
+    f"ac {SWEEP}", "wrdata model_loop_ac.dat v(csa)", ".endc", ".end",
+]
+loop_run = spice.run("\n".join(body) + "\n", work, "model_loop", expect=["csa_level"]).figures
+if abs(loop_run["csa_level"] - op["csa"]) > CSA_OFFSET_MAX:
+    raise SystemExit(f"csa loop block: csa rests at {loop_run['csa_level']:.4f} V, the channel's at {op['csa']:.4f} V")
+vectors = spectra.read_raw(Path(work) / "model_loop_noise.raw")
+frequencies = vectors["frequency"]
+f_ac, (csa_gain,) = wrdata.read_complex(Path(work) / "model_loop_ac.dat")
+if len(f_ac) != len(frequencies) or not all(abs(f_ac / frequencies - 1) < 1e-6):
+    raise SystemExit("csa loop block: the ac and noise grids differ")
+power = spectra.device_power(vectors)
+rename = in_channel(netlist.finger_owners(under_test(), CSA_SCHEMATIC, "ormex_csa"))
+vbn_density = spectra.group_power(power, noise.GROUPS["vbn bias line"], rename) / abs(csa_gain) ** 2
+shift_density = spectra.group_power(power, noise.GROUPS["level shift and follower"], rename) / abs(csa_gain) ** 2
+
+# the shaper alone, csa held: the amplifier's noise power at out
+nets = {**SUPPLIES, "csa": "csa", "vg": "vg", "inn": "inn", "out": "out", "p1": "p1", "p0": "p0",
+        "inp": "vref", "vbs": "vbs"}
+body = [
+    "model shaper noise block", *spice.header_lines(),
+    "vdd vdd 0 {vdd}",
+    f"vref vref 0 {op['vref']:.9f}",
+    f"vbs vbs 0 {op['vbs']:.9f}",
+    f"vvg vg 0 {op['vg']:.9f}",
+    f"vcsa csa 0 dc {op['csa']:.9f} ac 1",
+    f"vp1 p1s 0 {{vdd*{(PEAKING_CODE >> 1) & 1}}}",
+    f"vp0 p0s 0 {{vdd*{PEAKING_CODE & 1}}}",
+    "rp1 p1s p1 1k",
+    "rp0 p0s p0 1k",
+    instance("xnet", "ormex_shaper_net", nets),
+    instance("xamp", "ormex_shaper_amp", nets),
+    "cload out 0 1p",
+    ".control", "set num_threads=1",
+    f"noise v(out) vcsa {SWEEP} 1", "setplot noise1", "set filetype=ascii", "write model_shaper_noise.raw",
+    ".endc", ".end",
+]
+spice.run("\n".join(body) + "\n", work, "model_shaper_noise")
+vectors = spectra.read_raw(Path(work) / "model_shaper_noise.raw")
+amp_density = spectra.group_power(spectra.device_power(vectors), noise.GROUPS["shaper amplifier"], lambda d: f"xch.{d}")
+shaper_amp_power = noise.output_rms(vectors["frequency"], amp_density ** 0.5) ** 2
+
 # the channel's own .noise and gain at the same codes
 body = [
     "vnin nin 0 dc 0 ac 1",
@@ -264,6 +349,13 @@ parameters = {
     "fold_white": fold_white,
     "fold_flicker": fold_flicker,
     "fold_flicker_exponent": fold_slope,
+    "shaper_gain": shaper_gain,
+    "shaper_amp_power": shaper_amp_power,
+    "spectrum_frequencies": frequencies.tolist(),
+    "open_loop_real": csa_gain.real.tolist(),
+    "open_loop_imag": csa_gain.imag.tolist(),
+    "vbn_line_density": vbn_density.tolist(),
+    "level_shift_density": shift_density.tolist(),
 }
 terms = enc.terms(parameters)
 enc_model = enc.total(terms)
@@ -320,3 +412,5 @@ print(f"shot_fraction_mf = {fraction_feedback:.4f}")
 print(f"shot_fraction_mpz = {fraction_pz:.4f}")
 print(f"rd_kohm = {1e-3 * parameters['r_differentiator']:.2f}")
 print(f"ri_kohm = {1e-3 * parameters['r_integrator']:.2f}")
+print(f"csa_open_loop_gain = {abs(csa_gain[0]):.1f}")
+print(f"shaper_amp_out_uv = {1e6 * shaper_amp_power ** 0.5:.2f}")

@@ -37,7 +37,20 @@ PARAMETERS = {
     "fold_white": ("A2/Hz", 0, True),
     "fold_flicker": ("A2 Hz^(a-1)", 0, True),
     "fold_flicker_exponent": ("", 0, False),
+    "shaper_gain": ("", 0, False),
+    "shaper_amp_power": ("V2", 0, True),
 }
+
+# spectra on one frequency grid: the CSA's open-loop gain (csa over in, complex) and the
+# input-referred noise of each group of devices inside the CSA's loop
+SPECTRA = {
+    "spectrum_frequencies": "Hz",
+    "open_loop_real": "",
+    "open_loop_imag": "",
+    "vbn_line_density": "V2/Hz",
+    "level_shift_density": "V2/Hz",
+}
+DENSITIES = ("vbn_line_density", "level_shift_density")
 
 GAIN_PARAMETERS = {
     "c_feedback": ("F", 0, False),
@@ -53,7 +66,7 @@ GAIN_PARAMETERS = {
 FRACTION_MAX = 2.0
 
 TERMS = ("thermal", "induced_gate", "correlation", "flicker", "feedback", "detector",
-         "fold", "pz", "rd", "ri")
+         "fold", "pz", "rd", "ri", "vbn_line", "level_shift", "shaper_amp")
 
 
 class ModelError(ValueError):
@@ -84,6 +97,32 @@ def checked(parameters, rules):
     return values
 
 
+def checked_spectra(parameters):
+    spectra = {}
+    for name, unit in SPECTRA.items():
+        if name not in parameters or parameters[name] is None:
+            raise ModelError(f"spectrum {name} ({unit or 'ratio'}) is missing")
+        try:
+            values = np.asarray(parameters[name], dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"spectrum {name} is not a list of numbers") from None
+        if values.ndim != 1 or len(values) < 2:
+            raise ModelError(f"spectrum {name} is not a list of two or more numbers")
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"spectrum {name} holds a value that is not finite")
+        spectra[name] = values
+    frequencies = spectra["spectrum_frequencies"]
+    if any(len(values) != len(frequencies) for values in spectra.values()):
+        raise ModelError("the spectra are not all on the frequency grid: "
+                         + ", ".join(f"{name} {len(values)}" for name, values in spectra.items()))
+    if frequencies[0] <= 0 or not np.all(np.diff(frequencies) > 0):
+        raise ModelError("spectrum_frequencies must be positive and rise")
+    for name in DENSITIES:
+        if np.any(spectra[name] < 0):
+            raise ModelError(f"spectrum {name} holds a negative noise density")
+    return spectra
+
+
 # CR-RC weights of the three kinds of noise at peaking time tau, in C^2
 # white series voltage S_v:  e^2/8 S_v C^2 / tau
 # 1/f series voltage K/f^a:  e^2 K C^2 (2 pi tau)^(a-1) G((3-a)/2) G((1+a)/2) / 2, e^2/2 K C^2 at a = 1
@@ -100,6 +139,16 @@ def series_flicker(coefficient, exponent, capacitance, tau):
 
 def parallel_white(density, tau):
     return E * E / 8 * density * tau
+
+
+def spectral(frequencies, charge_density, tau):
+    """Any charge density S_q(f) at the input, in C^2/Hz: the integral of S_q w^2 e^2 tau^2 / (1 + w^2 tau^2)^2.
+
+    The grid is logarithmic, so the integrand is taken over ln f.
+    """
+    w = 2 * math.pi * frequencies
+    integrand = charge_density * w * w * E * E * tau * tau / (1 + (w * tau) ** 2) ** 2 * frequencies
+    return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(np.log(frequencies))))
 
 
 def electrons(charge_squared):
@@ -191,9 +240,41 @@ def ri(p):
     return 2 * parallel_white(4 * kt / p["r_integrator"], p["peaking_time"]) / ratio(p) ** 2
 
 
+def loop_share(p, s):
+    """|T / (1 + T)|^2 of the CSA's loop, T = -A beta, beta = C_f / C_T.
+
+    A series noise inside the loop reaches csa as C_T / C_f times it only while the loop gain is high.
+    A is inverting, so a negative A is negative feedback.
+    """
+    loop = -(s["open_loop_real"] + 1j * s["open_loop_imag"]) * p["c_feedback"] / total_capacitance(p)
+    return np.abs(loop / (1 + loop)) ** 2
+
+
+def inside_loop(p, s, density):
+    """A group inside the CSA's loop, as its input-referred noise density on C_T, through the loop's share."""
+    capacitance = total_capacitance(p)
+    return spectral(s["spectrum_frequencies"], s[density] * capacitance ** 2 * loop_share(p, s), p["peaking_time"])
+
+
+def vbn_line(p, s):
+    """The sink's bias line: its filter and leg move the sink's gate, and the sink's current reaches the fold."""
+    return inside_loop(p, s, "vbn_line_density")
+
+
+def level_shift(p, s):
+    """The level shift and follower between core and csa: a voltage inside the loop, and current into core."""
+    return inside_loop(p, s, "level_shift_density")
+
+
+def shaper_amp(p):
+    """The shaper amplifier's noise power at out, over the peak per charge g_s / C_f."""
+    return p["shaper_amp_power"] * (p["c_feedback"] / p["shaper_gain"]) ** 2
+
+
 def terms(parameters, full_shot=False):
     """{term: ENC in electrons}. full_shot raises Mf and Mpz to all of 2qI."""
     p = checked(parameters, PARAMETERS)
+    s = checked_spectra(parameters)
     fraction = 1.0 if full_shot else None
     squares = {
         "thermal": thermal(p),
@@ -206,6 +287,9 @@ def terms(parameters, full_shot=False):
         "pz": pz(p, fraction),
         "rd": rd(p),
         "ri": ri(p),
+        "vbn_line": vbn_line(p, s),
+        "level_shift": level_shift(p, s),
+        "shaper_amp": shaper_amp(p),
     }
     return {name: electrons(value) for name, value in squares.items()}
 
