@@ -1,10 +1,17 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import enc
+from model import enc, spectra
 from model.enc import ModelError
+from tools.ormex import noise
+
+CASES = Path(__file__).parent / "cases"
+# a grid far wider than the pulse band, on which an inverting amplifier of huge gain closes the loop fully
+GRID = np.logspace(0, 9, 361)
 
 # round figures: C_T = 3 + 0.8 + 0.05 + 0.15 = 4 pF, N = 9 / 0.15 = 60
 HAND = {
@@ -30,6 +37,13 @@ HAND = {
     "fold_white": 1e-23,
     "fold_flicker": 0.0,
     "fold_flicker_exponent": 1.0,
+    "shaper_gain": 3.0,
+    "shaper_amp_power": 1e-8,
+    "spectrum_frequencies": GRID,
+    "open_loop_real": np.full(len(GRID), -1e9),
+    "open_loop_imag": np.zeros(len(GRID)),
+    "vbn_line_density": np.full(len(GRID), 1e-18),
+    "level_shift_density": np.full(len(GRID), 4e-18),
 }
 
 # worked by hand from the weights e^2/8 S_v C^2 / tau, e^2/2 K C^2 and e^2/8 S_i tau, in electrons
@@ -44,34 +58,15 @@ HAND_TERMS = {
     "pz": 9.802,             # 0.5 of 2 q (60 nA), over N^2
     "rd": 36.62,             # 4 k T Rd on Cf
     "ri": 18.20,             # e^2/4 (4 k T / Ri) tau over N^2
+    "vbn_line": 23.99,       # 1 nV/rtHz white at the gate on C_T, loop closed
+    "level_shift": 47.99,    # 2 nV/rtHz, twice the above
+    "shaper_amp": 31.21,     # 100 uV rms at out times C_f / g_s = 0.15 pF / 3
 }
 
-# the model bench's parameters at tt (signoff sim signoff/ormex.toml model --corner tt), rounded
-TT = {
-    "temperature": 300.15,
-    "peaking_time": 0.9038e-6,
-    "c_detector": 3.05e-12,
-    "c_gs": 1.015e-12,
-    "c_gd": 5.04e-15,
-    "c_feedback": 174.6e-15,
-    "c_other": 62.0e-15,
-    "gm": 2.361e-3,
-    "gamma": 0.935,
-    "flicker": 2.153e-13,
-    "flicker_exponent": 0.881,
-    "leakage": 1.0e-9,
-    "feedback_current": 1.0e-9,
-    "feedback_fraction": 0.349,
-    "pz_current": 66.6e-9,
-    "pz_fraction": 0.349,
-    "c_differentiator": 11.63e-12,
-    "r_differentiator": 60.9e3,
-    "r_integrator": 623.4e3,
-    "fold_white": 2.481e-23,
-    "fold_flicker": 3.50e-19,
-    "fold_flicker_exponent": 0.848,
-}
-TOLERANCE = 0.15
+# the model bench's parameters at tt (signoff sim signoff/ormex.toml model --corner tt), to 6 digits
+TT = json.loads((CASES / "model_tt_parameters.json").read_text())
+# model_spread's band at every corner
+TOLERANCE = 0.05
 
 
 def test_feedback_ktc_of_100_ff():
@@ -125,7 +120,7 @@ def test_gm_swapped_for_another_conductance_moves_the_enc(gm):
 
 
 def test_tt_parameters_give_the_bench_figure():
-    assert enc.enc(TT) == pytest.approx(166.9, rel=0.01)
+    assert enc.enc(TT) == pytest.approx(180.4, rel=0.01)
 
 
 def test_feedback_fraction_moves_the_enc_as_the_equations_say():
@@ -166,6 +161,55 @@ def test_missing_parameter_is_named(name):
 def test_bad_parameter_is_rejected(name, value, message):
     with pytest.raises(ModelError, match=f"{name}.*{message}"):
         enc.terms({**TT, name: value})
+
+
+def test_spectral_weight_matches_the_closed_forms():
+    tau = 0.9e-6
+    w = 2 * np.pi * GRID
+    assert enc.spectral(GRID, 1.0 / w ** 2, tau) == pytest.approx(enc.parallel_white(1.0, tau), rel=1e-3)
+    assert enc.spectral(GRID, np.full(len(GRID), 4e-24), tau) == pytest.approx(
+        enc.series_white(1.0, 2e-12, tau), rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, share", [(-3.0, 0.75), (3.0, 1.5), (-1.0, 0.5)])
+def test_loop_share_of_a_flat_open_loop_gain(gain, share):
+    # A = gain C_T / C_f, so T = -gain: an inverting A gives T / (1 + T) below 1, a sign slip gives above 1
+    flat = {**HAND, "open_loop_real": np.full(len(GRID), gain * 4e-12 / 0.15e-12)}
+    assert enc.terms(flat)["vbn_line"] == pytest.approx(HAND_TERMS["vbn_line"] * share, rel=2e-3)
+    assert enc.terms(flat)["thermal"] == pytest.approx(HAND_TERMS["thermal"], rel=2e-3)
+
+
+def test_loop_groups_follow_the_input_capacitance_and_the_shaper_amplifier_does_not():
+    larger = enc.terms({**HAND, "c_detector": 7e-12})
+    assert larger["vbn_line"] == pytest.approx(HAND_TERMS["vbn_line"] * 8 / 4, rel=2e-3)
+    assert larger["level_shift"] == pytest.approx(HAND_TERMS["level_shift"] * 8 / 4, rel=2e-3)
+    assert larger["shaper_amp"] == pytest.approx(enc.terms(HAND)["shaper_amp"], rel=1e-9)
+
+
+def test_shaper_amp_by_hand_both_ways_round():
+    base = enc.terms(HAND)["shaper_amp"]
+    assert enc.terms({**HAND, "shaper_gain": 6.0})["shaper_amp"] == pytest.approx(base / 2, rel=1e-9)
+    assert enc.terms({**HAND, "shaper_amp_power": 4e-8})["shaper_amp"] == pytest.approx(2 * base, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", list(enc.SPECTRA))
+def test_missing_spectrum_is_named(name):
+    parameters = dict(TT)
+    del parameters[name]
+    with pytest.raises(ModelError, match=f"{name} .*missing"):
+        enc.terms(parameters)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("vbn_line_density", np.full(len(GRID) - 1, 1e-18), "grid"),
+    ("level_shift_density", np.full(len(GRID), -1e-18), "negative"),
+    ("open_loop_imag", np.full(len(GRID), np.nan), "not finite"),
+    ("spectrum_frequencies", GRID[::-1], "rise"),
+    ("vbn_line_density", "garbled", "list"),
+])
+def test_bad_spectrum_is_rejected(name, value, message):
+    with pytest.raises(ModelError, match=message):
+        enc.terms({**HAND, name: value})
 
 
 def test_zero_leakage_and_flicker_are_allowed():
@@ -221,3 +265,47 @@ def test_folded_cascode_gain_by_hand():
     assert value == pytest.approx(4786, rel=2e-3)
     with pytest.raises(ModelError, match="gds"):
         enc.folded_cascode_gain(2e-3, -2e-5, 2e-3, 1e-5, 1e3, 1e-3, 1e-5, 1e-5, 5e-4, 1e-5)
+
+
+# device spectra of a block run
+
+def test_device_power_of_a_raw_file():
+    power = spectra.device_power(spectra.read_raw(CASES / "noise_block.raw"))
+    # the MOS's own total, both halves of the kit resistor, the diode and the plain resistor; no parts
+    assert set(power) == {"xcsa.x5", "xbias.xrfbn", "xdet.dleak", "rref"}
+    assert power["xcsa.x5"] == pytest.approx([9e-16, 36e-16])
+    assert power["xbias.xrfbn"] == pytest.approx([16e-16 + 9e-16, 64e-16])
+    assert spectra.group_power(power, r"xch\.xbias\.xrfbn|xch\.xcsa\.x5", lambda d: f"xch.{d}") == pytest.approx(
+        [34e-16, 100e-16])
+
+
+def test_group_with_no_device_fails():
+    power = spectra.device_power(spectra.read_raw(CASES / "noise_block.raw"))
+    with pytest.raises(spectra.SpectrumError, match="no device"):
+        spectra.group_power(power, r"xch\.xamp\..*")
+
+
+def test_garbled_or_missing_raw_fails(tmp_path):
+    text = (CASES / "noise_block.raw").read_text()
+    (tmp_path / "short.raw").write_text(text.rsplit("\n", 3)[0] + "\n")
+    (tmp_path / "word.raw").write_text(text.replace("1.2e-08", "oops", 1))
+    (tmp_path / "negative.raw").write_text(text.replace("3.0e-08", "-3.0e-08", 1))
+    with pytest.raises(spectra.SpectrumError, match="values"):
+        spectra.read_raw(tmp_path / "short.raw")
+    with pytest.raises(spectra.SpectrumError, match="not a number"):
+        spectra.read_raw(tmp_path / "word.raw")
+    with pytest.raises(spectra.SpectrumError, match="not a noise density"):
+        spectra.device_power(spectra.read_raw(tmp_path / "negative.raw"))
+    with pytest.raises(spectra.SpectrumError, match="no raw file"):
+        spectra.read_raw(tmp_path / "absent.raw")
+
+
+def test_groups_of_the_new_terms_take_their_devices_only():
+    shares = {"xch.xcsa.xm1": 20.0, "xch.xcsa.xm11": 2.0, "xch.xcsa.xm7": 0.5, "xch.xbias.xrfbn": 3.0,
+              "xch.xbias.xmpn1": 0.5, "xch.xbias.xrbp": 1.0, "xch.xamp.xm1": 2.0, "xch.xamp.xrf1": 0.1}
+    grouped = noise.group_shares(shares)
+    assert grouped["input device"] == 20.0
+    assert grouped["level shift and follower"] == 2.5
+    assert grouped["vbn bias line"] == 3.5
+    assert grouped["shaper amplifier"] == pytest.approx(2.1)
+    assert grouped[noise.OTHER_GROUP] == pytest.approx(100 - 28.1)

@@ -151,13 +151,13 @@ def test_raised_total_bad_input_fails(total, white, fraction):
 
 def test_groups_take_their_devices_and_other_takes_the_rest():
     shares = {"xch.xcsa.xm1": 20.0, "xch.xcsa.xm2": 10.0, "xch.xcsa.xrs": 5.0, "xdet.dleak": 30.0,
-              "xch.xreset.xmf2": 4.0, "xch.xbias.xrfbn": 6.0}
+              "xch.xreset.xmf2": 4.0, "xch.xbias.xrbp": 6.0}
     grouped = noise.group_shares(shares)
     assert grouped["input device"] == pytest.approx(20.0)
     assert grouped["fold sink and load"] == pytest.approx(15.0)
     assert grouped["feedback device Mf"] == pytest.approx(4.0)
     assert grouped["detector shot"] == pytest.approx(30.0)
-    # 31 % is left for the bias filter and every device under the printing floor
+    # 31 % is left for the vbp filter and every device under the printing floor
     assert grouped[noise.OTHER_GROUP] == pytest.approx(31.0)
 
 
