@@ -1,13 +1,16 @@
 import csv
 import json
+import os
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import enc
+from tools.ormex import channel, noise, pulse, spice, wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUNS = ROOT / "build" / "signoff" / "ormex.sim.model" / "spec" / "model"
@@ -16,6 +19,10 @@ PEAKING_US = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 1.75, 2.0]
 DETECTOR_PF = [1, 2, 3, 4, 5, 6, 8, 10]
 LEAKAGE_NA = [0.1, 0.2, 0.5, 1, 2, 5, 10]
 TARGET_V_C = 20e-3 / 1e-15
+# transistor runs at tt beside the model: (detector capacitance in pF, leakage in nA), the bench's point first
+CHECKS = [(3.0, 1.0), (1.5, 1.0), (6.0, 1.0), (3.0, 0.2), (3.0, 5.0)]
+TT = ("tt", "nom", 27, 1.8)
+CHECK_RUNS = ROOT / "build" / "model_sweeps"
 
 
 def bench_run(corner):
@@ -52,10 +59,60 @@ def at_code(run, code):
             "rise_time": enc.rise_time(run["c_out"], c_total, noise["gm"], c_feedback)}
 
 
-def write(name, header, rows, source):
+def detector(c_pf, leakage_na):
+    """The detector model with its capacitor and its leakage changed, and nothing else."""
+    text = (ROOT / "benches" / "detector.spice").read_text()
+    for stock in ("cdet in vss 3p", "is=1n "):
+        if text.count(stock) != 1:
+            raise SystemExit(f"benches/detector.spice no longer holds {stock!r} once")
+    return text.replace("cdet in vss 3p", f"cdet in vss {c_pf:g}p").replace("is=1n ", f"is={leakage_na:g}n ")
+
+
+def transistor_run(c_pf, leakage_na):
+    """The channel's .noise and 1 fC gain at tt and the nominal codes, as the model bench makes them, with
+    another detector. Returns (ENC in e, the detector model's capacitance and leakage at the operating point)."""
+    work = CHECK_RUNS / f"c{c_pf:g}pf_i{leakage_na:g}na"
+    os.environ.update(channel.outside_signoff(work, "tt", *TT))
+    (work / "detector.spice").write_text(detector(c_pf, leakage_na))
+    stock = f".include {ROOT / 'benches' / 'detector.spice'}"
+
+    def deck(title, body):
+        text = channel.deck(title, body, channel.NOMINAL_GAIN_CODE, peaking_code=channel.NOMINAL_PEAKING_CODE)
+        if text.count(stock) != 1:
+            raise SystemExit("the channel deck no longer includes benches/detector.spice once")
+        return text.replace(stock, f".include {work / 'detector.spice'}")
+
+    body = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1g", ".control", "set num_threads=1", "op",
+            "let c_det = @c.xdet.cdet[capacitance] + @c.xdet.cwin[capacitance]", "let i_det = @d.xdet.dleak[id]",
+            "print c_det i_det", "noise v(out) vnin dec 20 1 100meg", "setplot noise1",
+            "wrdata onoise.dat onoise_spectrum", ".endc"]
+    found = spice.run(deck("ormex model check noise", body), work, "noise", expect=["c_det", "i_det"]).figures
+    f, (density,) = wrdata.read_real(work / "onoise.dat")
+    body = [channel.hit_source("ihit", [(2e-6, 1.0)]), ".control", "set num_threads=1", "tran 5n 14u 0 50n",
+            "wrdata hit.dat v(out)", ".endc"]
+    spice.run(deck("ormex model check hit", body), work, "hit")
+    t, (out,) = wrdata.read_real(work / "hit.dat")
+    height, _ = pulse.peak_height(t, out, 2e-6, 10e-6, base=1.5e-6)
+    return noise.enc_electrons(noise.output_rms(f, density), height / 1e-15), found["c_det"], abs(found["i_det"])
+
+
+def checks(run):
+    """Model against transistors at other detectors, from the model bench's block runs at tt alone."""
+    with ProcessPoolExecutor(2) as pool:
+        measured = list(pool.map(transistor_run, *zip(*CHECKS)))
+    rows = []
+    for (c_pf, leakage_na), (enc_transistors, c_detector, leakage) in zip(CHECKS, measured):
+        parameters = at_leakage({**run["noise"], "c_detector": c_detector}, leakage)
+        enc_model = enc.enc(parameters)
+        rows.append([c_pf, leakage_na, f"{1e12 * c_detector:.3f}", f"{1e9 * leakage:.4f}", f"{enc_model:.2f}",
+                     f"{enc_transistors:.2f}", f"{100 * (enc_model / enc_transistors - 1):.2f}"])
+    return rows
+
+
+def write(name, header, rows, source, what="Figures from the model."):
     RECORDS.mkdir(parents=True, exist_ok=True)
     with (RECORDS / name).open("w", newline="") as out:
-        out.write(f"# written by make model-sweeps (model/sweeps.py) from {source}. Figures from the model.\n")
+        out.write(f"# written by make model-sweeps (model/sweeps.py) from {source}. {what}\n")
         writer = csv.writer(out, lineterminator="\n")
         writer.writerow(header)
         writer.writerows(rows)
@@ -64,6 +121,12 @@ def write(name, header, rows, source):
 def main():
     runs = {corner: bench_run(corner) for corner in CORNERS}
     source = "the model bench's block runs (signoff sim signoff/ormex.toml model --corner tt, ss_cold, ff_hot)"
+
+    write("model_vs_transistors.csv", ["c_detector_pf", "leakage_na", "c_detector_at_in_pf", "leakage_at_op_na",
+                                      "enc_model_e", "enc_transistors_e", "error_pct"], checks(runs["tt"]),
+          "the model bench's block runs at tt (signoff sim signoff/ormex.toml model --corner tt)",
+          "Model beside a transistor .noise of the schematic channel with the extracted CSA core at tt, gain code 8,"
+          " peaking code 1, with the detector model's capacitor or leakage changed (build/model_sweeps).")
     term_names = [f"enc_{name}_e" for name in enc.TERMS]
 
     rows = []

@@ -123,6 +123,9 @@ TERMS = {
     "pole-zero device Mpz": ("pz",),
     "Rd": ("rd",),
     "Ri": ("ri",),
+    "vbn bias line": ("vbn_line",),
+    "level shift and follower": ("level_shift",),
+    "shaper amplifier": ("shaper_amp",),
 }
 
 
