@@ -146,7 +146,7 @@ GROUPS = {
     "pole-zero device Mpz": r"xch\.xnet\.xmpz\d*",
     "Rd": r"xch\.xnet\.xrd\d*",
     "Ri": r"xch\.xnet\.xri\d*",
-    "vbn bias line": r"xch\.xbias\.(xrfbn|xcfbn|xmbn|xrbn|xmpn\d+)",
+    "vbn bias line": r"xch\.xbias\.(xrfbn\d*|xcfbn\d*|xmbn|xrbn|xmpn\d+)",
     "level shift and follower": r"xch\.xcsa\.(xm7|xm8|xm9|xm10|xm11|xm12|xm13|xrsh\d+)",
     "shaper amplifier": r"xch\.xamp\..*",
 }
