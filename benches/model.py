@@ -128,7 +128,7 @@ op = channel.op_values(work, "model_op", GAIN_CODE, {
 
 # devices alone at that point, each drain current read through a 1 ohm transresistance
 blocks = {
-    "in": (csa, {"fold": "din", "in": "gin", "vdd": "sin"},
+    "in": (csa, {"fold": "din", "in": "gin", "vdd": "sin", "vddi": "sin"},
            {"din": op["fold"], "gin": op["in"], "sin": op["vdd"]}),
     "sk": (sink + drawn("xrs"), {"fold": "dsk", "vbn": "gsk", "sink": "ssk", "vss": "0"},
            {"dsk": op["fold"], "gsk": op["vbn"]}),

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import enc
-from tools.ormex import channel, noise, pulse, spice, wrdata
+from tools.ormex import channel, netlist, noise, pulse, spice, wrdata
+from tools.records import TERMS
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUNS = ROOT / "build" / "signoff" / "ormex.sim.model" / "spec" / "model"
@@ -70,7 +71,8 @@ def detector(c_pf, leakage_na):
 
 def transistor_run(c_pf, leakage_na):
     """The channel's .noise and 1 fC gain at tt and the nominal codes, as the model bench makes them, with
-    another detector. Returns (ENC in e, the detector model's capacitance and leakage at the operating point)."""
+    another detector. Returns (ENC in e, the detector model's capacitance and leakage at the operating point,
+    {noise group: its ENC alone in e})."""
     work = CHECK_RUNS / f"c{c_pf:g}pf_i{leakage_na:g}na"
     os.environ.update(channel.outside_signoff(work, "tt", *TT))
     (work / "detector.spice").write_text(detector(c_pf, leakage_na))
@@ -84,8 +86,8 @@ def transistor_run(c_pf, leakage_na):
 
     body = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1g", ".control", "set num_threads=1", "op",
             "let c_det = @c.xdet.cdet[capacitance] + @c.xdet.cwin[capacitance]", "let i_det = @d.xdet.dleak[id]",
-            "print c_det i_det", "noise v(out) vnin dec 20 1 100meg", "setplot noise1",
-            "wrdata onoise.dat onoise_spectrum", ".endc"]
+            "print c_det i_det", "noise v(out) vnin dec 20 1 100meg 1", "setplot noise1",
+            "wrdata onoise.dat onoise_spectrum", "setplot noise2", "print all", ".endc"]
     found = spice.run(deck("ormex model check noise", body), work, "noise", expect=["c_det", "i_det"]).figures
     f, (density,) = wrdata.read_real(work / "onoise.dat")
     body = [channel.hit_source("ihit", [(2e-6, 1.0)]), ".control", "set num_threads=1", "tran 5n 14u 0 50n",
@@ -93,20 +95,29 @@ def transistor_run(c_pf, leakage_na):
     spice.run(deck("ormex model check hit", body), work, "hit")
     t, (out,) = wrdata.read_real(work / "hit.dat")
     height, _ = pulse.peak_height(t, out, 2e-6, 10e-6, base=1.5e-6)
-    return noise.enc_electrons(noise.output_rms(f, density), height / 1e-15), found["c_det"], abs(found["i_det"])
+    enc_e = noise.enc_electrons(noise.output_rms(f, density), height / 1e-15)
+    shares = netlist.merged_shares(noise.device_shares(found), (work / "cells.spice").read_text(),
+                                   (ROOT / "ip" / "ormex_csa.spice").read_text())
+    groups = {group: noise.group_enc(enc_e, share) for group, share in noise.group_shares(shares).items()}
+    return enc_e, found["c_det"], abs(found["i_det"]), groups
 
 
 def checks(run):
     """Model against transistors at other detectors, from the model bench's block runs at tt alone."""
     with ProcessPoolExecutor(2) as pool:
         measured = list(pool.map(transistor_run, *zip(*CHECKS)))
-    rows = []
-    for (c_pf, leakage_na), (enc_transistors, c_detector, leakage) in zip(CHECKS, measured):
+    rows, group_rows = [], []
+    for (c_pf, leakage_na), (enc_transistors, c_detector, leakage, groups) in zip(CHECKS, measured):
         parameters = at_leakage({**run["noise"], "c_detector": c_detector}, leakage)
-        enc_model = enc.enc(parameters)
+        terms = enc.terms(parameters)
+        enc_model = enc.total(terms)
         rows.append([c_pf, leakage_na, f"{1e12 * c_detector:.3f}", f"{1e9 * leakage:.4f}", f"{enc_model:.2f}",
                      f"{enc_transistors:.2f}", f"{100 * (enc_model / enc_transistors - 1):.2f}"])
-    return rows
+        for group, enc_group in groups.items():
+            names = TERMS.get(group, ())
+            model_group = f"{sum(terms[name] ** 2 for name in names) ** 0.5:.1f}" if names else ""
+            group_rows.append([c_pf, leakage_na, group, f"{enc_group:.1f}", model_group])
+    return rows, group_rows
 
 
 def write(name, header, rows, source, what="Figures from the model."):
@@ -122,11 +133,14 @@ def main():
     runs = {corner: bench_run(corner) for corner in CORNERS}
     source = "the model bench's block runs (signoff sim signoff/ormex.toml model --corner tt, ss_cold, ff_hot)"
 
+    rows, group_rows = checks(runs["tt"])
+    tt_source = "the model bench's block runs at tt (signoff sim signoff/ormex.toml model --corner tt)"
+    beside = ("Model beside a transistor .noise of the schematic channel with the extracted CSA core at tt, gain code 8,"
+              " peaking code 1, with the detector model's capacitor or leakage changed (build/model_sweeps).")
     write("model_vs_transistors.csv", ["c_detector_pf", "leakage_na", "c_detector_at_in_pf", "leakage_at_op_na",
-                                      "enc_model_e", "enc_transistors_e", "error_pct"], checks(runs["tt"]),
-          "the model bench's block runs at tt (signoff sim signoff/ormex.toml model --corner tt)",
-          "Model beside a transistor .noise of the schematic channel with the extracted CSA core at tt, gain code 8,"
-          " peaking code 1, with the detector model's capacitor or leakage changed (build/model_sweeps).")
+                                      "enc_model_e", "enc_transistors_e", "error_pct"], rows, tt_source, beside)
+    write("model_groups_vs_transistors.csv", ["c_detector_pf", "leakage_na", "group", "transistors_e", "model_e"],
+          group_rows, tt_source, beside + " Each group's ENC alone, the transistors' from the device shares.")
     term_names = [f"enc_{name}_e" for name in enc.TERMS]
 
     rows = []

@@ -114,10 +114,10 @@ The ENC is the rms output noise from ngspice's .noise at `out` (1 Hz to 100 MHz,
 |---|---|---|---|---|
 | ENC, kit's noise (row enc) | 179.2 | 174.5 | 195.9 | noise bench |
 | ENC, Mf and Mpz at 2qI | 195.4 | 195.3 | 210.3 | noise bench |
-| model ENC, kit's noise | 166.9 | 164.3 | 178.5 | model bench |
-| model ENC, Mf and Mpz at 2qI | 186.4 | 189.6 | 193.0 | model bench |
+| model ENC, kit's noise | 180.4 | 176.1 | 194.8 | model bench |
+| model ENC, Mf and Mpz at 2qI | 198.6 | 199.9 | 208.1 | model bench |
 
-The model (model/enc.py, described in doc/model.md) sums the terms of 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 and 3), weighted for CR-RC at the measured peaking time, with the fold, Mpz and the shaper's resistors added. It takes every parameter from block runs of the model bench at the same corner. It reads 7.1 % below the transistors at tt (row model_agreement, 15 % allowed) and 6.5 to 8.3 % below at the other corners, because it leaves out the shaper amplifier, the bias filter resistors and the level shift, which hold about 17 % of the output noise power at tt. The model bench runs at the nominal codes (gain 8, peaking 1), so its transistor ENC (179.7 e at tt) differs a little from the noise bench's at the calibrated codes.
+The model (model/enc.py, described in doc/model.md) sums the terms of 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 and 3), weighted for CR-RC at the measured peaking time, with the fold, Mpz and the shaper's resistors added. It also carries the fold sink's bias line, the level shift and follower, and the shaper amplifier, as noise spectra measured on those blocks alone. It takes every parameter from block runs of the model bench at the same corner, and reads 0.41 % above the transistors at tt, 0.19 % at ss_cold and 0.06 % at ff_hot (rows model_agreement, 15 % at tt, and model_spread, 5 % at every corner). The model bench runs at the nominal codes (gain 8, peaking 1), so its transistor ENC (179.7 e at tt) differs a little from the noise bench's at the calibrated codes.
 
 The decomposition at tt, each group's ENC alone (the total is their quadrature sum):
 
@@ -127,13 +127,28 @@ The decomposition at tt, each group's ENC alone (the total is their quadrature s
 | input device (thermal, induced gate, correlation, 1/f) | 85.8 | 88.1 |
 | fold sink and load | 69.1 | 65.9 |
 | feedback device Mf | 57.9 | 60.3 |
+| shaper amplifier | 43.6 | 44.3 |
+| vbn bias line (filter resistor and the sink's bias leg) | 38.5 | 39.6 |
 | differentiator resistor Rd | 37.0 | 35.0 |
+| level shift and follower | 36.4 | 34.0 |
 | integrator resistor Ri | 17.4 | 19.7 |
 | pole-zero device Mpz | 7.1 | 7.4 |
-| other devices | 74.7 | not modelled |
-| total | 179.2 | 166.9 |
+| other devices | 29.4 | not modelled |
+| total | 179.2 | 180.4 |
 
 The transistor figures come from the device shares of the noise bench's .noise at the calibrated codes (doc/records/enc_terms.csv, `make records`) and the model's from the model bench at the nominal codes. The fold sink with its resistor is over the 25 e that the architecture's budget gives it (signoff/pending, fold_sink_noise). The ENC rows are met with 54 e to spare at the worst corner.
+
+The model's sweeps under Curves vary the detector capacitance and the leakage from the same block runs. `make model-sweeps` checks them against transistor runs at tt: the channel's .noise and a 1 fC hit at the nominal codes, with a copy of the detector model whose capacitor or leakage alone is changed, on the schematic channel with the extracted CSA core (doc/records/model_vs_transistors.csv).
+
+| Detector | Model (e) | Transistors (e) | Model against transistors (%) |
+|---|---|---|---|
+| 1.5 pF, 1 nA | 155.6 | 153.3 | 1.50 |
+| 3 pF, 1 nA | 180.4 | 179.7 | 0.41 |
+| 6 pF, 1 nA | 243.3 | 244.0 | -0.27 |
+| 3 pF, 0.2 nA | 145.8 | 147.4 | -1.04 |
+| 3 pF, 5 nA | 298.3 | 308.3 | -3.26 |
+
+The model holds Mf's fraction of 2qI at its 1 nA figure, and at 5 nA the transistors give Mf more of it, so the model reads low there.
 
 ## Rest level and leakage
 
@@ -181,7 +196,7 @@ Each group's ENC alone at tt, from the noise bench's .noise and from the model.
 
 ![ENC against leakage](plots/enc_vs_leakage.png)
 
-ENC against peaking time, detector capacitance and leakage, from the model with parameters from the model bench's block runs at each corner. A peaking time other than the measured one scales Rd and Ri with it. The dotted line is the specification's 250 e.
+ENC against peaking time, detector capacitance and leakage, from the model with parameters from the model bench's block runs at each corner. A peaking time other than the measured one scales Rd and Ri with it. The dotted line is the specification's 250 e. Transistor runs at 1.5 and 6 pF and at 0.2 and 5 nA at tt are within 1.5 % of the model, and within 3.3 % at 5 nA (the Noise section).
 
 ![Gain against code](plots/gain_vs_code.png)
 

@@ -169,3 +169,11 @@ The reset check ran 0.5 ns after reset was asserted, shorter than the 1 ns flip-
 ## Injector sweep below 14 fC
 
 The first injector sweep used the detector's charges of 1 to 20 fC with `vinj_hi` at 1.2 V. At tt the 1 and 2 fC pulses came out at 0.43 and 2.4 mV instead of about 20 and 40 mV, with the plate still 43 to 65 mV above `vinj_lo` after 12 us. At ss_cold the 1 fC run gave no pulse at all. The injector's NMOS switches see a source near 1.15 V with their gates at vdd, so they barely conduct, and even 10 fC takes 1.7 us to settle at ss_cold. The sweep now uses 14 to 20 fC, where the plate settles within 0.5 us at every corner. The switches themselves are not changed yet, and the case is open in signoff/pending (injector_small_charges).
+
+## Shaper amplifier referred to csa
+
+The first term for the shaper amplifier divided its noise at `out` by the shaper's measured gain from `csa` and weighted the result as CR-RC, which gave 102 e at tt against about 44 e in the channel's device shares. Mpz makes the shaper's gain from `csa` flat at low frequencies, and above the pulse band the shaper falls faster than CR-RC, so the division blew up at both ends. The model now takes the amplifier's noise power at `out` and divides it by the peak per charge, g_s / C_f (44.3 e at tt).
+
+## Level shift seen through the wrong load
+
+The first loop block loaded `csa` with a plain 12 pF capacitor. With the follower's output resistance that put a pole near 7 MHz, the loop peaked by 1.5 near 3 MHz, and the level shift's term read 40 e. In the channel, C_d reaches the virtual ground through R_d, so `csa` sees about 61 kohm in the loop's band. With C_f to ground and C_d through R_d the term reads 34.0 e, close to the 36.4 e that the noise bench's device shares give at tt (doc/records/enc_terms.csv).

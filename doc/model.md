@@ -1,6 +1,6 @@
 # Noise and gain model
 
-The model (model/enc.py) gives the channel's equivalent noise charge as a quadrature sum of the noise sources of a CMOS charge preamplifier, after 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (in French), sections 2 and 3, with the fold, the pole-zero device and the shaper resistors added. The reference integrates each source through the bare CSA. Here each source is weighted for a CR-RC shaper (n = 1) whose peaking time tau is the shaper's measured one. The model also gives the charge gain, and from it the gain error at a code.
+The model (model/enc.py) gives the channel's equivalent noise charge as a quadrature sum of the noise sources of a CMOS charge preamplifier, after 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (in French), sections 2 and 3, with the fold, the pole-zero device and the shaper resistors added. Three groups of devices that the reference does not have are carried as measured spectra: the fold sink's bias line, the level shift and follower, and the shaper amplifier. The reference integrates each source through the bare CSA. Here each source is weighted for a CR-RC shaper (n = 1) whose peaking time tau is the shaper's measured one. The model also gives the charge gain, and from it the gain error at a code.
 
 Every parameter comes from block runs of the model bench (benches/model.py) at the corner that it runs at, through the sign-off header and netlist, so the extracted CSA core is what the model sees. The bench then runs its own .noise of the whole channel and a 1 fC hit for the gain, and prints the model's ENC beside the transistors' one. The row model_agreement holds the difference within 15 % at tt. Both run at the nominal codes (gain code 8, peaking code 1), so the transistor ENC differs a little from the noise bench's, which calibrates first.
 
@@ -32,12 +32,31 @@ C_T is the capacitance at the input, C_f + C_det + C_gs + C_gd + C_other, where 
 | pole-zero device | enc_pz_e | f_Mpz 2 q I_Mpz / N^2 | parallel | |
 | differentiator resistor | enc_rd_e | 4 k T R_d | C_f | |
 | integrator resistor | enc_ri_e | 4 k T / (R_i N^2) | parallel, weight e^2/4 tau | |
+| vbn bias line | enc_vbn_line_e | measured at the gate, S_vbn(f) | C_T, through the loop's share | |
+| level shift and follower | enc_level_shift_e | measured at the gate, S_ls(f) | C_T, through the loop's share | |
+| shaper amplifier | enc_shaper_amp_e | its noise power P_amp at `out` | (C_f / g_s)^2 P_amp | |
 
 The reference writes the gate terms with W L C_ox, which is 3/2 C_gs in strong inversion. Its correlation term (equations 11 and 20) carries C_T squared, which does not balance in units. The model takes C_T once, which is what van der Ziel's correlation coefficient gives, and the result then matches the reference's 8/9 factor. The sign follows the reference (the term adds). The reference's kT/C term of the feedback capacitor (section 3, equation 22) is kept as enc.feedback_ktc and gives 126 e for 0.1 pF at 298.15 K, as its section 4-2 states.
 
 The feedback device replaces the reference's R_f. Mf is a PMOS in weak-inversion saturation, so its noise is shot noise of the detector current that it carries. The kit's BSIM4 cards (tnoimod = 1) give such a device only part of 2qI, so the fraction f_Mf is measured, never typed in. The model reports the ENC with the kit's fraction (enc_model_e) and with Mf and Mpz raised to a full 2qI (enc_model_full_shot_e).
 
 Noise at the differentiator's node (Mpz) reaches the input divided by N. The voltage noise of R_d in series with C_d acts as that voltage at `csa`, which is series noise on C_f alone. The current noise of R_i enters at the amplifier's input and skips the differentiator's pole, so its weight is twice the parallel one.
+
+## Groups outside the reference
+
+At the three corners the vbn line holds 4.0 to 5.9 % of the output noise power, the level shift and follower 2.9 to 5.0 % and the shaper amplifier 5.1 to 6.7 %, together 12 to 18 % (noise bench at the calibrated codes, doc/records/enc_terms.csv). Their devices are the named groups of tools/ormex/noise.py, which the noise bench and the records use too.
+
+| Group | Devices |
+|---|---|
+| vbn bias line | xbias.xrfbn, xcfbn, xmbn, xrbn, xmpn1, xmpn2 |
+| level shift and follower | xcsa.xm7 to xm13 and xrsh1 to xrsh7 |
+| shaper amplifier | every device of xamp |
+
+The vbn line moves the fold sink's gate, and the level shift sits between `core` and `csa`. Both are inside the CSA's loop, so the model refers them to the input device's gate as voltage densities, S(f) = (their noise at `csa`) / |A(f)|^2, where A(f) is the CSA's open-loop gain from `in` to `csa`. They then act as series noise on C_T, as the input device's own noise does, and scale with the detector capacitance. The level shift's density rises with frequency (its noise at `csa` is divided by a gain that falls as 1/f), so its weight near the loop's crossover matters. Each density is therefore weighted by the loop's share |T / (1 + T)|^2, with T = -A beta and beta = C_f / C_T, and integrated numerically:
+
+ENC^2 = integral of S(f) (2 pi f C_T)^2 |T / (1 + T)|^2 e^2 tau^2 / (1 + (2 pi f tau)^2)^2 df.
+
+The same weight with a white density and a high loop gain is the series white weight above, which the tests check. The shaper amplifier's noise reaches `out` through the shaper's own feedback, which a CR-RC weight does not describe well: much of its power lies above the pulse band, where the shaper falls faster than CR-RC. The model therefore takes the amplifier's noise power at `out` over the band of the channel's .noise (10 Hz to 100 MHz) and divides it by the square of the peak per charge, g_s / C_f. That term does not depend on the detector.
 
 ## Gain
 
@@ -60,19 +79,21 @@ The charge gain is G = g_s / C_f x 1 / (1 + 1 / (A beta)) x (1 - d), where g_s i
 | g_s, tau | the shaper alone behind a stand-in CSA (a high-gain source with the kit's Cf and Mf of the code) after a 3 ns hit |
 | A | channel operating point, as above |
 | T | the corner's temperature |
+| A(f), S_vbn(f), S_ls(f) | the CSA cell with its bias cell, open loop, `in` held at the channel's level by a source with an ac of 1, `csa` loaded by C_f to ground and by C_d through R_d, as in the channel. ac and .noise at `csa` from 10 Hz to 100 MHz, 20 points a decade, with each device's spectrum. The group's spectra at `csa` are added and divided by |A(f)|^2. The run fails if `csa` rests more than 20 mV from the channel's level |
+| P_amp | the shaper network and amplifier alone, `csa`, `vg`, `vref` and `vbs` held at the channel's levels, the peaking code's pins as in the channel, 1 pF at `out`. The amplifier's devices' spectra at `out` are added and integrated from 10 Hz to 100 MHz |
 
 A missing parameter, a negative one, zero where zero has no meaning, NaN and infinity are each an error that names the parameter. A fraction of 2qI above 2 and a 1/f slope of 2 or more are rejected too.
 
 ## Results
 
-Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on the extracted CSA core at gain code 8 and peaking code 1. The row is judged at tt only. The other corners are printed.
+Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on the extracted CSA core at gain code 8 and peaking code 1. The row model_agreement is judged at tt, and model_spread at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model ENC (e) | 166.92 | 164.26 | 178.52 |
+| model ENC (e) | 180.41 | 176.07 | 194.78 |
 | transistor ENC, .noise (e) | 179.67 | 175.74 | 194.67 |
-| model against transistors (%) | -7.10 | -6.53 | -8.30 |
-| model ENC, Mf and Mpz at 2qI (e) | 186.38 | 189.58 | 192.98 |
+| model against transistors (%) | 0.41 | 0.19 | 0.06 |
+| model ENC, Mf and Mpz at 2qI (e) | 198.56 | 199.90 | 208.11 |
 | channel thermal (e) | 69.62 | 57.61 | 87.33 |
 | induced gate (e) | 8.76 | 6.96 | 11.37 |
 | correlation (e) | 20.17 | 16.42 | 25.59 |
@@ -83,11 +104,15 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 | pole-zero device Mpz (e) | 7.39 | 7.64 | 6.91 |
 | R_d (e) | 34.99 | 36.45 | 33.78 |
 | R_i (e) | 19.74 | 19.86 | 20.15 |
+| vbn bias line (e) | 39.62 | 35.59 | 45.21 |
+| level shift and follower (e) | 33.98 | 27.88 | 44.21 |
+| shaper amplifier (e) | 44.30 | 44.46 | 45.52 |
 | model gain (mV/fC) | 19.6311 | 17.3445 | 22.0274 |
 | transistor gain, 1 fC hit (mV/fC) | 19.4945 | 17.1830 | 21.8280 |
 | model gain against transistors (%) | 0.70 | 0.94 | 0.91 |
 | model gain against 20 mV/fC (%) | -1.84 | -13.28 | 10.14 |
 | open-loop gain A | 2748.1 | 1602.3 | 2064.7 |
+| CSA open-loop gain at 10 Hz, ac of the loop block | 1463.1 | 1061.4 | 1140.2 |
 | ballistic deficit (%) | 0.043 | 0.026 | 0.076 |
 | shaper gain g_s | 3.4591 | 3.5184 | 3.3758 |
 | shaper peaking time (us) | 0.9038 | 1.1039 | 0.7370 |
@@ -106,12 +131,25 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 | f_Mpz | 0.3492 | 0.3034 | 0.3765 |
 | R_d (kohm) | 60.90 | 67.46 | 54.07 |
 | R_i (kohm) | 623.41 | 690.46 | 553.43 |
+| shaper amplifier's noise at `out` (uV rms) | 140.66 | 125.23 | 163.00 |
 
-The model reads 6.5 to 8.3 % low at every corner. It leaves out the shaper amplifier, the filter resistor on the fold sink's gate and the level shift's sinks, which hold 10.8 % of the output noise power at tt among the devices that the noise bench lists (`signoff sim signoff/ormex.toml noise --corner tt --samples 0`).
+The devices outside the model's terms hold 2.5 to 3.7 % of the output noise power at the three corners (noise bench), the largest being the vbp filter resistor xbias.xrbp at 0.9 to 1.2 %. The CSA's open-loop gain that the loop block measures at 10 Hz is about half of the one that the gain model builds from the operating point. The gain model still uses the latter.
 
 ## Sweeps
 
 `make model-sweeps` runs the model bench at the three corners and writes the model's ENC against peaking time (0.5 to 2 us), detector capacitance (1 to 10 pF) and leakage (0.1 to 10 nA), and the gain against the gain code, under doc/records/. A peaking time other than the measured one scales R_d and R_i in proportion. A leakage other than 1 nA scales Mf's and Mpz's currents with it and keeps their measured fractions of 2qI. Those figures come from the model alone and say so in their first line.
+
+The same command checks the model against the transistors away from the bench's detector. It runs the channel's .noise and a 1 fC hit at tt and the nominal codes, as the model bench does, with a copy of the detector model whose capacitor or leakage alone is changed (build/model_sweeps), and sets the model's detector capacitance and leakage to those of the copy at its operating point. Every other parameter comes from the model bench's block runs at tt with the stock detector.
+
+| Detector | Model (e) | Transistors (e) | Model against transistors (%) |
+|---|---|---|---|
+| 3 pF, 1 nA (the bench's) | 180.41 | 179.67 | 0.41 |
+| 1.5 pF, 1 nA | 155.57 | 153.28 | 1.50 |
+| 6 pF, 1 nA | 243.33 | 243.99 | -0.27 |
+| 3 pF, 0.2 nA | 145.83 | 147.36 | -1.04 |
+| 3 pF, 5 nA | 298.26 | 308.32 | -3.26 |
+
+At 5 nA the model holds Mf's fraction of 2qI at its 1 nA figure. The device shares of a .noise of the 5 nA copy give Mf 169.6 e against the model's 134.7 e, so Mf's fraction rises with its current. The model's detector term, the full 2qI through an ideal CR-RC, reads 228.3 e against the transistors' 215.1 e, and the two errors partly cancel.
 
 | Record | Columns |
 |---|---|
@@ -119,6 +157,7 @@ The model reads 6.5 to 8.3 % low at every corner. It leaves out the shaper ampli
 | doc/records/enc_vs_detector_capacitance.csv | corner, c_detector_pf, enc_e, enc_full_shot_e |
 | doc/records/enc_vs_leakage.csv | corner, leakage_na, enc_e, enc_full_shot_e |
 | doc/records/gain_vs_code.csv | corner, gain_code, cf_ff, gain_mv_fc, error_pct |
+| doc/records/model_vs_transistors.csv | c_detector_pf, leakage_na, c_detector_at_in_pf, leakage_at_op_na, enc_model_e, enc_transistors_e, error_pct |
 
 ## Planted fault
 
