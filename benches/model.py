@@ -23,6 +23,8 @@ SWEEP = "dec 20 10 100meg"
 # every supply pin of a cell is driven from vdd
 SUPPLIES = {"vdd": "vdd", "vddi": "vdd", "vss": "0"}
 CSA_OFFSET_MAX = 0.02
+# leakages at which Mf and Mpz are measured alone, for the model's leakage sweep
+SHOT_LEAKAGES = (0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
 
 
 def under_test():
@@ -209,6 +211,35 @@ gamma = block[f"s_in_{WHITE}"] / (4 * noise.K_B * temperature * block["gm_in"])
 fraction_feedback = noise.shot_fraction(block[f"s_mf_{SPOT}"] ** 0.5, block["id_mf"])
 fraction_pz = noise.shot_fraction(block[f"s_pz_{SPOT}"] ** 0.5, block["id_pz"])
 
+# mf's base device and mpz's first half alone at the currents that other leakages give them. a current
+# into the source sets the current, and 1 f holds the source still in the noise band.
+scale = [leakage / abs(op["leakage"]) for leakage in SHOT_LEAKAGES]
+body = ["model shot fractions against leakage", *spice.header_lines(), f"vdd vdd 0 dc {op['vdd']:.9f}",
+        f"vgs gs 0 dc {op['vg']:.9f}", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1g"]
+shots = {"mf": (blocks["mf"][0], "in", block["id_mf"]), "pz": (blocks["pz"][0], "x", block["id_pz"])}
+for label, (lines, drain, current) in shots.items():
+    for k, factor in enumerate(scale):
+        name = f"{label}{k}"
+        body += placed(lines, f"s{name}", {drain: f"d{name}", "vg": "gs", "csa": f"s{name}", "vdd": "vdd"})
+        body += [f"vd{name} d{name} 0 dc {op[drain]:.9f}", f"i{name} 0 s{name} dc {abs(current) * factor:.6g}",
+                 f"c{name} s{name} 0 1", f"h{name} o{name} 0 vd{name} 1"]
+body += [".control", "set num_threads=1", "op"]
+shot_names = []
+for label in shots:
+    for k in range(len(scale)):
+        body += [f"let i_{label}{k} = i(vd{label}{k})", f"print i_{label}{k}"]
+        shot_names.append(f"i_{label}{k}")
+for label in shots:
+    for k in range(len(scale)):
+        body += [f"noise v(o{label}{k}) vnin lin 2 {GRID[SPOT]:g} {2 * GRID[SPOT]:g}", "setplot previous",
+                 f"let n_{label}{k} = onoise_spectrum[0]", f"print n_{label}{k}"]
+        shot_names.append(f"n_{label}{k}")
+body += [".endc", ".end"]
+shot = spice.run("\n".join(body) + "\n", work, "model_shot", expect=shot_names).figures
+shot_table = {"leakage": list(SHOT_LEAKAGES)}
+for label, name in (("mf", "feedback_fraction"), ("pz", "pz_fraction")):
+    shot_table[name] = [noise.shot_fraction(shot[f"n_{label}{k}"], shot[f"i_{label}{k}"]) for k in range(len(scale))]
+
 # cf of the code, and the parked units that load in
 bits = [(GAIN_CODE >> bit) & 1 for bit in range(4)]
 c_feedback = block["cf"] + sum(block[f"cu{bit}"] for bit in range(4) if bits[bit])
@@ -247,6 +278,8 @@ t, (out,) = wrdata.read_real(Path(work) / "model_shaper.dat")
 height, peak_time = pulse.peak_height(t, out, 2e-6, 8e-6, base=1.5e-6)
 shaper_gain = height / (SHAPER_CHARGE / c_feedback)
 peaking_time = peak_time - 1.5e-9
+base = pulse.baseline(t, out, 1.5e-6, 2e-6)
+parallel_index, series_index = enc.noise_indices(t, out - base, 2e-6 + 1.5e-9, peaking_time)
 
 # the csa with its bias cell, open loop: in held at its level, csa loaded by cf to the virtual
 # ground and cd through rd, as in the channel. the group spectra at csa over the gain are input-referred.
@@ -351,6 +384,7 @@ parameters = {
     "fold_flicker_exponent": fold_slope,
     "shaper_gain": shaper_gain,
     "shaper_amp_power": shaper_amp_power,
+    "parallel_index": parallel_index,
     "spectrum_frequencies": frequencies.tolist(),
     "open_loop_real": csa_gain.real.tolist(),
     "open_loop_imag": csa_gain.imag.tolist(),
@@ -377,7 +411,7 @@ gain_model = enc.gain(gain_parameters)
 # the parameters stay with the run for the model's sweeps (make model-sweeps)
 Path(work, "model_parameters.json").write_text(json.dumps({
     "corner": os.environ.get("SIGNOFF_CORNER"), "gain_code": GAIN_CODE, "peaking_code": PEAKING_CODE,
-    "noise": parameters, "gain": gain_parameters, "c_cell": block["cf"],
+    "noise": parameters, "gain": gain_parameters, "shot_table": shot_table, "c_cell": block["cf"],
     "c_units": [block[f"cu{bit}"] for bit in range(4)], "c_inj": block["cinj"], "c_gate": block["c_gate"],
     "c_out": block["cout"], "enc_e": enc_transistors, "gain_v_c": gain_measured}, indent=1))
 
@@ -410,7 +444,12 @@ print(f"fold_white_pa = {1e12 * fold_white ** 0.5:.4f}")
 print(f"fold_flicker_slope = {fold_slope:.4f}")
 print(f"shot_fraction_mf = {fraction_feedback:.4f}")
 print(f"shot_fraction_mpz = {fraction_pz:.4f}")
+for leakage, mf, mpz in zip(SHOT_LEAKAGES, shot_table["feedback_fraction"], shot_table["pz_fraction"]):
+    print(f"shot_fraction_mf_at_{round(1e12 * leakage)}pa = {mf:.4f}")
+    print(f"shot_fraction_mpz_at_{round(1e12 * leakage)}pa = {mpz:.4f}")
 print(f"rd_kohm = {1e-3 * parameters['r_differentiator']:.2f}")
 print(f"ri_kohm = {1e-3 * parameters['r_integrator']:.2f}")
 print(f"csa_open_loop_gain = {abs(csa_gain[0]):.1f}")
+print(f"parallel_index = {parallel_index:.4f}")
+print(f"series_index = {series_index:.4f}")
 print(f"shaper_amp_out_uv = {1e6 * shaper_amp_power ** 0.5:.2f}")

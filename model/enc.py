@@ -39,6 +39,7 @@ PARAMETERS = {
     "fold_flicker_exponent": ("", 0, False),
     "shaper_gain": ("", 0, False),
     "shaper_amp_power": ("V2", 0, True),
+    "parallel_index": ("", 0, False),
 }
 
 # spectra on one frequency grid: the CSA's open-loop gain (csa over in, complex) and the
@@ -151,6 +152,32 @@ def spectral(frequencies, charge_density, tau):
     return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(np.log(frequencies))))
 
 
+def noise_indices(t, response, t_hit, tau):
+    """The shaper's measured weights for white parallel and white series noise, each over CR-RC's at tau.
+
+    response is the output after a short charge at t_hit, less its level before. At unit peak it is h(t),
+    and the weights are 1/2 of the integrals of h^2 and of (dh/dt)^2, which for CR-RC are e^2 tau / 8
+    and e^2 / (8 tau).
+    """
+    t, response = np.asarray(t, dtype=float), np.asarray(response, dtype=float)
+    if t.ndim != 1 or t.shape != response.shape or not np.all(np.isfinite(response)) or not np.all(np.diff(t) > 0):
+        raise ModelError("the shaper's response needs rising times and finite values of equal length")
+    after = t >= t_hit
+    if after.sum() < 50:
+        raise ModelError("the shaper's response has fewer than 50 points after the hit")
+    t, h = t[after] - t_hit, response[after]
+    peak = h[np.argmax(np.abs(h))]
+    if peak == 0:
+        raise ModelError("the shaper's response has no pulse")
+    h = h / peak
+    if abs(h[-1]) > 0.01:
+        raise ModelError(f"the shaper's response ends at {100 * abs(h[-1]):.1f} % of its peak, not settled")
+    slope = np.gradient(h, t)
+    parallel = 0.5 * float(np.sum(0.5 * (h[1:] ** 2 + h[:-1] ** 2) * np.diff(t)))
+    series = 0.5 * float(np.sum(0.5 * (slope[1:] ** 2 + slope[:-1] ** 2) * np.diff(t)))
+    return parallel / (E * E * tau / 8), series / (E * E / (8 * tau))
+
+
 def electrons(charge_squared):
     return math.sqrt(charge_squared) / Q_E
 
@@ -198,12 +225,12 @@ def flicker(p):
 def feedback(p, fraction=None):
     """Feedback device, section 2-2 equation (5) with Mf in place of R_f: a share of 2 q I_f."""
     fraction = p["feedback_fraction"] if fraction is None else fraction
-    return parallel_white(fraction * 2 * Q_E * p["feedback_current"], p["peaking_time"])
+    return p["parallel_index"] * parallel_white(fraction * 2 * Q_E * p["feedback_current"], p["peaking_time"])
 
 
 def detector(p):
     """Detector shot noise 2 q I_0, section 2-2 equation (4)."""
-    return parallel_white(2 * Q_E * p["leakage"], p["peaking_time"])
+    return p["parallel_index"] * parallel_white(2 * Q_E * p["leakage"], p["peaking_time"])
 
 
 def ratio(p):
@@ -221,7 +248,7 @@ def fold(p):
 def pz(p, fraction=None):
     """Mpz at the differentiator's node: its current reaches the input divided by N = Cd / Cf."""
     fraction = p["pz_fraction"] if fraction is None else fraction
-    return parallel_white(fraction * 2 * Q_E * p["pz_current"], p["peaking_time"]) / ratio(p) ** 2
+    return p["parallel_index"] * parallel_white(fraction * 2 * Q_E * p["pz_current"], p["peaking_time"]) / ratio(p) ** 2
 
 
 def rd(p):
@@ -301,6 +328,22 @@ def total(term_values):
 
 def enc(parameters, full_shot=False):
     return total(terms(parameters, full_shot))
+
+
+def fraction_at(leakages, fractions, leakage):
+    """A fraction of 2qI at a leakage, linear in ln(leakage) between the measured points."""
+    leakages, fractions = np.asarray(leakages, dtype=float), np.asarray(fractions, dtype=float)
+    if leakages.ndim != 1 or leakages.shape != fractions.shape or len(leakages) < 2:
+        raise ModelError("the fraction table needs two or more leakages, each with a fraction")
+    if not (np.all(np.isfinite(leakages)) and np.all(np.isfinite(fractions))):
+        raise ModelError("the fraction table holds a value that is not finite")
+    if leakages[0] <= 0 or not np.all(np.diff(leakages) > 0):
+        raise ModelError("the fraction table's leakages must be positive and rise")
+    if np.any(fractions <= 0) or np.any(fractions > FRACTION_MAX):
+        raise ModelError(f"the fraction table holds a fraction outside 0 to {FRACTION_MAX} of 2qI")
+    if not leakages[0] * (1 - 1e-9) <= leakage <= leakages[-1] * (1 + 1e-9):
+        raise ModelError(f"leakage {leakage:g} A lies outside the measured {leakages[0]:g} to {leakages[-1]:g} A")
+    return float(np.interp(math.log(leakage), np.log(leakages), fractions))
 
 
 def feedback_ktc(c_feedback, temperature):

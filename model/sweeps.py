@@ -43,11 +43,15 @@ def at_peaking(noise, peaking_s):
             "r_integrator": noise["r_integrator"] * scale}
 
 
-def at_leakage(noise, leakage_a):
-    """Mf carries the leakage and Mpz N times it. Their shares of 2qI are held."""
+def at_leakage(run, leakage_a):
+    """Mf carries the leakage and Mpz N times it. Their shares of 2qI are those measured on each alone
+    at the currents of that leakage."""
+    noise, table = run["noise"], run["shot_table"]
     scale = leakage_a / noise["leakage"]
     return {**noise, "leakage": leakage_a, "feedback_current": noise["feedback_current"] * scale,
-            "pz_current": noise["pz_current"] * scale}
+            "pz_current": noise["pz_current"] * scale,
+            "feedback_fraction": enc.fraction_at(table["leakage"], table["feedback_fraction"], leakage_a),
+            "pz_fraction": enc.fraction_at(table["leakage"], table["pz_fraction"], leakage_a)}
 
 
 def at_code(run, code):
@@ -108,7 +112,7 @@ def checks(run):
         measured = list(pool.map(transistor_run, *zip(*CHECKS)))
     rows, group_rows = [], []
     for (c_pf, leakage_na), (enc_transistors, c_detector, leakage, groups) in zip(CHECKS, measured):
-        parameters = at_leakage({**run["noise"], "c_detector": c_detector}, leakage)
+        parameters = {**at_leakage(run, leakage), "c_detector": c_detector}
         terms = enc.terms(parameters)
         enc_model = enc.total(terms)
         rows.append([c_pf, leakage_na, f"{1e12 * c_detector:.3f}", f"{1e9 * leakage:.4f}", f"{enc_model:.2f}",
@@ -162,7 +166,7 @@ def main():
     rows = []
     for corner, run in runs.items():
         for leakage_na in LEAKAGE_NA:
-            noise = at_leakage(run["noise"], leakage_na * 1e-9)
+            noise = at_leakage(run, leakage_na * 1e-9)
             rows.append([corner, leakage_na, f"{enc.enc(noise):.2f}", f"{enc.enc(noise, full_shot=True):.2f}"])
     write("enc_vs_leakage.csv", ["corner", "leakage_na", "enc_e", "enc_full_shot_e"], rows, source)
 

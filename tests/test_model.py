@@ -39,6 +39,7 @@ HAND = {
     "fold_flicker_exponent": 1.0,
     "shaper_gain": 3.0,
     "shaper_amp_power": 1e-8,
+    "parallel_index": 1.0,
     "spectrum_frequencies": GRID,
     "open_loop_real": np.full(len(GRID), -1e9),
     "open_loop_imag": np.zeros(len(GRID)),
@@ -120,7 +121,7 @@ def test_gm_swapped_for_another_conductance_moves_the_enc(gm):
 
 
 def test_tt_parameters_give_the_bench_figure():
-    assert enc.enc(TT) == pytest.approx(180.4, rel=0.01)
+    assert enc.enc(TT) == pytest.approx(176.0, rel=0.01)
 
 
 def test_feedback_fraction_moves_the_enc_as_the_equations_say():
@@ -210,6 +211,68 @@ def test_missing_spectrum_is_named(name):
 def test_bad_spectrum_is_rejected(name, value, message):
     with pytest.raises(ModelError, match=message):
         enc.terms({**HAND, name: value})
+
+
+def test_parallel_index_scales_the_white_parallel_terms_only():
+    kit, measured = enc.terms(HAND), enc.terms({**HAND, "parallel_index": 0.81})
+    for name in enc.TERMS:
+        expected = kit[name] * (0.9 if name in ("feedback", "detector", "pz") else 1.0)
+        assert measured[name] == pytest.approx(expected, rel=1e-9)
+
+
+def cr_rc(t, tau, t_hit=0.0):
+    x = np.clip(t - t_hit, 0.0, None) / tau
+    return -0.3 * x * np.exp(1 - x)
+
+
+def test_noise_indices_of_cr_rc_are_one():
+    t = np.linspace(0.0, 20e-6, 20001)
+    parallel, series = enc.noise_indices(t, cr_rc(t, 1e-6, 2e-6), 2e-6, 1e-6)
+    assert parallel == pytest.approx(1.0, rel=2e-3)
+    assert series == pytest.approx(1.0, rel=2e-3)
+
+
+def test_noise_indices_of_a_slower_shaper():
+    # twice the time constant: twice the parallel weight, half the series weight
+    t = np.linspace(0.0, 30e-6, 30001)
+    parallel, series = enc.noise_indices(t, cr_rc(t, 2e-6), 0.0, 1e-6)
+    assert parallel == pytest.approx(2.0, rel=2e-3)
+    assert series == pytest.approx(0.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("stop, message", [(5e-6, "not settled"), (2.00001e-6, "fewer than 50")])
+def test_noise_indices_reject_a_short_response(stop, message):
+    t = np.linspace(0.0, stop, 2001)
+    with pytest.raises(ModelError, match=message):
+        enc.noise_indices(t, cr_rc(t, 1e-6, 2e-6), 2e-6, 1e-6)
+
+
+def test_noise_indices_reject_a_flat_or_garbled_response():
+    t = np.linspace(0.0, 20e-6, 2001)
+    with pytest.raises(ModelError, match="no pulse"):
+        enc.noise_indices(t, np.zeros(len(t)), 2e-6, 1e-6)
+    with pytest.raises(ModelError, match="equal length"):
+        enc.noise_indices(t, cr_rc(t, 1e-6)[:-1], 2e-6, 1e-6)
+
+
+def test_fraction_between_measured_leakages():
+    leakages, fractions = [0.1e-9, 1e-9, 10e-9], [0.1, 0.3, 0.5]
+    # linear in ln(leakage): halfway between 0.1 and 1 nA on a log scale
+    assert enc.fraction_at(leakages, fractions, 10 ** -9.5) == pytest.approx(0.2, rel=1e-9)
+    assert enc.fraction_at(leakages, fractions, 1e-9) == pytest.approx(0.3, rel=1e-9)
+    assert enc.fraction_at(leakages, fractions, 10e-9) == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("leakages, fractions, leakage, message", [
+    ([0.1e-9, 1e-9], [0.1, 0.3], 2e-9, "outside"),
+    ([1e-9, 0.1e-9], [0.3, 0.1], 0.5e-9, "rise"),
+    ([0.1e-9, 1e-9], [0.1, 2.5], 0.5e-9, "fraction outside"),
+    ([0.1e-9, 1e-9], [0.1], 0.5e-9, "two or more"),
+    ([0.1e-9, float("nan")], [0.1, 0.3], 0.5e-9, "not finite"),
+])
+def test_bad_fraction_table_is_rejected(leakages, fractions, leakage, message):
+    with pytest.raises(ModelError, match=message):
+        enc.fraction_at(leakages, fractions, leakage)
 
 
 def test_zero_leakage_and_flicker_are_allowed():
@@ -309,3 +372,16 @@ def test_groups_of_the_new_terms_take_their_devices_only():
     assert grouped["vbn bias line"] == 3.5
     assert grouped["shaper amplifier"] == pytest.approx(2.1)
     assert grouped[noise.OTHER_GROUP] == pytest.approx(100 - 28.1)
+
+
+def test_leakage_sweep_scales_the_currents_and_takes_the_measured_fractions():
+    from model import sweeps
+    run = {"noise": {**TT, "leakage": 1e-9, "feedback_current": 1e-9, "pz_current": 60e-9},
+           "shot_table": {"leakage": [0.1e-9, 1e-9, 10e-9], "feedback_fraction": [0.05, 0.35, 0.55],
+                          "pz_fraction": [0.06, 0.36, 0.56]}}
+    low = sweeps.at_leakage(run, 0.1e-9)
+    assert low["feedback_current"] == pytest.approx(0.1e-9) and low["pz_current"] == pytest.approx(6e-9)
+    assert low["feedback_fraction"] == pytest.approx(0.05) and low["pz_fraction"] == pytest.approx(0.06)
+    assert sweeps.at_leakage(run, 10e-9)["feedback_fraction"] == pytest.approx(0.55)
+    with pytest.raises(ModelError, match="outside"):
+        sweeps.at_leakage(run, 20e-9)
