@@ -114,27 +114,27 @@ The ENC is the rms output noise from ngspice's .noise at `out` (1 Hz to 100 MHz,
 |---|---|---|---|---|
 | ENC, kit's noise (row enc) | 179.2 | 174.5 | 195.9 | noise bench |
 | ENC, Mf and Mpz at 2qI | 195.4 | 195.3 | 210.3 | noise bench |
-| model ENC, kit's noise | 180.4 | 176.1 | 194.8 | model bench |
-| model ENC, Mf and Mpz at 2qI | 198.6 | 199.9 | 208.1 | model bench |
+| model ENC, kit's noise | 176.0 | 171.5 | 190.7 | model bench |
+| model ENC, Mf and Mpz at 2qI | 192.6 | 193.7 | 202.5 | model bench |
 
-The model (model/enc.py, described in doc/model.md) sums the terms of 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 and 3), weighted for CR-RC at the measured peaking time, with the fold, Mpz and the shaper's resistors added. It also carries the fold sink's bias line, the level shift and follower, and the shaper amplifier, as noise spectra measured on those blocks alone. It takes every parameter from block runs of the model bench at the same corner, and reads 0.41 % above the transistors at tt, 0.19 % at ss_cold and 0.06 % at ff_hot (rows model_agreement, 15 % at tt, and model_spread, 5 % at every corner). The model bench runs at the nominal codes (gain 8, peaking 1), so its transistor ENC (179.7 e at tt) differs a little from the noise bench's at the calibrated codes.
+The model (model/enc.py, described in doc/model.md) sums the terms of 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 and 3), weighted for CR-RC at the measured peaking time, with the fold, Mpz and the shaper's resistors added. It also carries the fold sink's bias line, the level shift and follower, and the shaper amplifier, as noise spectra measured on those blocks alone. It takes every parameter from block runs of the model bench at the same corner, and reads 2.0 % below the transistors at tt, 2.4 % at ss_cold and 2.1 % at ff_hot (rows model_agreement, 15 % at tt, and model_spread, 5 % at every corner). The devices outside its terms, about 29 e at tt, account for most of that. The model bench runs at the nominal codes (gain 8, peaking 1), so its transistor ENC (179.7 e at tt) differs a little from the noise bench's at the calibrated codes.
 
 The decomposition at tt, each group's ENC alone (the total is their quadrature sum):
 
 | Group | Transistors (e) | Model (e) |
 |---|---|---|
-| detector shot noise | 96.7 | 102.2 |
+| detector shot noise | 96.7 | 96.4 |
 | input device (thermal, induced gate, correlation, 1/f) | 85.8 | 88.1 |
 | fold sink and load | 69.1 | 65.9 |
-| feedback device Mf | 57.9 | 60.3 |
+| feedback device Mf | 57.9 | 56.9 |
 | shaper amplifier | 43.6 | 44.3 |
 | vbn bias line (filter resistor and the sink's bias leg) | 38.5 | 39.6 |
 | differentiator resistor Rd | 37.0 | 35.0 |
 | level shift and follower | 36.4 | 34.0 |
 | integrator resistor Ri | 17.4 | 19.7 |
-| pole-zero device Mpz | 7.1 | 7.4 |
+| pole-zero device Mpz | 7.1 | 7.0 |
 | other devices | 29.4 | not modelled |
-| total | 179.2 | 180.4 |
+| total | 179.2 | 176.0 |
 
 The transistor figures come from the device shares of the noise bench's .noise at the calibrated codes (doc/records/enc_terms.csv, `make records`) and the model's from the model bench at the nominal codes. The fold sink with its resistor is over the 25 e that the architecture's budget gives it (signoff/pending, fold_sink_noise). The ENC rows are met with 54 e to spare at the worst corner.
 
@@ -142,13 +142,13 @@ The model's sweeps under Curves vary the detector capacitance and the leakage fr
 
 | Detector | Model (e) | Transistors (e) | Model against transistors (%) |
 |---|---|---|---|
-| 1.5 pF, 1 nA | 155.6 | 153.3 | 1.50 |
-| 3 pF, 1 nA | 180.4 | 179.7 | 0.41 |
-| 6 pF, 1 nA | 243.3 | 244.0 | -0.27 |
-| 3 pF, 0.2 nA | 145.8 | 147.4 | -1.04 |
-| 3 pF, 5 nA | 298.3 | 308.3 | -3.26 |
+| 1.5 pF, 1 nA | 150.5 | 153.3 | -1.82 |
+| 3 pF, 1 nA | 176.0 | 179.7 | -2.02 |
+| 6 pF, 1 nA | 240.1 | 244.0 | -1.59 |
+| 3 pF, 0.2 nA | 143.0 | 147.4 | -2.94 |
+| 3 pF, 5 nA | 306.3 | 308.3 | -0.64 |
 
-The model holds Mf's fraction of 2qI at its 1 nA figure, and at 5 nA the transistors give Mf more of it, so the model reads low there.
+The kit gives Mf a share of 2qI that moves with its current (0.09 at 0.2 nA, 0.35 at 1 nA, 0.62 at 5 nA at tt), and the model takes it from runs of Mf alone at those currents.
 
 ## Rest level and leakage
 
@@ -196,7 +196,7 @@ Each group's ENC alone at tt, from the noise bench's .noise and from the model.
 
 ![ENC against leakage](plots/enc_vs_leakage.png)
 
-ENC against peaking time, detector capacitance and leakage, from the model with parameters from the model bench's block runs at each corner. A peaking time other than the measured one scales Rd and Ri with it. The dotted line is the specification's 250 e. Transistor runs at 1.5 and 6 pF and at 0.2 and 5 nA at tt are within 1.5 % of the model, and within 3.3 % at 5 nA (the Noise section).
+ENC against peaking time, detector capacitance and leakage, from the model with parameters from the model bench's block runs at each corner. A peaking time other than the measured one scales Rd and Ri with it. The dotted line is the specification's 250 e. Transistor runs at 1.5 and 6 pF and at 0.2 and 5 nA at tt are within 3 % of the model (the Noise section).
 
 ![Gain against code](plots/gain_vs_code.png)
 

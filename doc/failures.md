@@ -177,3 +177,11 @@ The first term for the shaper amplifier divided its noise at `out` by the shaper
 ## Level shift seen through the wrong load
 
 The first loop block loaded `csa` with a plain 12 pF capacitor. With the follower's output resistance that put a pole near 7 MHz, the loop peaked by 1.5 near 3 MHz, and the level shift's term read 40 e. In the channel, C_d reaches the virtual ground through R_d, so `csa` sees about 61 kohm in the loop's band. With C_f to ground and C_d through R_d the term reads 34.0 e, close to the 36.4 e that the noise bench's device shares give at tt (doc/records/enc_terms.csv).
+
+## Mf's share of 2qI held across the leakage
+
+The model's leakage sweep first held Mf's and Mpz's fractions of 2qI at their 1 nA figure (0.35 at tt). Transistor runs with a copy of the detector model gave Mf 12.6 e at 0.2 nA against the model's 27.1 e, and 169.7 e at 5 nA against 134.7 e: the kit's fraction is 0.09 at 0.2 nA and 0.62 at 5 nA. The model bench now measures both devices alone at the currents of seven leakages, and the sweep takes the fraction from those runs (12.8 e and 169.2 e).
+
+## CR-RC weight for the parallel noise
+
+With the fractions right, the detector, Mf and Mpz terms still read 5.6 to 6.1 % above the transistors' device shares at every check point. The shaper's response to a charge falls faster after its peak than CR-RC, and its measured weight for white parallel noise is 0.89 of CR-RC's at tt. The model bench now takes that index from the shaper's block run and applies it to the three parallel terms. The model then reads 2.0 to 2.4 % low at the corners instead of 0.1 to 0.4 % high, which was a cancellation of this excess against the devices outside its terms.

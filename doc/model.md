@@ -16,6 +16,8 @@ For CR-RC with equal time constants tau the peak is Q / (e C_f), and a noise den
 
 G is the gamma function. At a = 1 the 1/f weight is e^2/2 K C^2. The slope is a parameter because the kit's flicker exponent is below 1 (0.88 for the input device at tt), and a 1/f law fitted at one frequency would misjudge the pulse band. The tests check the three weights against a numeric integral of the CR-RC response.
 
+The shaper is not an exact CR-RC. Its response to a short charge, h(t) at unit peak, gives the white parallel weight as 1/2 of the integral of h^2 and the white series weight as 1/2 of the integral of (dh/dt)^2. The model bench takes both from the shaper's block run and divides each by the CR-RC figure at the measured peaking time. The parallel index is 0.87 to 0.90 at the three corners, so the white parallel terms (detector, Mf, Mpz) carry it. The series index is within 1.2 % of 1, so the series terms keep the CR-RC weights.
+
 ## Terms
 
 C_T is the capacitance at the input, C_f + C_det + C_gs + C_gd + C_other, where C_other holds the injector's capacitor and the parked Cf units. N = C_d / C_f.
@@ -26,10 +28,10 @@ C_T is the capacitance at the input, C_f + C_det + C_gs + C_gd + C_other, where 
 | induced gate | enc_induced_gate_e | 4 k T delta / (5 gm), delta = 4/3 | C_gs | section 2-1, equation (2) |
 | correlation | enc_correlation_e | 2 \|c\| sqrt(8/3 16/15) k T / gm, \|c\| = 0.395 | sqrt(C_gs C_T) | section 2-2, equation (11) |
 | 1/f | enc_flicker_e | K / f^a at the gate | C_T | section 2-2, equation (13) |
-| feedback device | enc_feedback_e | f_Mf 2 q I_Mf | parallel | section 2-2, equation (5) |
-| detector shot | enc_detector_e | 2 q I_0 | parallel | section 2-2, equation (4) |
+| feedback device | enc_feedback_e | f_Mf 2 q I_Mf | parallel, times the parallel index | section 2-2, equation (5) |
+| detector shot | enc_detector_e | 2 q I_0 | parallel, times the parallel index | section 2-2, equation (4) |
 | fold sink and load | enc_fold_e | their drain current noise over gm^2, white and 1/f | C_T | |
-| pole-zero device | enc_pz_e | f_Mpz 2 q I_Mpz / N^2 | parallel | |
+| pole-zero device | enc_pz_e | f_Mpz 2 q I_Mpz / N^2 | parallel, times the parallel index | |
 | differentiator resistor | enc_rd_e | 4 k T R_d | C_f | |
 | integrator resistor | enc_ri_e | 4 k T / (R_i N^2) | parallel, weight e^2/4 tau | |
 | vbn bias line | enc_vbn_line_e | measured at the gate, S_vbn(f) | C_T, through the loop's share | |
@@ -72,6 +74,8 @@ The charge gain is G = g_s / C_f x 1 / (1 + 1 / (A beta)) x (1 - d), where g_s i
 | K, a | the device alone, gate-referred noise at 1 and 10 kHz less its 10 MHz floor |
 | fold noise | the fold sink (xm2 with xrs) and the load (xm5) alone at their operating points, drain current noise at 1 kHz, 10 kHz and 10 MHz |
 | f_Mf, f_Mpz | Mf's base device and Mpz's first half alone at the channel's operating point, drain current noise at 1 MHz over 2 q I |
+| f_Mf, f_Mpz at other leakages | the same devices alone, each fed at its source with the current that a leakage of 0.1, 0.2, 0.5, 1, 2, 5 or 10 nA gives it, the source held still in the noise band by 1 F, the drain and gate at the channel's levels. Used by the leakage sweeps only |
+| parallel index | the shaper's response in the run for g_s and tau, from the hit to 10 us after it |
 | I_Mf, I_Mpz, I_0 | channel operating point (Mf's and Mpz's devices, the detector model's diode) |
 | C_f, C_d, C_i, C_other, C_out | the kit's MIM cards of the netlist under sign-off, at 1 MHz |
 | C_det | the detector model's capacitors |
@@ -90,18 +94,18 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model ENC (e) | 180.41 | 176.07 | 194.78 |
+| model ENC (e) | 176.04 | 171.48 | 190.68 |
 | transistor ENC, .noise (e) | 179.67 | 175.74 | 194.67 |
-| model against transistors (%) | 0.41 | 0.19 | 0.06 |
-| model ENC, Mf and Mpz at 2qI (e) | 198.56 | 199.90 | 208.11 |
+| model against transistors (%) | -2.02 | -2.42 | -2.05 |
+| model ENC, Mf and Mpz at 2qI (e) | 192.63 | 193.66 | 202.52 |
 | channel thermal (e) | 69.62 | 57.61 | 87.33 |
 | induced gate (e) | 8.76 | 6.96 | 11.37 |
 | correlation (e) | 20.17 | 16.42 | 25.59 |
 | 1/f (e) | 49.37 | 46.63 | 53.05 |
-| feedback device Mf (e) | 60.29 | 61.87 | 56.87 |
-| detector shot (e) | 102.19 | 112.71 | 92.52 |
+| feedback device Mf (e) | 56.87 | 58.82 | 52.94 |
+| detector shot (e) | 96.39 | 107.15 | 86.13 |
 | fold sink and load (e) | 65.93 | 53.46 | 85.18 |
-| pole-zero device Mpz (e) | 7.39 | 7.64 | 6.91 |
+| pole-zero device Mpz (e) | 6.97 | 7.27 | 6.43 |
 | R_d (e) | 34.99 | 36.45 | 33.78 |
 | R_i (e) | 19.74 | 19.86 | 20.15 |
 | vbn bias line (e) | 39.62 | 35.59 | 45.21 |
@@ -129,27 +133,33 @@ Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on th
 | fold 1/f slope | 0.8480 | 0.8498 | 0.8466 |
 | f_Mf | 0.3492 | 0.3025 | 0.3793 |
 | f_Mpz | 0.3492 | 0.3034 | 0.3765 |
+| f_Mf alone at the current of 0.2 nA | 0.0861 | 0.0802 | 0.1152 |
+| f_Mf alone at the current of 5 nA | 0.6191 | 0.4660 | 0.8032 |
+| parallel index | 0.8897 | 0.9038 | 0.8667 |
+| series index | 1.0019 | 0.9950 | 1.0121 |
 | R_d (kohm) | 60.90 | 67.46 | 54.07 |
 | R_i (kohm) | 623.41 | 690.46 | 553.43 |
 | shaper amplifier's noise at `out` (uV rms) | 140.66 | 125.23 | 163.00 |
 
-The devices outside the model's terms hold 2.5 to 3.7 % of the output noise power at the three corners (noise bench), the largest being the vbp filter resistor xbias.xrbp at 0.9 to 1.2 %. The CSA's open-loop gain that the loop block measures at 10 Hz is about half of the one that the gain model builds from the operating point. The gain model still uses the latter.
+The model reads 2.0 to 2.4 % low at every corner. The devices outside its terms hold 2.5 to 3.7 % of the output noise power (noise bench at the calibrated codes, doc/records/enc_terms.csv), which accounts for 1.2 to 1.9 points of that, and the vbp filter resistor xbias.xrbp leads them at 0.9 to 1.2 %. Beside the transistors' device shares at the same codes (doc/records/model_groups_vs_transistors.csv), the model's input device reads 2.7 % high and its fold sink and load, R_d and level shift 5 to 9 % low at tt.
+
+The CSA's open-loop gain that the loop block measures at 10 Hz is about half of the one that the gain model builds from the operating point. The gain model still uses the latter.
 
 ## Sweeps
 
-`make model-sweeps` runs the model bench at the three corners and writes the model's ENC against peaking time (0.5 to 2 us), detector capacitance (1 to 10 pF) and leakage (0.1 to 10 nA), and the gain against the gain code, under doc/records/. A peaking time other than the measured one scales R_d and R_i in proportion. A leakage other than 1 nA scales Mf's and Mpz's currents with it and keeps their measured fractions of 2qI. Those figures come from the model alone and say so in their first line.
+`make model-sweeps` runs the model bench at the three corners and writes the model's ENC against peaking time (0.5 to 2 us), detector capacitance (1 to 10 pF) and leakage (0.1 to 10 nA), and the gain against the gain code, under doc/records/. A peaking time other than the measured one scales R_d and R_i in proportion. A leakage other than 1 nA scales Mf's and Mpz's currents with it, and takes their fractions of 2qI from the bench's runs of each alone at those currents. The kit's fraction moves a good deal with the current (0.09 at 0.2 nA, 0.35 at 1 nA and 0.62 at 5 nA for Mf at tt), so a fraction held at its 1 nA figure would misjudge Mf by a factor of 2 at 0.2 nA. Those figures come from the model alone and say so in their first line.
 
 The same command checks the model against the transistors away from the bench's detector. It runs the channel's .noise and a 1 fC hit at tt and the nominal codes, as the model bench does, with a copy of the detector model whose capacitor or leakage alone is changed (build/model_sweeps), and sets the model's detector capacitance and leakage to those of the copy at its operating point. Every other parameter comes from the model bench's block runs at tt with the stock detector.
 
 | Detector | Model (e) | Transistors (e) | Model against transistors (%) |
 |---|---|---|---|
-| 3 pF, 1 nA (the bench's) | 180.41 | 179.67 | 0.41 |
-| 1.5 pF, 1 nA | 155.57 | 153.28 | 1.50 |
-| 6 pF, 1 nA | 243.33 | 243.99 | -0.27 |
-| 3 pF, 0.2 nA | 145.83 | 147.36 | -1.04 |
-| 3 pF, 5 nA | 298.26 | 308.32 | -3.26 |
+| 3 pF, 1 nA (the bench's) | 176.04 | 179.67 | -2.02 |
+| 1.5 pF, 1 nA | 150.48 | 153.28 | -1.82 |
+| 6 pF, 1 nA | 240.10 | 243.99 | -1.59 |
+| 3 pF, 0.2 nA | 143.02 | 147.36 | -2.94 |
+| 3 pF, 5 nA | 306.34 | 308.32 | -0.64 |
 
-At 5 nA the model holds Mf's fraction of 2qI at its 1 nA figure. The device shares of a .noise of the 5 nA copy give Mf 169.6 e against the model's 134.7 e, so Mf's fraction rises with its current. The model's detector term, the full 2qI through an ideal CR-RC, reads 228.3 e against the transistors' 215.1 e, and the two errors partly cancel.
+doc/records/model_groups_vs_transistors.csv gives each group's ENC alone at these points, the transistors' from the device shares of the same .noise. The detector, Mf and Mpz agree within 2 % at 0.2 and 5 nA. The devices outside the model's terms stay near 28 to 29 e at 3 pF and grow with the detector capacitance (44 e at 6 pF), so the model reads lowest where the other terms are smallest, at 0.2 nA.
 
 | Record | Columns |
 |---|---|
@@ -158,6 +168,7 @@ At 5 nA the model holds Mf's fraction of 2qI at its 1 nA figure. The device shar
 | doc/records/enc_vs_leakage.csv | corner, leakage_na, enc_e, enc_full_shot_e |
 | doc/records/gain_vs_code.csv | corner, gain_code, cf_ff, gain_mv_fc, error_pct |
 | doc/records/model_vs_transistors.csv | c_detector_pf, leakage_na, c_detector_at_in_pf, leakage_at_op_na, enc_model_e, enc_transistors_e, error_pct |
+| doc/records/model_groups_vs_transistors.csv | c_detector_pf, leakage_na, group, transistors_e, model_e |
 
 ## Planted fault
 
