@@ -63,6 +63,9 @@ GAIN_PARAMETERS = {
     "collection_time": ("s", 0, True),
 }
 
+# the shaper's response must end within this share of its peak for its noise indices
+SETTLED = 0.05
+
 # the kit's white noise in weak inversion can reach 2qI and the linear region twice that
 FRACTION_MAX = 2.0
 
@@ -170,7 +173,8 @@ def noise_indices(t, response, t_hit, tau):
     if peak == 0:
         raise ModelError("the shaper's response has no pulse")
     h = h / peak
-    if abs(h[-1]) > 0.01:
+    # a tail of 5 % decaying over a few tau adds under 0.5 % to the parallel weight
+    if abs(h[-1]) > SETTLED:
         raise ModelError(f"the shaper's response ends at {100 * abs(h[-1]):.1f} % of its peak, not settled")
     slope = np.gradient(h, t)
     parallel = 0.5 * float(np.sum(0.5 * (h[1:] ** 2 + h[:-1] ** 2) * np.diff(t)))

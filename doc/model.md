@@ -178,9 +178,9 @@ tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead
 |---|---|---|
 | Mpz current (nA) | 36.1 | 66.6 |
 | f_Mpz, measured on the first half | 0.034 | 0.349 |
-| enc_pz_e (e) | 1.65 | 7.39 |
+| enc_pz_e (e) | 1.54 | 6.97 |
 | shaper gain g_s | 2.881 | 3.459 |
 | model gain (mV/fC) | 16.35 | 19.63 |
-| model against transistors (%) | -12.14 | -7.10 |
+| model against transistors (%) | -6.35 | -2.02 |
 
-The fraction of 2qI is measured on the first half only, which is right while both halves are alike. With the patch the model therefore understates Mpz's noise, and it leaves out the noise that the uncancelled tail lets through, so its agreement falls to -12.1 %. The chain bench with the patch gives a 10 fC peak of 158.9 mV (195.9 mV without it) against the function_tt row's 180 to 220 mV, and `signoff run signoff/ormex.toml --only faults` reports the fault caught by function_tt.
+The fraction of 2qI is measured on the first half only, which is right while both halves are alike. With the patch the model therefore understates Mpz's noise, and it leaves out the noise that the uncancelled tail lets through, so its agreement falls to -6.35 %, outside model_spread's 5 %. The chain bench with the patch gives a 10 fC peak of 158.9 mV (195.9 mV without it) against the function_tt row's 180 to 220 mV, and `signoff run signoff/ormex.toml --only faults` reports the fault caught by function_tt.
