@@ -75,6 +75,15 @@ def instance(name, cell, nets):
     raise netlist.NetlistError(f"no .subckt {cell} in the netlist")
 
 
+def fixture(*names):
+    """Lines of the bench fixture by their element names, so a block run draws the channel's reference alike."""
+    lines = [line for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines()
+             if line.split()[:1] and line.split()[0] in names]
+    if len(lines) != len(names):
+        raise SystemExit(f"benches/fixture.spice does not hold each of {names} once")
+    return lines
+
+
 def in_channel(owners):
     """Device path of a block run as the channel names it, the drawn core's fingers under their schematic devices."""
     def rename(device):
@@ -286,8 +295,7 @@ parallel_index, series_index = enc.noise_indices(t, out - base, 2e-6 + 1.5e-9, p
 body = [
     "model csa loop block", *spice.header_lines(),
     "vdd vdd 0 {vdd}",
-    "giref iref 0 vdd 0 {10u/vdd}",
-    "rref iref 0 10meg",
+    *fixture("giref", "rref"),
     f"virst irst 0 dc {op['irst']:.9f}",
     instance("xbias", "ormex_bias", {**SUPPLIES, **{pin: pin for pin in
                                                      ("iref", "vbp", "vcp", "vcn", "vbn", "vbs", "vref", "irst", "vbf")}}),
