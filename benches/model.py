@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import enc
+from model import enc, spectra
 from tools.ormex import channel, netlist, noise, pulse, spice, wrdata
 
 GAIN_CODE = channel.NOMINAL_GAIN_CODE
@@ -18,6 +18,13 @@ GRID = (1e3, 1e4, 1e5, 1e6, 1e7)
 LOW, MID, SPOT, WHITE = 0, 1, 3, 4
 SHAPER_CHARGE = 1e-15
 CSA_SCHEMATIC = (ROOT / "ip" / "ormex_csa.spice").read_text()
+# spectra of the groups that the model carries beyond the reference's terms
+SWEEP = "dec 20 10 100meg"
+# every supply pin of a cell is driven from vdd
+SUPPLIES = {"vdd": "vdd", "vddi": "vdd", "vss": "0"}
+CSA_OFFSET_MAX = 0.02
+# leakages at which Mf and Mpz are measured alone, for the model's leakage sweep
+SHOT_LEAKAGES = (0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
 
 
 def under_test():
@@ -54,6 +61,37 @@ def placed(lines, prefix, nets):
         out.append(" ".join([f"x{prefix}{words[0]}", *(nets[net] for net in words[1:1 + count]),
                              *words[1 + count:]]))
     return out
+
+
+def instance(name, cell, nets):
+    """An instance of a cell of the netlist under sign-off, its pins joined by name. A pin left out is an error."""
+    for line in under_test().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            missing = [pin for pin in words[2:] if pin not in nets]
+            if missing:
+                raise netlist.NetlistError(f"{cell} has pins {missing} that the block run does not drive")
+            return " ".join([name, *(nets[pin] for pin in words[2:]), cell])
+    raise netlist.NetlistError(f"no .subckt {cell} in the netlist")
+
+
+def fixture(*names):
+    """Lines of the bench fixture by their element names, so a block run draws the channel's reference alike."""
+    lines = [line for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines()
+             if line.split()[:1] and line.split()[0] in names]
+    if len(lines) != len(names):
+        raise SystemExit(f"benches/fixture.spice does not hold each of {names} once")
+    return lines
+
+
+def in_channel(owners):
+    """Device path of a block run as the channel names it, the drawn core's fingers under their schematic devices."""
+    def rename(device):
+        parent, _, name = device.rpartition(".")
+        if parent == "xcsa" and name in owners:
+            device = f"xcsa.{owners[name]}"
+        return f"xch.{device}"
+    return rename
 
 
 def split_noise(spectrum, what):
@@ -96,12 +134,12 @@ op = channel.op_values(work, "model_op", GAIN_CODE, {
     "vdd": "v(vdd)", "in": "v(in)", "fold": "v(xch.xcsa.fold)", "sink": "v(xch.xcsa.sink)",
     "ld": "v(xch.xcsa.ld)", "vbn": "v(xch.vbn)", "vbp": "v(xch.vbp)", "csa": "v(xch.csa)",
     "vg": "v(xch.vg)", "x": "v(xch.xnet.x)", "inn": "v(xch.inn)", "out": "v(out)",
-    "vref": "v(xch.vref)", "vbs": "v(xch.vbs)",
+    "vref": "v(xch.vref)", "vbs": "v(xch.vbs)", "irst": "v(xch.irst)",
 }, peaking_code=PEAKING_CODE)
 
 # devices alone at that point, each drain current read through a 1 ohm transresistance
 blocks = {
-    "in": (csa, {"fold": "din", "in": "gin", "vdd": "sin"},
+    "in": (csa, {"fold": "din", "in": "gin", "vdd": "sin", "vddi": "sin"},
            {"din": op["fold"], "gin": op["in"], "sin": op["vdd"]}),
     "sk": (sink + drawn("xrs"), {"fold": "dsk", "vbn": "gsk", "sink": "ssk", "vss": "0"},
            {"dsk": op["fold"], "gsk": op["vbn"]}),
@@ -182,6 +220,35 @@ gamma = block[f"s_in_{WHITE}"] / (4 * noise.K_B * temperature * block["gm_in"])
 fraction_feedback = noise.shot_fraction(block[f"s_mf_{SPOT}"] ** 0.5, block["id_mf"])
 fraction_pz = noise.shot_fraction(block[f"s_pz_{SPOT}"] ** 0.5, block["id_pz"])
 
+# mf's base device and mpz's first half alone at the currents that other leakages give them. a current
+# into the source sets the current, and 1 f holds the source still in the noise band.
+scale = [leakage / abs(op["leakage"]) for leakage in SHOT_LEAKAGES]
+body = ["model shot fractions against leakage", *spice.header_lines(), f"vdd vdd 0 dc {op['vdd']:.9f}",
+        f"vgs gs 0 dc {op['vg']:.9f}", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1g"]
+shots = {"mf": (blocks["mf"][0], "in", block["id_mf"]), "pz": (blocks["pz"][0], "x", block["id_pz"])}
+for label, (lines, drain, current) in shots.items():
+    for k, factor in enumerate(scale):
+        name = f"{label}{k}"
+        body += placed(lines, f"s{name}", {drain: f"d{name}", "vg": "gs", "csa": f"s{name}", "vdd": "vdd"})
+        body += [f"vd{name} d{name} 0 dc {op[drain]:.9f}", f"i{name} 0 s{name} dc {abs(current) * factor:.6g}",
+                 f"c{name} s{name} 0 1", f"h{name} o{name} 0 vd{name} 1"]
+body += [".control", "set num_threads=1", "op"]
+shot_names = []
+for label in shots:
+    for k in range(len(scale)):
+        body += [f"let i_{label}{k} = i(vd{label}{k})", f"print i_{label}{k}"]
+        shot_names.append(f"i_{label}{k}")
+for label in shots:
+    for k in range(len(scale)):
+        body += [f"noise v(o{label}{k}) vnin lin 2 {GRID[SPOT]:g} {2 * GRID[SPOT]:g}", "setplot previous",
+                 f"let n_{label}{k} = onoise_spectrum[0]", f"print n_{label}{k}"]
+        shot_names.append(f"n_{label}{k}")
+body += [".endc", ".end"]
+shot = spice.run("\n".join(body) + "\n", work, "model_shot", expect=shot_names).figures
+shot_table = {"leakage": list(SHOT_LEAKAGES)}
+for label, name in (("mf", "feedback_fraction"), ("pz", "pz_fraction")):
+    shot_table[name] = [noise.shot_fraction(shot[f"n_{label}{k}"], shot[f"i_{label}{k}"]) for k in range(len(scale))]
+
 # cf of the code, and the parked units that load in
 bits = [(GAIN_CODE >> bit) & 1 for bit in range(4)]
 c_feedback = block["cf"] + sum(block[f"cu{bit}"] for bit in range(4) if bits[bit])
@@ -220,6 +287,65 @@ t, (out,) = wrdata.read_real(Path(work) / "model_shaper.dat")
 height, peak_time = pulse.peak_height(t, out, 2e-6, 8e-6, base=1.5e-6)
 shaper_gain = height / (SHAPER_CHARGE / c_feedback)
 peaking_time = peak_time - 1.5e-9
+base = pulse.baseline(t, out, 1.5e-6, 2e-6)
+parallel_index, series_index = enc.noise_indices(t, out - base, 2e-6 + 1.5e-9, peaking_time)
+
+# the csa with its bias cell, open loop: in held at its level, csa loaded by cf to the virtual
+# ground and cd through rd, as in the channel. the group spectra at csa over the gain are input-referred.
+body = [
+    "model csa loop block", *spice.header_lines(),
+    "vdd vdd 0 {vdd}",
+    *fixture("giref", "rref"),
+    f"virst irst 0 dc {op['irst']:.9f}",
+    instance("xbias", "ormex_bias", {**SUPPLIES, **{pin: pin for pin in
+                                                     ("iref", "vbp", "vcp", "vcn", "vbn", "vbs", "vref", "irst", "vbf")}}),
+    instance("xcsa", "ormex_csa", {**SUPPLIES, **{pin: pin for pin in ("in", "csa", "vbp", "vcp", "vcn", "vbn", "vbf")}}),
+    f"vin in 0 dc {op['in']:.9f} ac 1",
+    f"ccf csa 0 {c_feedback:.6g}",
+    f"ccd csa cdx {block['cd']:.6g}",
+    f"rrd cdx 0 {(op['x'] - op['inn']) / abs(op['i_pz']):.6g}",
+    ".control", "set num_threads=1", "op", "let csa_level = v(csa)", "print csa_level",
+    f"noise v(csa) vin {SWEEP} 1", "setplot noise1", "set filetype=ascii", "write model_loop_noise.raw",
+    f"ac {SWEEP}", "wrdata model_loop_ac.dat v(csa)", ".endc", ".end",
+]
+loop_run = spice.run("\n".join(body) + "\n", work, "model_loop", expect=["csa_level"]).figures
+if abs(loop_run["csa_level"] - op["csa"]) > CSA_OFFSET_MAX:
+    raise SystemExit(f"csa loop block: csa rests at {loop_run['csa_level']:.4f} V, the channel's at {op['csa']:.4f} V")
+vectors = spectra.read_raw(Path(work) / "model_loop_noise.raw")
+frequencies = vectors["frequency"]
+f_ac, (csa_gain,) = wrdata.read_complex(Path(work) / "model_loop_ac.dat")
+if len(f_ac) != len(frequencies) or not all(abs(f_ac / frequencies - 1) < 1e-6):
+    raise SystemExit("csa loop block: the ac and noise grids differ")
+power = spectra.device_power(vectors)
+rename = in_channel(netlist.finger_owners(under_test(), CSA_SCHEMATIC, "ormex_csa"))
+vbn_density = spectra.group_power(power, noise.GROUPS["vbn bias line"], rename) / abs(csa_gain) ** 2
+shift_density = spectra.group_power(power, noise.GROUPS["level shift and follower"], rename) / abs(csa_gain) ** 2
+
+# the shaper alone, csa held: the amplifier's noise power at out
+nets = {**SUPPLIES, "csa": "csa", "vg": "vg", "inn": "inn", "out": "out", "p1": "p1", "p0": "p0",
+        "inp": "vref", "vbs": "vbs"}
+body = [
+    "model shaper noise block", *spice.header_lines(),
+    "vdd vdd 0 {vdd}",
+    f"vref vref 0 {op['vref']:.9f}",
+    f"vbs vbs 0 {op['vbs']:.9f}",
+    f"vvg vg 0 {op['vg']:.9f}",
+    f"vcsa csa 0 dc {op['csa']:.9f} ac 1",
+    f"vp1 p1s 0 {{vdd*{(PEAKING_CODE >> 1) & 1}}}",
+    f"vp0 p0s 0 {{vdd*{PEAKING_CODE & 1}}}",
+    "rp1 p1s p1 1k",
+    "rp0 p0s p0 1k",
+    instance("xnet", "ormex_shaper_net", nets),
+    instance("xamp", "ormex_shaper_amp", nets),
+    "cload out 0 1p",
+    ".control", "set num_threads=1",
+    f"noise v(out) vcsa {SWEEP} 1", "setplot noise1", "set filetype=ascii", "write model_shaper_noise.raw",
+    ".endc", ".end",
+]
+spice.run("\n".join(body) + "\n", work, "model_shaper_noise")
+vectors = spectra.read_raw(Path(work) / "model_shaper_noise.raw")
+amp_density = spectra.group_power(spectra.device_power(vectors), noise.GROUPS["shaper amplifier"], lambda d: f"xch.{d}")
+shaper_amp_power = noise.output_rms(vectors["frequency"], amp_density ** 0.5) ** 2
 
 # the channel's own .noise and gain at the same codes
 body = [
@@ -264,6 +390,14 @@ parameters = {
     "fold_white": fold_white,
     "fold_flicker": fold_flicker,
     "fold_flicker_exponent": fold_slope,
+    "shaper_gain": shaper_gain,
+    "shaper_amp_power": shaper_amp_power,
+    "parallel_index": parallel_index,
+    "spectrum_frequencies": frequencies.tolist(),
+    "open_loop_real": csa_gain.real.tolist(),
+    "open_loop_imag": csa_gain.imag.tolist(),
+    "vbn_line_density": vbn_density.tolist(),
+    "level_shift_density": shift_density.tolist(),
 }
 terms = enc.terms(parameters)
 enc_model = enc.total(terms)
@@ -285,7 +419,7 @@ gain_model = enc.gain(gain_parameters)
 # the parameters stay with the run for the model's sweeps (make model-sweeps)
 Path(work, "model_parameters.json").write_text(json.dumps({
     "corner": os.environ.get("SIGNOFF_CORNER"), "gain_code": GAIN_CODE, "peaking_code": PEAKING_CODE,
-    "noise": parameters, "gain": gain_parameters, "c_cell": block["cf"],
+    "noise": parameters, "gain": gain_parameters, "shot_table": shot_table, "c_cell": block["cf"],
     "c_units": [block[f"cu{bit}"] for bit in range(4)], "c_inj": block["cinj"], "c_gate": block["c_gate"],
     "c_out": block["cout"], "enc_e": enc_transistors, "gain_v_c": gain_measured}, indent=1))
 
@@ -318,5 +452,12 @@ print(f"fold_white_pa = {1e12 * fold_white ** 0.5:.4f}")
 print(f"fold_flicker_slope = {fold_slope:.4f}")
 print(f"shot_fraction_mf = {fraction_feedback:.4f}")
 print(f"shot_fraction_mpz = {fraction_pz:.4f}")
+for leakage, mf, mpz in zip(SHOT_LEAKAGES, shot_table["feedback_fraction"], shot_table["pz_fraction"]):
+    print(f"shot_fraction_mf_at_{round(1e12 * leakage)}pa = {mf:.4f}")
+    print(f"shot_fraction_mpz_at_{round(1e12 * leakage)}pa = {mpz:.4f}")
 print(f"rd_kohm = {1e-3 * parameters['r_differentiator']:.2f}")
 print(f"ri_kohm = {1e-3 * parameters['r_integrator']:.2f}")
+print(f"csa_open_loop_gain = {abs(csa_gain[0]):.1f}")
+print(f"parallel_index = {parallel_index:.4f}")
+print(f"series_index = {series_index:.4f}")
+print(f"shaper_amp_out_uv = {1e6 * shaper_amp_power ** 0.5:.2f}")

@@ -123,8 +123,11 @@ for device, share in sorted(shares.items(), key=lambda item: -item[1]):
         label = device.removeprefix("xch.").replace(".", "_")
         print(f"share_pct_{label} = {share:.2f}")
 
-# the budget's two groups: the fold sink and load, and every device outside the model's terms
+# the budget's two groups: the fold sink and load, and every device outside the budget's own groups
 grouped = noise.group_shares(shares)
 enc_e = noise.enc_electrons(v_rms, gain)
+for group, share in grouped.items():
+    if group not in noise.BUDGET_GROUPS:
+        print(f"group_e_{group.replace(' ', '_')} = {noise.group_enc(enc_e, share):.2f}")
 print(f"fold_e = {noise.group_enc(enc_e, grouped['fold sink and load']):.2f}")
-print(f"other_e = {noise.group_enc(enc_e, grouped[noise.OTHER_GROUP]):.2f}")
+print(f"other_e = {noise.group_enc(enc_e, noise.outside_budget(grouped)):.2f}")

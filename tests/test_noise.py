@@ -151,13 +151,13 @@ def test_raised_total_bad_input_fails(total, white, fraction):
 
 def test_groups_take_their_devices_and_other_takes_the_rest():
     shares = {"xch.xcsa.xm1": 20.0, "xch.xcsa.xm2": 10.0, "xch.xcsa.xrs": 5.0, "xdet.dleak": 30.0,
-              "xch.xreset.xmf2": 4.0, "xch.xbias.xrfbn": 6.0}
+              "xch.xreset.xmf2": 4.0, "xch.xbias.xrbp": 6.0}
     grouped = noise.group_shares(shares)
     assert grouped["input device"] == pytest.approx(20.0)
     assert grouped["fold sink and load"] == pytest.approx(15.0)
     assert grouped["feedback device Mf"] == pytest.approx(4.0)
     assert grouped["detector shot"] == pytest.approx(30.0)
-    # 31 % is left for the bias filter and every device under the printing floor
+    # 31 % is left for the vbp filter and every device under the printing floor
     assert grouped[noise.OTHER_GROUP] == pytest.approx(31.0)
 
 
@@ -182,3 +182,20 @@ def test_bad_group_input_fails(shares):
 def test_bad_group_enc_fails(enc, share):
     with pytest.raises(noise.NoiseError):
         noise.group_enc(enc, share)
+
+
+def test_outside_budget_holds_the_groups_the_model_adds():
+    shares = {"xch.xcsa.xm1": 20.0, "xch.xcsa.xm2": 10.0, "xdet.dleak": 30.0, "xch.xamp.xm1": 6.0,
+              "xch.xbias.xrfbn": 4.0, "xch.xcsa.xm11": 2.0}
+    grouped = noise.group_shares(shares)
+    assert grouped["shaper amplifier"] == pytest.approx(6.0)
+    # 40 % outside the input device, the fold and the detector: amplifier, vbn line, level shift, the rest
+    assert noise.outside_budget(grouped) == pytest.approx(40.0)
+    assert noise.outside_budget(grouped) > grouped[noise.OTHER_GROUP]
+
+
+def test_outside_budget_without_a_budget_group_fails():
+    grouped = noise.group_shares({"xch.xcsa.xm1": 20.0})
+    del grouped["Rd"]
+    with pytest.raises(noise.NoiseError):
+        noise.outside_budget(grouped)

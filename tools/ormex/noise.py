@@ -146,8 +146,24 @@ GROUPS = {
     "pole-zero device Mpz": r"xch\.xnet\.xmpz\d*",
     "Rd": r"xch\.xnet\.xrd\d*",
     "Ri": r"xch\.xnet\.xri\d*",
+    "vbn bias line": r"xch\.xbias\.(xrfbn\d*|xcfbn\d*|xmbn|xrbn|xmpn\d+)",
+    "level shift and follower": r"xch\.xcsa\.(xm7|xm8|xm9|xm10|xm11|xm12|xm13|xrsh\d+)",
+    "shaper amplifier": r"xch\.xamp\..*",
 }
 OTHER_GROUP = "other devices"
+
+# the noise budget names these groups; the budget's "other" is every device outside them, the
+# bias lines, level shift and shaper amplifier included, whether or not the model carries them
+BUDGET_GROUPS = ("input device", "detector shot", "feedback device Mf", "fold sink and load", "pole-zero device Mpz",
+                 "Rd", "Ri")
+
+
+def outside_budget(grouped):
+    """% of the output noise power outside BUDGET_GROUPS, from group_shares()."""
+    missing = [name for name in BUDGET_GROUPS if name not in grouped]
+    if missing:
+        raise NoiseError(f"no share for {missing}")
+    return max(0.0, 100.0 - sum(grouped[name] for name in BUDGET_GROUPS))
 
 
 def group_shares(shares, groups=GROUPS):

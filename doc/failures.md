@@ -177,3 +177,23 @@ The first `vddi` moved the reference diode that every bias leg mirrors onto the 
 ## The peaking-select block bench had lost a pin
 
 benches/blocks/peaking_select.sp instantiated ormex_bias without its `vbf` pin, which was added to the bias block after the bench was written, so the bench no longer ran. It was found while adding `vddi` to every instance, and the instance now names every pin.
+
+## Shaper amplifier referred to csa
+
+The first term for the shaper amplifier divided its noise at `out` by the shaper's measured gain from `csa` and weighted the result as CR-RC, which gave 102 e at tt against about 44 e in the channel's device shares. Mpz makes the shaper's gain from `csa` flat at low frequencies, and above the pulse band the shaper falls faster than CR-RC, so the division blew up at both ends. The model now takes the amplifier's noise power at `out` and divides it by the peak per charge, g_s / C_f (44.3 e at tt).
+
+## Level shift seen through the wrong load
+
+The first loop block loaded `csa` with a plain 12 pF capacitor. With the follower's output resistance that put a pole near 7 MHz, the loop peaked by 1.5 near 3 MHz, and the level shift's term read 40 e. In the channel, C_d reaches the virtual ground through R_d, so `csa` sees about 61 kohm in the loop's band. With C_f to ground and C_d through R_d the term reads 34.0 e, close to the 36.4 e that the noise bench's device shares give at tt (doc/records/enc_terms.csv).
+
+## Mf's share of 2qI held across the leakage
+
+The model's leakage sweep first held Mf's and Mpz's fractions of 2qI at their 1 nA figure (0.35 at tt). Transistor runs with a copy of the detector model gave Mf 12.6 e at 0.2 nA against the model's 27.1 e, and 169.7 e at 5 nA against 134.7 e: the kit's fraction is 0.09 at 0.2 nA and 0.62 at 5 nA. The model bench now measures both devices alone at the currents of seven leakages, and the sweep takes the fraction from those runs (12.8 e and 169.2 e).
+
+## CR-RC weight for the parallel noise
+
+With the fractions right, the detector, Mf and Mpz terms still read 5.6 to 6.1 % above the transistors' device shares at every check point. The shaper's response to a charge falls faster after its peak than CR-RC, and its measured weight for white parallel noise is 0.89 of CR-RC's at tt. The model bench now takes that index from the shaper's block run and applies it to the three parallel terms. The model then reads 2.0 to 2.4 % low at the corners instead of 0.1 to 0.4 % high, which was a cancellation of this excess against the devices outside its terms.
+
+## Settle check on the planted fault
+
+The model bench's first check that the shaper's response had settled asked for 1 % of the peak at the end of the run. With the planted Mpz fault the uncancelled tail still held 3.0 % there, and the bench stopped without a figure. A tail of 5 % that decays over a few microseconds adds under 0.5 % to the parallel weight, so the check now asks for 5 %, and the bench gives its figures on the faulty design (-6.35 % against the transistors at tt).
