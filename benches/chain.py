@@ -9,7 +9,7 @@ from tools.ormex import channel, pulse, wrdata
 HIT = 2e-6
 TP_RISE = 22e-6
 TP_FALL = 72e-6
-TP_RISE_2 = 6.072e-3
+TP_RISE_2 = TP_FALL + channel.INJECTOR_LOW_TIME
 
 work = Path(os.environ["SIGNOFF_DIR"])
 t, (out,) = wrdata.read_real(work / "chain.dat")

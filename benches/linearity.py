@@ -34,7 +34,7 @@ def saturation_voltages():
 
 
 CHARGES_FC = (1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
-INJECTOR_CHARGES_FC = (14.0, 16.0, 18.0, 20.0)
+INJECTOR_CHARGES_FC = CHARGES_FC
 SPACING = 30e-6
 FIRST = 5e-6
 TP_RISE = 2e-6
@@ -84,11 +84,8 @@ worst_code, worst_inl = linearity.worst(results, key=abs)
 print(f"worst_code = {worst_code}")
 print(f"inl_pct = {worst_inl:.4f}")
 
-# self-test sweep at the calibrated code
-# The injector's NMOS switches pass a vinj_lo near vinj_hi too slowly at ss_cold (10 fC settles in 1.7 us,
-# 5 fC never), so the sweep covers only the levels that settle within 0.5 us at every corner.
-# Each level is its own run from the operating point, because the plate needs the 6 ms minimum tp low time.
-inj_peaks = []
+# self-test sweep at the calibrated code, each charge its own run from the operating point
+inj_peaks = {}
 plate_offsets = []
 for charge in INJECTOR_CHARGES_FC:
     label = f"q{charge:g}"
@@ -96,11 +93,14 @@ for charge in INJECTOR_CHARGES_FC:
                                                  nodes=("v(out)", "v(xch.xinj.plate)", "v(vinj_lo)"),
                                                  peaking_code=cal.peaking_code)
     height, _ = pulse.peak_height(t, out, TP_RISE, 10e-6, base=1.5e-6)
-    inj_peaks.append(height)
+    inj_peaks[charge] = height
     plate_offsets.append(plate[-1] - low[-1])
     print(f"inj_peak_mv_{label} = {1e3 * height:.3f}")
 
 print(f"inj_plate_offset_mv = {1e3 * max(plate_offsets, key=abs):.3f}")
-print(f"inj_inl_pct_q14_q20 = {linearity.inl_pct(INJECTOR_CHARGES_FC, inj_peaks):.4f}")
-ratio = inj_peaks[-1] / detector_peaks[INJECTOR_CHARGES_FC[-1]]
-print(f"inj_gain_ratio_pct_q20 = {100 * (ratio - 1):.3f}")
+print(f"inj_inl_pct = {linearity.inl_pct(INJECTOR_CHARGES_FC, list(inj_peaks.values())):.4f}")
+
+# self-test against the detector's hits of the same charges
+worst_charge, track = linearity.tracking_pct(detector_peaks, inj_peaks)
+print(f"inj_track_charge_fc = {worst_charge:g}")
+print(f"inj_track_pct = {track:.3f}")

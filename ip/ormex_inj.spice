@@ -1,44 +1,47 @@
 .subckt ormex_inj in tp inj_en vinj_hi vinj_lo vdd vss
 
 * test charge
-xcinj in plate sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, so 10 fC needs a 0.49 V step
+xcinj in plate sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf's base cell, 126 ff: the charge tracks cf over the cap corners, 159 mv for 20 fc
 
-* plate pull-down, tp next to vinj_lo
-* tp switches only the middle node, so its edges stay off the plate while inj_en is low
-xmen plate inj_en mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.5 for low off leakage against the return chain
-xmtp mid tp vinj_lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xmen about 3 kohm, a 30 ns fall on the hold cap
+* strobe: sw falls while tp and inj_en are both high
+* with inj_en low xpen holds sw at vdd, so tp's edges stay off the plate
+xptp sw tp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up: sw rises over about 0.3 us, so the switches' channel charge drains to vinj_lo
+xpen sw inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xptp
+xntp sw tp nx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall: the charge arrives within about 0.1 us
+xnen nx inj_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb swb sw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic
+xnb swb sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic
 
-* plate hold
-xchold plate vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF: with the chain about 0.4 ms, placed over the chain
+* plate switches, pmos so that vinj_lo near vinj_hi passes at any supply
+* wells at vinj_hi, the highest level on either side
+xsp plate sw vinj_lo vinj_hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 16 kohm, 30 ns on the 2 pf plate; l=0.5 for low leakage hot at 1.62 v
+xsd plate swb plate vinj_hi sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.08 as=0.08 pd=0.84 ps=0.84 $ dummy on swb: takes back xsp's channel charge as tp falls; half junctions, its two ends share the plate
+xsm mid sw vinj_lo vinj_hi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls mid down with the plate over about 20 us, so the return starts from zero current; weak, so it draws little through vinj_lo
 
-* plate return: long pmos chain in triode, gates at vss
-* it saturates while the plate is low, so the return starts current-limited
-* wells at vinj_hi keep body effect out of the return time
-xmr1 vinj_hi vss r1 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 48 squares each, 2.2 Mohm at tt
-xmr2 r1 vss r2 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr3 r2 vss r3 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr4 r3 vss r4 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr5 r4 vss r5 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr6 r5 vss r6 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr7 r6 vss r7 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr8 r7 vss r8 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr9 r8 vss r9 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr10 r9 vss r10 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr11 r10 vss r11 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr12 r11 vss r12 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr13 r12 vss r13 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr14 r13 vss r14 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr15 r14 vss r15 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr16 r15 vss r16 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr17 r16 vss r17 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr18 r17 vss r18 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr19 r18 vss r19 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr20 r19 vss r20 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr21 r20 vss r21 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr22 r21 vss r22 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr23 r22 vss r23 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr24 r23 vss plate vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* plate and mid hold
+xchold plate vss sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4 $ 1.87 pf: with cinj and wire 2 pf, takes the switch's gate charge
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf
+
+* plate return: two rc sections of long pmos chains in triode, gates at vss
+* mid returns first and the plate follows it, so the current into in rises and falls smoothly
+* and peaks at about 4 q / t instead of 7 q / t for one section ending at the same time
+xma1 mid vss a1 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 48 squares each, 2.2 mohm at tt (1.8 to 2.5 over the corners): 22 mohm on 2 pf
+xma2 a1 vss a2 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma3 a2 vss a3 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma4 a3 vss a4 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma5 a4 vss a5 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma6 a5 vss a6 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma7 a6 vss a7 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma8 a7 vss a8 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma9 a8 vss a9 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma10 a9 vss plate vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb1 vinj_hi vss b1 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 6.6 mohm on 8 pf
+xmb2 b1 vss b2 vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb3 b2 vss mid vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 cwplate plate vss 5f $ est. wire
+cwmid mid vss 5f $ est. wire
+cwsw sw vss 3f $ est. wire
+cwswb swb vss 2f $ est. wire
 .ends ormex_inj

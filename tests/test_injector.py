@@ -4,12 +4,17 @@ from tools.ormex import channel
 
 
 def test_injector_low_follows_the_chain_level():
-    assert channel.injector_low(10.0) == pytest.approx(0.707)
-    assert channel.injector_low(20.0) == pytest.approx(0.214)
-    assert channel.injector_low(1.0) == pytest.approx(1.1507)
+    assert channel.injector_low(10.0) == pytest.approx(1.1209)
+    assert channel.injector_low(20.0) == pytest.approx(1.0418)
+    assert channel.injector_low(1.0) == pytest.approx(1.19209)
 
 
-@pytest.mark.parametrize("charge", [0.0, -5.0, 25.0, float("nan"), "10", None])
+def test_chain_deck_uses_the_10_fc_level():
+    deck = (channel.ROOT / "benches" / "chain.sp").read_text()
+    assert f"vinj_lo_v={channel.injector_low(10.0):.5g}" in deck
+
+
+@pytest.mark.parametrize("charge", [0.0, -5.0, 20.5, 25.0, float("nan"), "10", None])
 def test_injector_low_rejects_charges_out_of_reach(charge):
     with pytest.raises(ValueError):
         channel.injector_low(charge)
@@ -31,5 +36,5 @@ def test_deck_enables_the_injector_at_its_level(monkeypatch):
     text = channel.deck("ormex inj", [], 8, reset_code=3, inj_en=1, vinj_lo=channel.injector_low(20.0),
                         tp_rise=2e-6)
     lines = text.splitlines()
-    assert ".param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=0.214" in lines
+    assert ".param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=1.0418" in lines
     assert "vtp tps 0 pwl(0 0 2e-06 0 2.002e-06 {vdd})" in lines

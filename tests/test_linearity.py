@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.ormex.linearity import LinearityError, inl_pct, worst
+from tools.ormex.linearity import LinearityError, inl_pct, tracking_pct, worst
 
 
 def test_inl_of_a_centre_bump():
@@ -46,3 +46,32 @@ def test_worst_of_nothing_or_nan_fails():
         worst({}, key=abs)
     with pytest.raises(LinearityError, match="code"):
         worst({1: 0.5, 2: float("nan")}, key=abs)
+
+
+@pytest.mark.parametrize("charges", [[1.0, 10.0, 20.0], [20.0, 10.0, 1.0]])
+def test_tracking_picks_the_largest_error_with_its_sign(charges):
+    detector = {1.0: 20.0, 10.0: 200.0, 20.0: 400.0}
+    injector = {1.0: 20.2, 10.0: 190.0, 20.0: 404.0}
+    reference = {q: detector[q] for q in charges}
+    measured = {q: injector[q] for q in charges}
+    charge, error = tracking_pct(reference, measured)
+    assert charge == 10.0
+    assert error == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_tracking_uses_only_shared_charges_and_keeps_a_positive_sign():
+    charge, error = tracking_pct({5.0: 100.0, 10.0: 200.0}, {10.0: 206.0, 14.0: 1.0})
+    assert (charge, error) == (10.0, pytest.approx(3.0, rel=1e-9))
+
+
+@pytest.mark.parametrize("reference, measured, message", [
+    ({1.0: 20.0}, {2.0: 40.0}, "share no charge"),
+    ({}, {}, "share no charge"),
+    ({1.0: 20.0}, {1.0: float("nan")}, "finite"),
+    ({1.0: 0.0}, {1.0: 20.0}, "not positive"),
+    ({1.0: 20.0}, {1.0: "20 mV"}, "not a number"),
+    ({1.0: None}, {1.0: 20.0}, "not a number"),
+])
+def test_tracking_bad_input_fails(reference, measured, message):
+    with pytest.raises(LinearityError, match=message):
+        tracking_pct(reference, measured)

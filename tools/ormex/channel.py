@@ -22,9 +22,13 @@ WRITE_EDGE = 2e-9
 WRITE_TIME = 1e-6
 GAIN_BITS = ("eg3", "eg2", "eg1", "eg0")
 
-# injector: the fixture holds vinj_hi at 1.2 V, and chain.sp's vinj_lo of 0.707 V gives 10 fC at tt
+# injector: the fixture holds vinj_hi at 1.2 V, and Cinj is 126.4 fF at tt (inj block bench),
+# so chain.sp's vinj_lo of 1.1209 V gives 10 fC; its switches are checked down to the 20 fC level
 INJECTOR_HIGH_V = 1.2
-INJECTOR_V_FC = (INJECTOR_HIGH_V - 0.707) / 10.0
+INJECTOR_V_FC = 7.91e-3
+INJECTOR_MAX_FC = 20.0
+# the datasheet's minimum tp low time between two self-test pulses
+INJECTOR_LOW_TIME = 1e-3
 TP_EDGE = 2e-9
 PEAKING_BITS = ("ep1", "ep0")
 
@@ -104,8 +108,8 @@ def fixture_lines(gain_code, peaking_code, writes):
 
 def injector_low(charge_fc):
     """vinj_lo in V for a nominal self-test charge in fC, at INJECTOR_V_FC below vinj_hi."""
-    if not isinstance(charge_fc, (int, float)) or not 0 < charge_fc < INJECTOR_HIGH_V / INJECTOR_V_FC:
-        raise ValueError(f"charge {charge_fc!r} fC needs a vinj_lo outside 0 to {INJECTOR_HIGH_V} V")
+    if not isinstance(charge_fc, (int, float)) or not 0 < charge_fc <= INJECTOR_MAX_FC:
+        raise ValueError(f"charge {charge_fc!r} fC is outside the injector's range of 0 to {INJECTOR_MAX_FC} fC")
     return INJECTOR_HIGH_V - charge_fc * INJECTOR_V_FC
 
 

@@ -38,3 +38,25 @@ def worst(values, key):
         raise LinearityError(f"key is not a finite number for code(s) {bad}")
     score, code = max(scored, key=lambda pair: pair[0])
     return code, values[code]
+
+
+def tracking_pct(reference, measured):
+    """(charge, error) of the charge shared by both sweeps whose peak in measured is furthest from reference's.
+
+    Both map a charge to a peak height; error is measured / reference - 1 in percent, with its sign.
+    """
+    shared = sorted(set(reference) & set(measured))
+    if not shared:
+        raise LinearityError("the sweeps share no charge")
+    errors = {}
+    for charge in shared:
+        try:
+            ref, value = float(reference[charge]), float(measured[charge])
+        except (TypeError, ValueError):
+            raise LinearityError(f"peak at {charge} is not a number") from None
+        if not (math.isfinite(ref) and math.isfinite(value)):
+            raise LinearityError(f"peak at {charge} is not a finite number")
+        if ref <= 0:
+            raise LinearityError(f"reference peak at {charge} is {ref:g}, not positive")
+        errors[charge] = 100 * (value / ref - 1)
+    return worst(errors, key=abs)
