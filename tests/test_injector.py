@@ -38,3 +38,18 @@ def test_deck_enables_the_injector_at_its_level(monkeypatch):
     lines = text.splitlines()
     assert ".param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=1.0418" in lines
     assert "vtp tps 0 pwl(0 0 2e-06 0 2.002e-06 {vdd})" in lines
+
+
+def test_chain_deck_fires_the_second_pulse_after_the_minimum_low_time():
+    deck = (channel.ROOT / "benches" / "chain.sp").read_text().splitlines()
+    tp = next(line for line in deck if line.startswith("vtp "))
+    points = tp[tp.index("pwl(") + 4:tp.rindex(")")].split()
+    times = [float(value.replace("m", "e-3").replace("u", "e-6")) for value in points[0::2]]
+    levels = points[1::2]
+    # each edge timed from the point where its ramp starts
+    falls = [t for t, before, after in zip(times, levels, levels[1:]) if before != "0" and after == "0"]
+    rises = [t for t, before, after in zip(times, levels, levels[1:]) if before == "0" and after != "0"]
+    assert len(rises) == 2 and len(falls) == 1
+    assert rises[1] - falls[0] == pytest.approx(channel.INJECTOR_LOW_TIME, abs=1e-8)
+    stop = next(line for line in deck if line.startswith("tran ")).split()[2]
+    assert 0 < float(stop.replace("m", "e-3")) - rises[1] <= 20e-6

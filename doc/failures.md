@@ -169,3 +169,23 @@ The reset check ran 0.5 ns after reset was asserted, shorter than the 1 ns flip-
 ## Injector sweep below 14 fC
 
 The first injector sweep used the detector's charges of 1 to 20 fC with `vinj_hi` at 1.2 V. At tt the 1 and 2 fC pulses came out at 0.43 and 2.4 mV instead of about 20 and 40 mV, with the plate still 43 to 65 mV above `vinj_lo` after 12 us. At ss_cold the 1 fC run gave no pulse at all. The injector's NMOS switches see a source near 1.15 V with their gates at vdd, so they barely conduct, and even 10 fC takes 1.7 us to settle at ss_cold. The sweep now uses 14 to 20 fC, where the plate settles within 0.5 us at every corner. The switches themselves are not changed yet, and the case is open in signoff/pending (injector_small_charges).
+
+## Injector on Cf's base cell: plate switches that did not conduct
+
+The injector was rebuilt with Cf's base cell as Cinj (126 fF, 7.91 mV a fC) and PMOS plate switches, so that levels near `vinj_hi` (1.2 V) pass at any supply. The first switches were pfet_01v8 devices, whose threshold is close to 1 V. With the source near 1.04 V at 20 fC they ran in weak inversion at ss_cold, the plate was still 2.3 mV above `vinj_lo` 1.5 us after `tp` rose, and the switch of the return's middle node left that node 60 mV short after 50 us (injector block bench, schematic). Both switches are now pfet_01v8_lvt devices, and the charge 1 us after the edge is within 0.2 % of its final value at every corner. The injector's sweep in the linearity bench now covers 1 to 20 fC, and the 10 fC self-test at ss 1.62 V 0 C with resistors and capacitors low reads 191.7 mV, which closes the two earlier injector cases (crossing_self_test and injector_small_charges).
+
+## Injector's kick on the falling edge of tp
+
+With a 1/0.5 um plate switch alone, the switch's channel charge moved the 2 pF plate up by 0.7 mV as `tp` fell, which put a 2.3 mV pulse on `out` at 1 us after the edge (chain bench at tt, schematic). The strobe's 0.42/8 um pull-ups still raised the switch's gate in about 40 ns, too fast for the charge to drain to `vinj_lo`. A half-size dummy switch on the plate, driven by the inverted strobe, now takes the charge back, and the kick is under 0.04 fC at every corner (injector block bench).
+
+## Injector's plate held low by leakage at ff 1.62 V 70 C
+
+With a 0.42/0.35 um lvt plate switch the plate rested 0.22 mV below `vinj_hi` at the ff 1.62 V 70 C crossing, because the off switch, with its gate only 0.42 V above the plate, leaked through the return chains. The block bench's return measure never crossed its 0.1 % level there and the bench failed. The switch now has L = 0.5 um and the offset is 0.02 mV. The bench judges the return against the plate's own rest level and prints that offset from `vinj_hi` among the operating points.
+
+## Injector's return time measured on the solver's noise
+
+The block bench first judged the return at 0.1 % of the step with ngspice's default tolerance, which let the plate, a 1.2 V node, wander by about 0.3 mV (0.2 % of a 159 mV step). At ss_cold the measure took a crossing before the pulse and printed -0.05 ms. The bench now sets reltol to 1e-5 and measures only after `tp` has fallen, and a missing measure fails it.
+
+## Self-test against the detector at the calibrated codes
+
+Cinj is one MIM cell like Cf's base, so the self-test pulse at the nominal codes follows the gain over the capacitor corners (the function row). At the calibrated codes the trim has removed the capacitor corner from the gain, and the injected charge keeps it: the self-test reads 14.0 % high at ss_cold and 13.5 % low at ff_hot against a detector-model hit of the same charge (linearity bench, schematic). The injected charge itself moves by +14.2 % and -13.1 % (injector block bench), so no injector whose charge is a MIM capacitance times a voltage step can meet the 2 % of row self_test_track. The row is listed in signoff/pending.

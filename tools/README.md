@@ -16,6 +16,7 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | pulse | `baseline_shift(t, v, t_hit, t_after, full_scale, span=None)` | baseline after minus before, % of full scale; signed |
 | linearity | `inl_pct(charges, peaks)` | max \|peak - fitted line\| / fitted peak at the largest charge x 100 |
 | linearity | `worst(values, key)` | `(code, value)` of `{code: value}` with the largest `key(value)` |
+| linearity | `tracking_pct(reference, measured)` | `(charge, error)` of the charge shared by two `{charge: peak}` sweeps with the largest \|measured / reference - 1\| x 100, signed |
 | noise | `output_rms(f, density)` | sqrt of the trapezoidal integral of density^2 over f |
 | noise | `enc_electrons(v_rms, gain_v_per_c)` | v_rms / (gain q); 20 mV/fC is 2e13 V/C |
 | noise | `ktc_electrons(c_farad, t_kelvin)` | sqrt(k T C) / q |
