@@ -5,7 +5,7 @@ xcinj in plate sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf's base cell, 126 ff: 
 
 * strobe: sw falls while tp and inj_en are both high
 * with inj_en low xpen holds sw at vdd, so tp's edges stay off the plate
-xptp sw tp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up: sw rises over about 0.3 us, so the switches' channel charge drains to vinj_lo
+xptp sw tp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic; l=8 softens sw's rise to about 40 ns
 xpen sw inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xptp
 xntp sw tp nx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall: the charge arrives within about 0.1 us
 xnen nx inj_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,10 +16,10 @@ xnb swb sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * wells at vinj_hi, the highest level on either side
 xsp plate sw vinj_lo vinj_hi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 16 kohm, 30 ns on the 2 pf plate; l=0.5 for low leakage hot at 1.62 v
 xsd plate swb plate vinj_hi sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.08 as=0.08 pd=0.84 ps=0.84 $ dummy on swb: takes back xsp's channel charge as tp falls; half junctions, its two ends share the plate
-xsm mid sw vinj_lo vinj_hi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls mid down with the plate over about 20 us, so the return starts from zero current; weak, so it draws little through vinj_lo
+xsm mid sw vinj_lo vinj_hi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls mid down with the plate over about 10 us, so the return starts from zero current; weak, so it draws little through vinj_lo
 
 * plate and mid hold
-xchold plate vss sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4 $ 1.87 pf: with cinj and wire 2 pf, takes the switch's gate charge
+xchold plate vss sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4 $ 1.87 pf: with cinj and wire 2 pf, dilutes what is left of the switch's kick
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf
 
 * plate return: two rc sections of long pmos chains in triode, gates at vss
