@@ -1,7 +1,7 @@
 ormex chain: 10 fC hit, then two 10 fC self-test pulses the 1 ms minimum tp low time apart
 .include ip/ormex_channel.spice
 .include benches/detector.spice
-.param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=1.1209
+.param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=1.041
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}

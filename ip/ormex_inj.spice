@@ -1,7 +1,13 @@
 .subckt ormex_inj in tp inj_en vinj_hi vinj_lo vdd vss
 
-* test charge
-xcinj in plate sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf's base cell, 126 ff: the charge tracks cf over the cap corners, 159 mv for 20 fc
+* test charge: two of cf's base cells in series, 63 ff, so the charge tracks cf over the cap corners
+* and the input carries half the capacitance of one cell; 317 mv for 20 fc
+xcinj1 in cm sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff
+xcinj2 cm plate sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff
+
+* cm's dc level: an off device's junction and channel to vinj_hi, femtoamps that carry no signal
+* without it cm touches only capacitors and has no operating point
+xmcm cm vdd vinj_hi vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate at vdd keeps it off; cm only falls below vinj_hi, so its junction stays reverse biased
 
 * strobe: sw falls while tp and inj_en are both high
 * with inj_en low xpen holds sw at vdd, so tp's edges stay off the plate
@@ -41,6 +47,7 @@ xmb3 b2 vss mid vinj_hi sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1
 
 * estimated wire loads
 cwplate plate vss 5f $ est. wire
+cwcm cm vss 1f $ est. wire
 cwmid mid vss 5f $ est. wire
 cwsw sw vss 3f $ est. wire
 cwswb swb vss 2f $ est. wire

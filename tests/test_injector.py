@@ -4,9 +4,9 @@ from tools.ormex import channel
 
 
 def test_injector_low_follows_the_chain_level():
-    assert channel.injector_low(10.0) == pytest.approx(1.1209)
-    assert channel.injector_low(20.0) == pytest.approx(1.0418)
-    assert channel.injector_low(1.0) == pytest.approx(1.19209)
+    assert channel.injector_low(10.0) == pytest.approx(1.041)
+    assert channel.injector_low(20.0) == pytest.approx(0.882)
+    assert channel.injector_low(1.0) == pytest.approx(1.1841)
 
 
 def test_chain_deck_uses_the_10_fc_level():
@@ -36,7 +36,7 @@ def test_deck_enables_the_injector_at_its_level(monkeypatch):
     text = channel.deck("ormex inj", [], 8, reset_code=3, inj_en=1, vinj_lo=channel.injector_low(20.0),
                         tp_rise=2e-6)
     lines = text.splitlines()
-    assert ".param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=1.0418" in lines
+    assert ".param gcode=8 rcode=3 pcode=1 inj_enable=1 vinj_lo_v=0.882" in lines
     assert "vtp tps 0 pwl(0 0 2e-06 0 2.002e-06 {vdd})" in lines
 
 

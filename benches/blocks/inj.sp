@@ -4,7 +4,7 @@ injector block bench
 vdd vdd 0 {vdd}
 vhi his 0 1.2
 rhi his vinj_hi 1k
-vlo los 0 1.0418
+vlo los 0 0.882
 rlo los vinj_lo 1k
 ven ens 0 {vdd}
 ren ens inj_en 1k
@@ -15,19 +15,19 @@ rtp tps tp 1k
 vin in 0 1.25
 xinj in tp inj_en vinj_hi vinj_lo vdd 0 ormex_inj
 
-* the return is judged to 0.1 % of a 159 mV step, below the default tolerance
+* the return is judged to 0.1 % of a 316 mV step, below the default tolerance
 .options reltol=1e-5
 
 .control
 set num_threads=1
 
-* operating point of every node: the plate, mid and the chains at vinj_hi, sw at vdd
+* operating point of every node: the plate, cm, mid and the chains at vinj_hi, sw at vdd
 * op_spread_mv is the largest offset from vinj_hi, the switches' leakage through the chains
 op
 let hi = v(vinj_hi)
 let nodes = vector(27)
 let spread = 0
-foreach node plate mid a1 a2 a3 a4 a5 a6 a7 a8 a9 b1 b2
+foreach node plate cm mid a1 a2 a3 a4 a5 a6 a7 a8 a9 b1 b2
   let value = v(xinj.$node)
   echo "op_$node = $&value"
   let off = abs(value - hi)
@@ -61,7 +61,7 @@ meas tran tret1 when dv=level1 rise=1 td=71u
 let inj_q_fc = 1e15 * qstep
 let inj_settle_pct = 100 * (qheld / qstep - 1)
 let return_q_fc = 1e15 * (qend - qheld)
-let fall_kick_fc = 1e15 * 126.4f * (kicked - step)
+let fall_kick_fc = 1e15 * 62.9f * (kicked - step)
 let return_ms = 1e3 * (tret - 70u)
 let return_1pct_ms = 1e3 * (tret1 - 70u)
 echo "inj_q_fc = $&inj_q_fc"

@@ -22,10 +22,10 @@ WRITE_EDGE = 2e-9
 WRITE_TIME = 1e-6
 GAIN_BITS = ("eg3", "eg2", "eg1", "eg0")
 
-# injector: the fixture holds vinj_hi at 1.2 V, and Cinj is 126.4 fF at tt (inj block bench),
-# so chain.sp's vinj_lo of 1.1209 V gives 10 fC; its switches are checked down to the 20 fC level
+# injector: the fixture holds vinj_hi at 1.2 V, and Cinj is 62.9 fF at tt (inj block bench),
+# so chain.sp's vinj_lo of 1.041 V gives 10 fC; its switches are checked down to the 20 fC level
 INJECTOR_HIGH_V = 1.2
-INJECTOR_V_FC = 7.91e-3
+INJECTOR_V_FC = 15.9e-3
 INJECTOR_MAX_FC = 20.0
 # the datasheet's minimum tp low time between two self-test pulses
 INJECTOR_LOW_TIME = 1e-3

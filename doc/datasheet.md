@@ -38,7 +38,7 @@ Levels are at tt (1.8 V, 27 C) unless a range is given. Digital levels are CMOS 
 | tp | input | 0 or vdd, low at least 1 ms between pulses (the benches hold it high for 50 us) | self-test strobe. The charge is injected on the rising edge |
 | inj_en | input | 0 or vdd | injector enable, from the configuration register |
 | vinj_hi | input | 1.2 V | injector rest level |
-| vinj_lo | input | 1.042 to 1.2 V | injector level during tp. Q = Cinj (vinj_hi - vinj_lo), with Cinj 126.4 fF at tt, 7.91 mV a fC, so 1.1209 V gives 10 fC and 1.0418 V gives 20 fC at tt |
+| vinj_lo | input | 0.882 to 1.2 V | injector level during tp. Q = Cinj (vinj_hi - vinj_lo), with Cinj 62.9 fF at tt, 15.9 mV a fC, so 1.041 V gives 10 fC and 0.882 V gives 20 fC at tt |
 | vdd | supply | 1.62 to 1.98 V | supply, 0.69 mW at tt |
 | vss | supply | 0 V | ground |
 
@@ -55,11 +55,11 @@ The configuration register (ormex_ctrl) is a separate logic block whose outputs 
 
 ## Self-test
 
-With `inj_en` set, a rising edge of `tp` pulls the injector's plate from `vinj_hi` to `vinj_lo` through an lvt PMOS switch and injects Cinj (vinj_hi - vinj_lo) into `in`, with the sign of a hit. The switch passes every level from 1.042 to 1.2 V at 1.62 V and 0 C, and the charge is within 0.2 % of its final value 1 us after the edge at every corner. Cinj is one cell of the geometry of Cf's base and of the Cd cells, so at the nominal codes the self-test pulse stays near 200 mV over the capacitor corners: 195.4, 197.1 and 190.2 mV for 10 fC at tt, ss_cold and ff_hot, and 191.7 mV at ss 1.62 V 0 C with resistors and capacitors low (row function). The injector's sweep of 1 to 20 fC at the calibrated code has an INL of 0.21 % of full scale at worst (row inl_injector, linearity bench).
+With `inj_en` set, a rising edge of `tp` pulls the injector's plate from `vinj_hi` to `vinj_lo` through an lvt PMOS switch and injects Cinj (vinj_hi - vinj_lo) into `in`, with the sign of a hit. The switch passes every level from 0.882 to 1.2 V at 1.62 V and 0 C, and the charge is within 0.2 % of its final value 1 us after the edge at every corner. Cinj is two cells of the geometry of Cf's base and of the Cd cells in series, so at the nominal codes the self-test pulse stays near 200 mV over the capacitor corners: 195.4, 197.2 and 190.1 mV for 10 fC at tt, ss_cold and ff_hot, and 191.5 mV at ss 1.62 V 0 C with resistors and capacitors low (row function). The injector's sweep of 1 to 20 fC at the calibrated code has an INL of 0.18 % of full scale at worst (row inl_injector, linearity bench).
 
-While `tp` is low the plate returns through two RC sections of long PMOS chains, so the returning current rises and falls smoothly. The plate is within 0.1 % of its step 0.68 ms after the falling edge at tt, 0.87 ms at ss_cold and 0.51 ms at ff_hot (injector block bench), and `tp` must stay low for at least 1 ms before the next pulse. The return moves `out` by at most 2.5 mV (0.63 % of full scale) after a 10 fC pulse, and a second pulse 1 ms after the first reads within 0.05 % of it (row inj_repeat, chain bench).
+While `tp` is low the plate returns through two RC sections of long PMOS chains, so the returning current rises and falls smoothly. After a 20 fC pulse the plate is within 0.1 % of its step 0.72 ms after the falling edge at tt, 0.91 ms at ss_cold and 0.53 ms at ff_hot (injector block bench), and `tp` must stay low for at least 1 ms before the next pulse. The return moves `out` by at most 2.4 mV (0.59 % of full scale) after a 10 fC pulse, and a second pulse 1 ms after the first reads within 0.05 % of it (row inj_repeat, chain bench).
 
-The injected charge follows the capacitor corner. At the calibrated codes, where the trim has taken that corner out of the gain, the self-test reads 14.0 % high at ss_cold and 13.5 % low at ff_hot against a detector-model hit of the same charge (row self_test_track, open). The self-test therefore checks function and linearity, and the gain is calibrated with an external charge. The figures of this section come from `signoff sim signoff/ormex.toml BENCH --corner C --samples 0` on the chain and linearity benches, from the crossing run in the same way as `make crossings`, and from the injector's block bench, with the schematics and the extracted CSA core.
+The injected charge follows the capacitor corner. At the calibrated codes, where the trim has taken that corner out of the gain, the self-test reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge (row self_test_track, open). The self-test therefore checks function and linearity, and the gain is calibrated with an external charge. The figures of this section come from `signoff sim signoff/ormex.toml BENCH --corner C --samples 0` on the chain and linearity benches, from the crossing run in the same way as `make crossings`, and from the injector's block bench, with the schematics and the extracted CSA core.
 
 ## Calibration
 
@@ -211,6 +211,6 @@ Every row of the specification is met at the three corners. These cases are open
 |---|---|---|
 | fold_sink_noise | the fold sink with its resistor gives about 64 e at tt and 79 e at ff_hot (noise bench shares), against the 25 e of the noise budget | the resistor's drop is bounded by the fold's headroom at 1.62 V. The ENC rows are met |
 | crossing_peaking_margin | the peaking time comes within 3 % of 1.25 us at ss 1.62 V 70 C (1.216 us) and at ff with resistors and capacitors high (1.241 us) | the peaking steps leave little room for the CSA's rise time at the slow hot crossing |
-| self_test_track | the self-test at the calibrated codes reads 14.0 % high at ss_cold and 13.5 % low at ff_hot against a detector-model hit of the same charge, against 2 % | the injected charge follows the MIM corner (+14.2 % and -13.1 % at 20 fC, injector block bench), which the calibration has taken out of the gain |
+| self_test_track | the self-test at the calibrated codes reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge, against 2 % | the injected charge follows the MIM corner (+14.2 % and -13.2 % at 20 fC, injector block bench), which the calibration has taken out of the gain |
 
 The crossing figures come from `make crossings` (doc/crossings.md), run once on the design before the plates of the off Cf units were parked at `pk`.

@@ -172,7 +172,11 @@ The first injector sweep used the detector's charges of 1 to 20 fC with `vinj_hi
 
 ## Injector on Cf's base cell: plate switches that did not conduct
 
-The injector was rebuilt with Cf's base cell as Cinj (126 fF, 7.91 mV a fC) and PMOS plate switches, so that levels near `vinj_hi` (1.2 V) pass at any supply. The first switches were pfet_01v8 devices, whose threshold is close to 1 V. With the source near 1.04 V at 20 fC they ran in weak inversion at ss_cold, the plate was still 2.3 mV above `vinj_lo` 1.5 us after `tp` rose, and the switch of the return's middle node left that node 60 mV short after 50 us (injector block bench, schematic). Both switches are now pfet_01v8_lvt devices, and the charge 1 us after the edge is within 0.2 % of its final value at every corner. The injector's sweep in the linearity bench now covers 1 to 20 fC, and the 10 fC self-test at ss 1.62 V 0 C with resistors and capacitors low reads 191.7 mV, which closes the two earlier injector cases (crossing_self_test and injector_small_charges).
+The injector was rebuilt with Cf's base cell as Cinj (126 fF, 7.91 mV a fC) and PMOS plate switches, so that levels near `vinj_hi` (1.2 V) pass at any supply. The first switches were pfet_01v8 devices, whose threshold is close to 1 V. With the source near 1.04 V at 20 fC they ran in weak inversion at ss_cold, the plate was still 2.3 mV above `vinj_lo` 1.5 us after `tp` rose, and the switch of the return's middle node left that node 60 mV short after 50 us (injector block bench, schematic). Both switches are now pfet_01v8_lvt devices, and the charge 1 us after the edge is within 0.2 % of its final value at every corner. The injector's sweep in the linearity bench now covers 1 to 20 fC, and the 10 fC self-test at ss 1.62 V 0 C with resistors and capacitors low reads 191.5 mV, which closes the two earlier injector cases (crossing_self_test and injector_small_charges).
+
+## Injector's cell on the input
+
+One 126 fF cell on `in` raised the ENC by 2.4 e at tt, 2.1 e at ss_cold and 2.5 e at ff_hot (198.4 e, noise bench, schematic with the extracted core), because it adds to the input capacitance. Cinj is now two of Cf's base cells in series (62.9 fF at tt, 15.9 mV a fC), and the rise is 1.0 e at tt, 0.8 e at ss_cold and 1.0 e at ff_hot. The middle node `cm` touches only capacitors, so it gets an off minimum pfet_01v8 from `vinj_hi` whose gate is at vdd, which gives it an operating point (1.2 V) and carries femtoamps. The block bench prints it with the other nodes.
 
 ## Injector's kick on the falling edge of tp
 
@@ -188,4 +192,4 @@ The block bench first judged the return at 0.1 % of the step with ngspice's defa
 
 ## Self-test against the detector at the calibrated codes
 
-Cinj is one MIM cell like Cf's base, so the self-test pulse at the nominal codes follows the gain over the capacitor corners (the function row). At the calibrated codes the trim has removed the capacitor corner from the gain, and the injected charge keeps it: the self-test reads 14.0 % high at ss_cold and 13.5 % low at ff_hot against a detector-model hit of the same charge (linearity bench, schematic). The injected charge itself moves by +14.2 % and -13.1 % (injector block bench), so no injector whose charge is a MIM capacitance times a voltage step can meet the 2 % of row self_test_track. The row is listed in signoff/pending.
+Cinj is one MIM cell like Cf's base, so the self-test pulse at the nominal codes follows the gain over the capacitor corners (the function row). At the calibrated codes the trim has removed the capacitor corner from the gain, and the injected charge keeps it: the self-test reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge (linearity bench, schematic). The injected charge itself moves by +14.2 % and -13.2 % (injector block bench), so no injector whose charge is a MIM capacitance times a voltage step can meet the 2 % of row self_test_track. The row is listed in signoff/pending.
