@@ -192,4 +192,4 @@ The block bench first judged the return at 0.1 % of the step with ngspice's defa
 
 ## Self-test against the detector at the calibrated codes
 
-Cinj is one MIM cell like Cf's base, so the self-test pulse at the nominal codes follows the gain over the capacitor corners (the function row). At the calibrated codes the trim has removed the capacitor corner from the gain, and the injected charge keeps it: the self-test reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge (linearity bench, schematic). The injected charge itself moves by +14.2 % and -13.2 % (injector block bench), so no injector whose charge is a MIM capacitance times a voltage step can meet the 2 % of row self_test_track. The row is listed in signoff/pending.
+Cinj is made of MIM cells like Cf's base, so the self-test pulse at the nominal codes follows the gain over the capacitor corners (the function row). At the calibrated codes the trim has removed the capacitor corner from the gain, and the injected charge keeps it: the self-test reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge (linearity bench, schematic). The injected charge itself moves by +14.2 % and -13.2 % (injector block bench), so no injector whose charge is a MIM capacitance times a voltage step can meet the 2 % of row self_test_track. The row is listed in signoff/pending.
