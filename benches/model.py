@@ -155,7 +155,7 @@ capacitors = {
     **{f"cu{bit}": named("ormex_reset", f"xcu{bit}") for bit in range(4)},
     "cd": named("ormex_shaper_net", r"xcd\d+"),
     "ci": named("ormex_shaper_net", "xci"),
-    "cinj": named("ormex_inj", "xcinj"),
+    "cinj": named("ormex_inj", r"xcinj\d*"),
     "cout": [line for line in netlist.cell_lines(under_test(), "ormex_csa")
              if "cap_mim" in line and set(line.split()[1:3]) == {"core", "vss"}],
 }
@@ -168,9 +168,17 @@ for label, (lines, nets, levels) in blocks.items():
 for label, lines in capacitors.items():
     if not lines:
         raise netlist.NetlistError(f"no capacitor for {label}")
-    for k, line in enumerate(lines):
-        a, b = line.split()[1:3]
-        body += placed([line], f"{label}{k}", {a: f"c{label}", b: "0"})
+    if label == "cinj":
+        # the injector's cells in series from in to the plate, which the hold capacitor grounds;
+        # 1 Tohm gives each middle node an operating point
+        ends = {"in": f"c{label}", "plate": "0"}
+        middle = sorted({net for line in lines for net in line.split()[1:3]} - set(ends))
+        body += placed(lines, label, {**ends, **{net: f"{label}_{net}" for net in middle}})
+        body += [f"r{label}_{net} {label}_{net} 0 1e12" for net in middle]
+    else:
+        for k, line in enumerate(lines):
+            a, b = line.split()[1:3]
+            body += placed([line], f"{label}{k}", {a: f"c{label}", b: "0"})
     body.append(f"v{label} c{label} 0 dc 0 ac 1")
 body += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1g", ".control", "set num_threads=1", "op"]
 want = []
