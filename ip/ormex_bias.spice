@@ -10,8 +10,8 @@ xcrefm vss vref vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7
 cwref vref vss 20f $ est. wire
 
 * vbp: the same gate, filtered, for the csa load and follower sources; gates only
-xrbp iref vbp vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
-xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf, lvt stays inverted at 1.62 v; 4 khz corner keeps the reference's 1/f out of the load
+xrbp iref vbp vss sky130_fd_pr__res_high_po w=0.35 l=4008 $ 4 mohm: the filter's own noise at vbp falls as 1 / (r c^2)
+xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=10 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gate cap near 40 pf, lvt stays inverted at 1.62 v; 1 khz corner keeps the reference's 1/f out of the load, 160 us settles well inside the start-up
 cwbp vbp vss 20f $ est. wire
 
 * 5 ua legs: two reference fingers in series
@@ -21,15 +21,15 @@ xmbs vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 xmpn1 pn1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of iref
 xmpn2 vbnd iref pn1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of iref
-xmbn vbnd vbnd sbn vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the fold sink
-xrbn sbn vss vss sky130_fd_pr__res_high_po w=2 l=245 $ 62 x the sink's degeneration
+xmbn vbnd vbnd sbn vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one 6 um finger of the fold sink
+xrbn sbn vss vss sky130_fd_pr__res_high_po w=2 l=387 $ 59 x the sink's degeneration
 * vbn filter: the sink copies its leg 62 times over, noise too; gates only, so no drop
-xrfbn vbnd vbn vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
-xcfbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf, 4 khz corner, far below the pulse band
+xrfbn vbnd vbn vss sky130_fd_pr__res_high_po w=0.35 l=4008 $ 4 mohm: the sink passes vbn's noise to the fold, and it falls as 1 / (r c^2)
+xcfbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=480 l=10 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gate cap near 40 pf, 1 khz corner; 160 us settles well inside the start-up
 
 * vbf: low-density diode for the csa's follower source and level shift, fed by a copy of the sink leg
-xmfn vbfd vbnd sfn vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the sink diode, 5 ua
-xrfn sfn vss vss sky130_fd_pr__res_high_po w=2 l=245 $ as xrbn
+xmfn vbfd vbnd sfn vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the sink diode, 5 ua
+xrfn sfn vss vss sky130_fd_pr__res_high_po w=2 l=387 $ as xrbn
 xmbf vbfd vbfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.25 ua/um, a quarter of the reference density
 * vbf filter, as vbp; gates only
 xrfbf vbfd vbf vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm

@@ -7,9 +7,9 @@ import klayout.db as db
 PORTS = "in csa vdd vss vbp vcp vcn vbn vbf".split()
 DEVICES = [
     ("xm1", "pfet_01v8_lvt", 250, 1, 25, "fold in vdd vdd"),
-    ("xm2", "nfet_01v8", 186, 4, 62, "fold vbn sink vss"),
+    ("xm2", "nfet_01v8", 354, 4, 59, "fold vbn sink vss"),
     ("xm3", "nfet_01v8", 40, 0.5, 4, "core vcn fold vss"),
-    ("xm5", "pfet_01v8_lvt", 25, 1, 1, "ld vbp vdd vdd"),
+    ("xm5", "pfet_01v8_lvt", 12.5, 1, 1, "ld vbp vdd vdd"),
     ("xm6", "pfet_01v8_lvt", 160, 0.5, 16, "core vcp ld vdd"),
     ("xm7", "pfet_01v8_lvt", 40, 1, 4, "vss fg csa csa"),
     ("xm8", "pfet_01v8_lvt", 100, 1, 10, "csa vbf vdd vdd"),
@@ -18,11 +18,11 @@ DEVICES = [
     ("xm11", "nfet_01v8", 4, 16, 1, "fg nd vss vss"),
     ("xm12", "pfet_01v8_lvt", 2, 1, 1, "nd vbf vdd vdd"),
     ("xm13", "nfet_01v8", 4, 16, 1, "nd nd vss vss"),
-    ("xrs", "res_high_po", 2, 2.74, 1, "sink vss vss"),
+    ("xrs", "res_high_po", 2, 5.35, 1, "sink vss vss"),
     ("xrsh", "res_high_po", 0.35, 147.21, 7, "shift core vss"),
     ("xcc", "cap_mim_m3_1", 31.5, 31.5, 1, "core vss"),
-    ("xcsh", "cap_mim_m3_1", 22.4, 22.4, 1, "shift core"),
-    ("xcfg", "cap_mim_m3_1", 15.8, 15.8, 1, "fg shift"),
+    ("xcsh", "cap_mim_m3_1", 44.8, 44.8, 1, "shift core"),
+    ("xcfg", "cap_mim_m3_1", 31.6, 31.6, 1, "fg shift"),
 ]
 DEV = {name: (model, w, l, nf, nets.split()) for name, model, w, l, nf, nets in DEVICES}
 
