@@ -169,3 +169,15 @@ The reset check ran 0.5 ns after reset was asserted, shorter than the 1 ns flip-
 ## Injector sweep below 14 fC
 
 The first injector sweep used the detector's charges of 1 to 20 fC with `vinj_hi` at 1.2 V. At tt the 1 and 2 fC pulses came out at 0.43 and 2.4 mV instead of about 20 and 40 mV, with the plate still 43 to 65 mV above `vinj_lo` after 12 us. At ss_cold the 1 fC run gave no pulse at all. The injector's NMOS switches see a source near 1.15 V with their gates at vdd, so they barely conduct, and even 10 fC takes 1.7 us to settle at ss_cold. The sweep now uses 14 to 20 fC, where the plate settles within 0.5 us at every corner. The switches themselves are not changed yet, and the case is open in signoff/pending (injector_small_charges).
+
+## Fold sink out of headroom at ff_hot
+
+A larger drop across the fold sink's resistor (xrs from 0.18 to about 0.24 V at tt, with the sink still in 3 um fingers) left xm2 only 15 mV beyond its Vdsat of 0.24 V at ff_hot, in an operating point of the channel with the schematic core. The fold sits lowest at ff_hot, where the resistors run low, and the sink's Vdsat is highest there. The sink is now 6 um fingers, whose Vdsat at ff_hot is 0.17 V, and the drop stops at 0.255 V at ff_hot, 73 mV beyond Vdsat (linearity bench, extracted core).
+
+## A slower shaper amplifier broke the peaking calibration
+
+Doubling the shaper amplifier's Cc to 8 pF with its pair still at 20 uA lowered the output noise at every corner, but the slower amplifier lengthened the pulse, and at ss_cold peaking code 1 gave 1.30 us (1.45 us with 12 pF), so the calibration stopped on end code 0 (noise bench, ss_cold). Cc is now doubled only together with the pair's current, so the crossover and the peaking times hold (0.954, 1.158 and 0.906 us).
+
+## Level-shift sinks beyond the kit's bins
+
+xm11 and xm13 of the CSA's level shift drawn at L = 32 um stopped ngspice with "could not find a valid modelname". They stay at 4/16 um.

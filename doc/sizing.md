@@ -45,6 +45,12 @@ For candidate c at ff_hot (kT at 343 K, gm and noise from the ff_hot run) the to
 
 ## Choice
 
-The total is flat across the candidates, within 7 e, because the detector and feedback-device shot terms (170 e together at 1.25 us) dominate. The thermal term falls slowly with W because gm grows while C_T grows with it. The 1/f term falls with W L. Candidate e has the lowest total but its Vsg at ff_hot would be near 0.42 V and its gds is twice the others'. Candidate c (Cin about one third of Cdet, W L = 250 um2) was chosen as the best total that keeps the ff_hot headroom and the output conductance of the L = 1 um devices. The input-device terms together (thermal, induced gate, correlation, 1/f) come to 72 e at tt and 82 e at ff_hot against the 85 e that the architecture's budget allows them (60 and 60 in quadrature). The fold term is 39 to 47 e against a budget of 25 e. The drop across the degeneration resistor is held to 0.18 V by the fold's headroom at low supply, and a larger drop would cut this term.
+The total is flat across the candidates, within 7 e, because the detector and feedback-device shot terms (170 e together at 1.25 us) dominate. The thermal term falls slowly with W because gm grows while C_T grows with it. The 1/f term falls with W L. Candidate e has the lowest total but its Vsg at ff_hot would be near 0.42 V and its gds is twice the others'. Candidate c (Cin about one third of Cdet, W L = 250 um2) was chosen as the best total that keeps the ff_hot headroom and the output conductance of the L = 1 um devices. The input-device terms together (thermal, induced gate, correlation, 1/f) come to 72 e at tt and 82 e at ff_hot against the 85 e that the architecture's budget allows them (60 and 60 in quadrature). The fold term is 39 to 47 e against a budget of 25 e. In the first cut the drop across the degeneration resistor was held to 0.18 V; the fold as revised for the noise budget is described below.
 
 In the first cut, the noise bench (`signoff sim signoff/ormex.toml noise --corner tt`, schematic) gave 178.4 e for the whole channel at its measured peaking time of 1.054 us, against the 181 e of the table's last row. In the sign-off run with the drawn core (CSA extracted, the other blocks schematics) it gives 178.8 e at tt, at a peaking time of 0.944 us and gain code 7. Its device shares put the input device at 23 % of the output noise power (about 86 e), the detector at 29 % and the fold sink with its resistor at 12.8 % (about 64 e), so the fold term is larger than the estimate above, which left out the sink's 1/f noise.
+
+## Fold sink and load (revision 3)
+
+The fold sink xm2 is now 354/4 um in 59 fingers of 6 um and carries 262 uA, and its resistor xrs (w = 2 um, l = 5.35 um, about 1.07 kohm at tt) drops 0.28 V at tt, 0.30 V at ss_cold and 0.255 V at ff_hot. The wider fingers lower xm2's Vdsat at ff_hot from 0.24 to 0.17 V, and the resistor takes the headroom so freed, because a degenerated sink's noise current is close to 4kT / (1/gm + Rs) and a volt across the resistor buys twice what a volt of overdrive does. The bias leg follows the sink: xmbn and xmfn are one 6 um finger, and xrbn and xrfn are 59 times xrs (l = 387 um). The cascoded load xm5 is 12.5/1 um, half the former branch current, which halves its noise current and lifts the fold by about 24 mV. The drop is bounded at ff_hot, where xm2 keeps 73 mV beyond its Vdsat (linearity bench, extracted core).
+
+The noise bench on the extracted core (`signoff sim signoff/ormex.toml noise --corner tt,ss_cold,ff_hot --samples 0`) then gives the fold group as 51.5, 40.6 and 64.4 e at tt, ss_cold and ff_hot, against 69.1, 56.0 and 84.2 e before. The group's budget of 40 e is not reached; doc/attempts/fold_noise.md gives the attempts and the reason.
