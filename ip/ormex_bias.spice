@@ -11,7 +11,7 @@ cwref vref vss 20f $ est. wire
 
 * vbp: the same gate, filtered, for the csa load and follower sources; gates only
 xrbp iref vbp vss sky130_fd_pr__res_high_po w=0.35 l=4008 $ 4 mohm: the filter's own noise at vbp falls as 1 / (r c^2)
-xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=10 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gate cap near 40 pf, lvt stays inverted at 1.62 v; 1 khz corner keeps the reference's 1/f out of the load, 160 us settles well inside the start-up
+xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=10 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gate cap near 40 pf, lvt stays inverted at 1.62 v; 1 khz corner keeps the reference's 1/f out of the load; its 160 us lengthens the start-up, 685 us at ss_cold against 1 ms
 cwbp vbp vss 20f $ est. wire
 
 * 5 ua legs: two reference fingers in series
@@ -25,7 +25,7 @@ xmbn vbnd vbnd sbn vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 
 xrbn sbn vss vss sky130_fd_pr__res_high_po w=2 l=387 $ 59 x the sink's degeneration
 * vbn filter: the sink copies its leg 62 times over, noise too; gates only, so no drop
 xrfbn vbnd vbn vss sky130_fd_pr__res_high_po w=0.35 l=4008 $ 4 mohm: the sink passes vbn's noise to the fold, and it falls as 1 / (r c^2)
-xcfbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=480 l=10 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gate cap near 40 pf, 1 khz corner; 160 us settles well inside the start-up
+xcfbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=480 l=10 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gate cap near 40 pf, 1 khz corner; 160 us, as vbp
 
 * vbf: low-density diode for the csa's follower source and level shift, fed by a copy of the sink leg
 xmfn vbfd vbnd sfn vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the sink diode, 5 ua

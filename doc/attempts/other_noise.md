@@ -14,7 +14,7 @@ Every figure is `other_e` of the noise bench on the extracted core (`signoff sim
 | 3 | shaper amplifier: tail 40 uA (was 20), pair 200/2 um, mirror 10/1 um, Cc 8 pF (was 4), so the crossover stays | 52.4 | 48.8 | 60.6 |
 | kept | attempt 3 with the fold changes (doc/attempts/fold_noise.md) | 52.2 | 48.5 | 60.4 |
 
-The vbn filter's resistor was the largest single device of the group (3.65 % of the output noise power at tt). Its noise at vbn falls as 1 / (R C^2), and its time constant, 160 us, still settles inside the start-up bench's 1 ms (settle_us 684.6 at ss_cold). The level shift's current sources xm9 and xm11 put their noise current across the 153 kohm string and across xm10's 1/gm, which act in series with the loop above the pulse band, where the loop gain is low; the larger bypasses took out most of that. Twice the shaper pair's current halves its noise, and twice its Cc keeps its crossover and the pulse's shape (peaking 0.954, 1.158 and 0.906 us).
+The vbn filter's resistor was the largest single device of the group (3.65 % of the output noise power at tt). Its noise at vbn falls as 1 / (R C^2). The filters' time constant of 160 us lengthens the start-up, which the start-up bench gives as 640.4, 684.6 and 588.5 us at tt, ss_cold and ff_hot (355.7 us at ss_cold before) against 1 ms; the same noise with a shorter time constant needs a larger capacitor. The level shift's current sources xm9 and xm11 put their noise current across the 153 kohm string and across xm10's 1/gm, which act in series with the loop above the pulse band, where the loop gain is low; the larger bypasses took out most of that. Twice the shaper pair's current halves its noise, and twice its Cc keeps its crossover and the pulse's shape (peaking 0.954, 1.158 and 0.906 us).
 
 Three other changes were tried and not kept. Cc of 8 pF or 12 pF with the pair at 20 uA lowered the whole output noise, but slowed the shaper, so that in the noise bench at ss_cold peaking code 1 gave 1.30 us and 1.45 us and the calibration stopped (doc/failures.md). The other two were judged from an operating point and .noise run of the channel with the schematic core at the noise bench's calibrated codes. The level shift at half its current (xm9 6 um, xm10 0.7 um, xm12 1 um, string 306 kohm) gave nothing, because xm10's gm fell with it and xm11's noise on `fg` rose. xm11 and xm13 at L = 32 um have no model bin in the kit.
 
