@@ -221,3 +221,15 @@ The block bench first judged the return at 0.1 % of the step with ngspice's defa
 ## Self-test against the detector at the calibrated codes
 
 Cinj is made of MIM cells like Cf's base, so the self-test pulse at the nominal codes follows the gain over the capacitor corners (the function row). At the calibrated codes the trim has removed the capacitor corner from the gain, and the injected charge keeps it: the self-test reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge (linearity bench, schematic). The injected charge itself moves by +14.2 % and -13.2 % (injector block bench), so no injector whose charge is a MIM capacitance times a voltage step can meet the 2 % of row self_test_track. The row is listed in signoff/pending.
+
+## Fold sink out of headroom at ff_hot
+
+A larger drop across the fold sink's resistor (xrs from 0.18 to about 0.24 V at tt, with the sink still in 3 um fingers) left xm2 only 15 mV beyond its Vdsat of 0.24 V at ff_hot, in an operating point of the channel with the schematic core. The fold sits lowest at ff_hot, where the resistors run low, and the sink's Vdsat is highest there. The sink is now 6 um fingers, whose Vdsat at ff_hot is 0.17 V, and the drop stops at 0.255 V at ff_hot, 73 mV beyond Vdsat (linearity bench, extracted core).
+
+## A slower shaper amplifier broke the peaking calibration
+
+Doubling the shaper amplifier's Cc to 8 pF with its pair still at 20 uA lowered the output noise at every corner, but the slower amplifier lengthened the pulse, and at ss_cold peaking code 1 gave 1.30 us (1.45 us with 12 pF), so the calibration stopped on end code 0 (noise bench, ss_cold). Cc is now doubled only together with the pair's current, so the crossover and the peaking times hold (0.954, 1.158 and 0.906 us).
+
+## Level-shift sinks beyond the kit's bins
+
+xm11 and xm13 of the CSA's level shift drawn at L = 32 um stopped ngspice with "could not find a valid modelname". They stay at 4/16 um.
