@@ -53,7 +53,7 @@ xrfcn vcnd vcn vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm
 xcfcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate cap near 20 pf, 4 khz corner
 
 xrcp vdd scp vss sky130_fd_pr__res_high_po w=0.35 l=158 $ 158 kohm, room for the load source
-xmcp vcpd vcpd scp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ load cascode at its density
+xmcp vcpd vcpd scp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ load cascode xm6 at its density, 12.5 ua in 160 um, so ld sits the resistor's drop below vdd
 xmnc1 vcpd vbs nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the 5 ua diode
 xmnc2 nc1 vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the 5 ua diode
 * vcp filter, as vcn; gates only
