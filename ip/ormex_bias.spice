@@ -4,9 +4,9 @@
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input finger, 1 ua/um at 10 ua
 
 * vref diode on vddi beside the input device, so vref tracks the csa input and not vdd
-xmvr vrd vrd vddi vddi sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the input's density at 2.5 ua
-xmvs vrd vbnd svs vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the sink diode, 2.5 ua; degenerated so its noise stays off vref
-xrvs svs vss vss sky130_fd_pr__res_high_po w=2 l=774 $ twice xrbn
+xmvr vrd vrd vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one input finger at its density, 10 ua: a narrower finger bins to another threshold
+xmvs vrd vbnd svs vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two sink diode fingers, 10 ua; degenerated so its noise stays off vref
+xrvs svs vss vss sky130_fd_pr__res_high_po w=2 l=193.5 $ half xrbn
 
 * vref: the diode's gate through a low-pass; gates only, so no drop
 xrref vrd vref vss sky130_fd_pr__res_high_po w=0.35 l=2004 $ 2 mohm

@@ -233,3 +233,7 @@ Doubling the shaper amplifier's Cc to 8 pF with its pair still at 20 uA lowered 
 ## Level-shift sinks beyond the kit's bins
 
 xm11 and xm13 of the CSA's level shift drawn at L = 32 um stopped ngspice with "could not find a valid modelname". They stay at 4/16 um.
+
+## A narrow vref diode lifted Vsd of Mf
+
+The first `vref` diode on `vddi` was 2.5 um wide at 2.5 uA, the input device's current density on a quarter of its finger. The kit bins the threshold voltage by finger width, so `vref` sat 44 mV above the level that a 10 um finger gives, the replica held Vsd of Mf at 156 mV instead of about 118 mV at ff 1.62 V 70 C, and `csa` rose with it: the follower's source xm8 kept only 49.3 mV at 20 fC and gain code 0 at that crossing, and xm6 31.5 mV at ff_hot with reset code 0 (linearity bench). The diode is now one 10 um finger at 10 uA, as the input device's fingers, fed by a degenerated copy of two sink-diode fingers, and Vsd of Mf is 113 mV at ff_hot, gain code 8 (an operating point of the channel with the extracted core). ff_hot with reset code 0 keeps 73.7 mV (`signoff sim signoff/ormex.toml linearity --corner ff_hot --at rcode=0`).
