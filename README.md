@@ -12,7 +12,7 @@ ORMEX is a trimmed charge-sensitive preamplifier and CR-RC shaper channel for a 
                            | follower    |   |
                            +-------------+   |
                            ormex_reset ------+-- Cf (g3..g0) with Mf units in step, replica (r2..r0) -- vg --> Mpz
-                           ormex_bias <- iref (10 uA): vbp vcp vcn vbn vbs vref irst vbf
+                           ormex_bias <- iref (10 uA): vbp vcp vcn vbn vbs vref irst vbf; vddi feeds xm1 and the vref diode
  sclk sdi load rst_n --> ormex_ctrl --> g3..g0, p1 p0, inj_en ; sdo
 ```
 

@@ -29,4 +29,4 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R
 | R21 | Not built yet: the threshold DAC's scale trim comes with the counting pixel. | | not built |
 | R22 | Not built yet: the merger of extracted fingers comes with the drawn shaper network. | | not built |
 | R23 | Cinj is two of Cf's base cells in series (63 fF), and the middle node takes its DC level from an off minimum PMOS to `vinj_hi`. The plate switches are lvt PMOS devices, which pass every level from 0.882 to 1.2 V at 1.62 V and 0 C. | inj block bench: every injector node sits at `vinj_hi` within 0.2 uV at the operating point. linearity: the injector's INL over 1 to 20 fC 0.15, 0.18 and 0.11 % (row inl_injector). The 10 fC self-test reads 191.5 mV at ss with res and cap low, 156.2 mV before. The self-test at the calibrated codes reads -0.4, +14.0 and -13.6 % against the detector's charge (row self_test_track, 2 % allowed): the charge tracks Cf, and the calibration takes the MIM's absolute value out of the gain only. | met, but self_test_track open (signoff/pending) |
-| R24 | `vddi` feeds the input device's source and well and a diode of 2.5 uA at the input's density that sets `vref`. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 278, 330 and 236 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,626, 21,755 and 21,566 e per mV (printed). | met |
+| R24 | `vddi` feeds the input device's source and well and a diode that sets `vref`, one input finger at 10 uA. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 278, 330 and 236 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,626, 21,755 and 21,566 e per mV (printed). | met |
