@@ -59,7 +59,7 @@ Both configurations end in SIGNOFF PASS. The drawn core passes DRC (KLayout's de
 
 ![Drawn CSA core](doc/csa_core_layout.png)
 
-The CSA core as drawn by layout/csa_core.py (`make layout-png`), 269 x 79 um.
+The CSA core as drawn by layout/csa_core.py (`make layout-png`), 282 x 73 um.
 
 ## Use
 

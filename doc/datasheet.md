@@ -113,45 +113,49 @@ Rows whose limit reads "reported" have none and are printed only (gain_untrimmed
 
 ## Noise
 
-The ENC is the rms output noise from ngspice's .noise at `out` (1 Hz to 100 MHz, the detector's leakage with a shot noise checked against 2qI) divided by the charge gain measured on the same codes (noise bench). The kit's BSIM4 cards give a weak-inversion saturated pfet_01v8 only part of the shot noise 2qI that the physics of weak inversion gives it. The noise bench measures that fraction on Mf and on Mpz alone at the channel's operating point (0.34 to 0.36) and also gives the ENC with both raised to a full 2qI. That figure is the one to use for a system budget.
+The ENC is the rms output noise from ngspice's .noise at `out` (1 Hz to 100 MHz, the detector's leakage with a shot noise checked against 2qI) divided by the charge gain measured on the same codes (noise bench). The kit's BSIM4 cards give a weak-inversion saturated pfet_01v8 only part of the shot noise 2qI that the physics of weak inversion gives it. The noise bench measures that fraction on Mf and on Mpz alone at the channel's operating point (0.33 to 0.35) and also gives the ENC with both raised to a full 2qI. That figure is the one to use for a system budget, and the row enc_full_shot holds it at most 200 e.
 
 | Figure (e rms) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| ENC, kit's noise (row enc) | 179.2 | 174.5 | 195.9 | noise bench |
-| ENC, Mf and Mpz at 2qI | 195.4 | 195.3 | 210.3 | noise bench |
-| model ENC, kit's noise | 176.0 | 171.5 | 190.7 | model bench |
-| model ENC, Mf and Mpz at 2qI | 192.6 | 193.7 | 202.5 | model bench |
+| ENC, kit's noise (row enc) | 165.0 | 156.9 | 179.0 | noise bench |
+| ENC, Mf and Mpz at 2qI (row enc_full_shot) | 182.7 | 175.6 | 197.2 | noise bench |
+| fold sink and load (row fold_noise) | 51.8 | 44.1 | 61.4 | noise bench |
+| devices outside the budget's groups (row other_noise) | 52.8 | 49.3 | 60.2 | noise bench |
+| model ENC, kit's noise | 163.7 | 161.7 | 174.7 | model bench |
+| model ENC, Mf and Mpz at 2qI | 181.4 | 184.9 | 187.5 | model bench |
 
-The model (model/enc.py, described in doc/model.md) sums the terms of 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 and 3), weighted for CR-RC at the measured peaking time, with the fold, Mpz and the shaper's resistors added. It also carries the fold sink's bias line, the level shift and follower, and the shaper amplifier, as noise spectra measured on those blocks alone. It takes every parameter from block runs of the model bench at the same corner, and reads 2.0 % below the transistors at tt, 2.4 % at ss_cold and 2.1 % at ff_hot (rows model_agreement, 15 % at tt, and model_spread, 5 % at every corner). The devices outside its terms, about 29 e at tt, account for most of that. The model bench runs at the nominal codes (gain 8, peaking 1), so its transistor ENC (179.7 e at tt) differs a little from the noise bench's at the calibrated codes.
+The noise budget gives the fold sink and load 40 e, and every device outside the input device, the detector, Mf, the fold, Mpz, Rd and Ri another 40 e together. Neither is met (signoff/pending, with three recorded attempts each in doc/attempts/). The fold sink's noise current goes as 4kT / (1/gm + Rs), and its degeneration is bounded by the fold's headroom at 1.62 V. The rest is spread over some thirty devices, none above 2 % of the output noise power, and lies mostly above the pulse band. The ENC rows are met with 71 e to spare at the worst corner, and the full-2qI figure with 2.8 e.
+
+The model (model/enc.py, described in doc/model.md) sums the terms of 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 and 3), weighted for CR-RC at the measured peaking time, with the fold, Mpz and the shaper's resistors added. It also carries the fold sink's bias line, the level shift and follower, and the shaper amplifier, as noise spectra measured on those blocks alone. It takes every parameter from block runs of the model bench at the same corner, and reads 0.8 % below the transistors at tt, 1.2 % at ss_cold and 0.7 % at ff_hot (rows model_agreement, 15 % at tt, and model_spread, 5 % at every corner). The model bench runs at the nominal codes (gain 8, peaking 1), so at ss_cold and ff_hot its transistor ENC differs from the noise bench's at the calibrated codes.
 
 The decomposition at tt, each group's ENC alone (the total is their quadrature sum):
 
 | Group | Transistors (e) | Model (e) |
 |---|---|---|
-| detector shot noise | 96.7 | 96.4 |
-| input device (thermal, induced gate, correlation, 1/f) | 85.8 | 88.1 |
-| fold sink and load | 69.1 | 65.9 |
-| feedback device Mf | 57.9 | 56.9 |
-| shaper amplifier | 43.6 | 44.3 |
-| vbn bias line (filter resistor and the sink's bias leg) | 38.5 | 39.6 |
-| differentiator resistor Rd | 37.0 | 35.0 |
-| level shift and follower | 36.4 | 34.0 |
-| integrator resistor Ri | 17.4 | 19.7 |
-| pole-zero device Mpz | 7.1 | 7.0 |
-| other devices | 29.4 | not modelled |
-| total | 179.2 | 176.0 |
+| detector shot noise | 96.5 | 96.2 |
+| input device (thermal, induced gate, correlation, 1/f) | 86.0 | 88.9 |
+| feedback device Mf | 56.9 | 56.7 |
+| fold sink and load | 51.8 | 51.0 |
+| shaper amplifier | 38.2 | 37.5 |
+| differentiator resistor Rd | 38.0 | 34.9 |
+| level shift and follower | 28.0 | 26.0 |
+| integrator resistor Ri | 17.9 | 19.8 |
+| vbn bias line (filter resistor and the sink's bias leg) | 10.3 | 10.7 |
+| pole-zero device Mpz | 7.1 | 6.9 |
+| other devices | 20.9 | not modelled |
+| total | 165.0 | 163.7 |
 
-The transistor figures come from the device shares of the noise bench's .noise at the calibrated codes (doc/records/enc_terms.csv, `make records`) and the model's from the model bench at the nominal codes. The fold sink with its resistor is over the 25 e that the architecture's budget gives it (signoff/pending, fold_sink_noise). The ENC rows are met with 54 e to spare at the worst corner.
+The transistor figures come from the device shares of the noise bench's .noise at the calibrated codes and the model's from the model bench, both at tt (doc/records/enc_terms.csv, `make records`, which also holds ss_cold and ff_hot).
 
 The model's sweeps under Curves vary the detector capacitance and the leakage from the same block runs. `make model-sweeps` checks them against transistor runs at tt: the channel's .noise and a 1 fC hit at the nominal codes, with a copy of the detector model whose capacitor or leakage alone is changed, on the schematic channel with the extracted CSA core (doc/records/model_vs_transistors.csv).
 
 | Detector | Model (e) | Transistors (e) | Model against transistors (%) |
 |---|---|---|---|
-| 1.5 pF, 1 nA | 150.5 | 153.3 | -1.82 |
-| 3 pF, 1 nA | 176.0 | 179.7 | -2.02 |
-| 6 pF, 1 nA | 240.1 | 244.0 | -1.59 |
-| 3 pF, 0.2 nA | 143.0 | 147.4 | -2.94 |
-| 3 pF, 5 nA | 306.3 | 308.3 | -0.64 |
+| 1.5 pF, 1 nA | 143.2 | 144.8 | -1.10 |
+| 3 pF, 1 nA | 163.7 | 165.0 | -0.78 |
+| 6 pF, 1 nA | 216.7 | 215.8 | +0.44 |
+| 3 pF, 0.2 nA | 127.8 | 129.3 | -1.13 |
+| 3 pF, 5 nA | 299.1 | 299.8 | -0.22 |
 
 The kit gives Mf a share of 2qI that moves with its current (0.09 at 0.2 nA, 0.35 at 1 nA, 0.62 at 5 nA at tt), and the model takes it from runs of Mf alone at those currents.
 
@@ -159,14 +163,14 @@ The kit gives Mf a share of 2qI that moves with its current (0.09 at 0.2 nA, 0.3
 
 The input device's source and well and the diode that sets `vref` sit on `vddi`, and every other block on `vdd`. The pixel returns to `vss`, so the CSA holds `in` one Vsg below `vddi` and a ripple on `vddi` moves the 3 pF pixel with it. That charge is indistinguishable from a signal, and `vddi` must be the quietest supply on the board, filtered off chip. The bias mirrors keep their master diode on `vdd`, so a ripple on `vdd` does not modulate their legs.
 
-The supply bench puts a ripple in series with one pin at a time, the bench's codes and reference current staying on the quiet rail, and gives the charge at `in` that makes the same output, per mV of ripple. It also gives the white noise that each pin may carry for the ENC to rise by at most 10 %, as an rms over 10 kHz to 1 MHz. The figures come from `signoff sim signoff/ormex.toml supply --corner C --samples 0` at the nominal codes (gain 8, peaking 1), schematic channel with the extracted CSA core.
+The supply bench puts a ripple in series with one pin at a time, the bench's codes and reference current staying on the quiet rail, and gives the charge at `in` that makes the same output, per mV of ripple. It also gives the white noise that each pin may carry for the ENC to rise by at most 10 %, as an rms over 10 kHz to 1 MHz. The figures come from the supply bench of `signoff run signoff/ormex.toml` at the nominal codes (gain 8, peaking 1), schematic channel with the extracted CSA core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdd, e per mV at 10 kHz / 100 kHz / 1 MHz | 258 / 271 / 278 | 330 / 312 / 319 | 196 / 232 / 236 |
-| vddi, e per mV at 10 kHz / 100 kHz / 1 MHz | 21 626 / 21 072 / 21 066 | 21 755 / 21 306 / 21 300 | 21 566 / 20 863 / 20 854 |
-| noise allowed on vdd, uV rms in 10 kHz to 1 MHz | 201 | 203 | 213 |
-| noise allowed on vddi, uV rms in 10 kHz to 1 MHz | 3.85 | 4.11 | 3.81 |
+| vdd, e per mV at 10 kHz / 100 kHz / 1 MHz | 251 / 290 / 359 | 321 / 326 / 425 | 185 / 253 / 291 |
+| vddi, e per mV at 10 kHz / 100 kHz / 1 MHz | 21 890 / 21 338 / 21 331 | 22 051 / 21 603 / 21 597 | 21 803 / 21 099 / 21 090 |
+| noise allowed on vdd, uV rms in 10 kHz to 1 MHz | 143 | 144 | 148 |
+| noise allowed on vddi, uV rms in 10 kHz to 1 MHz | 3.53 | 3.82 | 3.44 |
 
 The row supply_vdd holds the figure from `vdd` at most 500 e per mV at every corner and frequency. The figure from `vddi` is printed (supply_vddi), since it is set by the pixel's capacitance and not by the channel.
 
@@ -176,13 +180,13 @@ The rest level of `out` is vref less N Ri I_L, so it follows the input device's 
 
 | Corner | Leakage (nA) | Rest level of out (V) | 10 fC hit, nominal codes (mV) |
 |---|---|---|---|
-| tt | 0.1 | 1.148 | 193.8 |
-| tt | 1 | 1.111 | 196.0 |
-| tt | 5 | 0.945 | 199.1 |
-| ss_cold | 1 | 0.806 | 173.0 |
-| ff_hot | 1 | 1.438 | 220.0 |
+| tt | 0.1 | 1.161 | 194.8 |
+| tt | 1 | 1.124 | 197.0 |
+| tt | 5 | 0.959 | 200.1 |
+| ss_cold | 1 | 0.822 | 173.8 |
+| ff_hot | 1 | 1.448 | 221.8 |
 
-At tt the rest level moves by -41.5 mV per nA. At that slope, a pixel leaking 5 nA at ss_cold would start about 170 mV below the 0.81 V of the table (an estimate, not a run). The 10 fC hit grows by 1.6 % from 1 to 5 nA at the same codes. The figures come from `make leakage` (benches/leakage.py, doc/records/leakage.csv), the schematic channel with the extracted CSA core, at the nominal codes.
+At tt the rest level moves by -41.4 mV per nA. At that slope, a pixel leaking 5 nA at ss_cold would start about 165 mV below the 0.82 V of the table (an estimate, not a run). The 10 fC hit grows by 1.6 % from 1 to 5 nA at the same codes. The figures come from `make leakage` (benches/leakage.py, doc/records/leakage.csv), the schematic channel with the extracted CSA core, at the nominal codes.
 
 ## Changes from the 3.3 V 0.35 um design
 
@@ -220,7 +224,7 @@ ENC against peaking time, detector capacitance and leakage, from the model with 
 
 ![Gain against code](plots/gain_vs_code.png)
 
-Gain against the gain code at peaking code 1, from the model. The band is the 3 % window of the trimmed gain. The calibration picks codes 7, 4 and 11 at tt, ss_cold and ff_hot.
+Gain against the gain code at peaking code 1, from the model. The band is the 3 % window of the trimmed gain. The calibration picks gain codes 8, 4 and 12 at tt, ss_cold and ff_hot, with peaking codes 1, 0 and 3.
 
 ![INL](plots/inl.png)
 
@@ -232,16 +236,16 @@ Rest level of `out` against leakage at tt, and at 1 nA at ss_cold and ff_hot (be
 
 ![CSA core layout](csa_core_layout.png)
 
-The CSA core as drawn by layout/csa_core.py, 269 x 79 um (`make layout-png`).
+The CSA core as drawn by layout/csa_core.py, 282 x 73 um (`make layout-png`).
 
 ## Open items
 
-Every row of the specification is met at the three corners. These cases are open and listed in signoff/pending, which CI prints.
+Every row of the specification is met at the three corners. These project rows are open and listed in signoff/pending, which CI prints. Each stays printed as unmet with its figure from `signoff run signoff/ormex.toml`.
 
-| Item | Figure | Reason |
+| Row | Figure | Reason |
 |---|---|---|
-| fold_sink_noise | the fold sink with its resistor gives about 64 e at tt and 79 e at ff_hot (noise bench shares), against the 25 e of the noise budget | the resistor's drop is bounded by the fold's headroom at 1.62 V. The ENC rows are met |
-| crossing_peaking_margin | the peaking time comes within 3 % of 1.25 us at ss 1.62 V 70 C (1.216 us) and at ff with resistors and capacitors high (1.241 us) | the peaking steps leave little room for the CSA's rise time at the slow hot crossing |
-| self_test_track | the self-test at the calibrated codes reads 14.0 % high at ss_cold and 13.6 % low at ff_hot against a detector-model hit of the same charge, against 2 % | the injected charge follows the MIM corner (+14.2 % and -13.2 % at 20 fC, injector block bench), which the calibration has taken out of the gain |
+| fold_noise | 51.8, 44.1 and 61.4 e at tt, ss_cold and ff_hot, against 40 e | the sink's noise current is set by its degeneration, which the fold's headroom at 1.62 V bounds. Three attempts are recorded in doc/attempts/fold_noise.md |
+| other_noise | 52.8, 49.3 and 60.2 e, against 40 e | some thirty devices, none above 2 % of the output noise power, mostly above the pulse band. Three attempts are recorded in doc/attempts/other_noise.md |
+| self_test_track | -0.4, +14.0 and -13.6 % against a detector-model hit of the same charge at the calibrated codes, against 2 % | the injected charge follows the MIM's absolute value, which the calibration takes out of the gain only. The attempts are recorded in doc/attempts/self_test_track.md |
 
-The crossing figures come from `make crossings` (doc/crossings.md), run once on the design before the plates of the off Cf units were parked at `pk`.
+The crossings (doc/crossings.md, `make crossings`) keep every calibrated peaking time at least 15.6 % inside 0.8 to 1.25 us and read the 10 fC self-test at 190.8 to 199.6 mV. The least headroom of the CSA's signal path there is 58.8 mV, at ss with resistors and capacitors low.
