@@ -12,6 +12,7 @@ Every figure below is `fold_e` of the noise bench on the extracted core (`signof
 | 1 | xrs to 0.24 V at tt (l = 3.84 um, xrbn and xrfn 343 um), xm2 as before | (headroom) | (headroom) | (headroom) |
 | 2 | xm2 372/4 um in 62 fingers of 6 um, xmbn and xmfn 6/4 um, xrs 0.25 V at tt (l = 4.32 um) | 57.7 | 46.0 | 71.4 |
 | 3 | xm5 12.5 um (half the branch current), xm2 in 59 fingers (262 uA), xrs 0.28 V at tt (l = 5.35 um, xrbn and xrfn 387 um) | 51.5 | 40.6 | 64.4 |
+| shipped | attempt 3, with the vref diode as one input finger and vcp's diode at xm6's density (`signoff run signoff/ormex.toml`) | 51.8 | 44.1 | 61.4 |
 
 The first attempt was judged from an operating point of the channel with the schematic core at the noise bench's calibrated codes: at ff_hot xm2 kept only 15 mV beyond its Vdsat of 0.24 V, against the 50 mV that the headroom table asks. The larger drop was therefore bought with a wider sink (second attempt), whose Vdsat at ff_hot is 0.17 V. Halving the cascode branch (third attempt) lowers xm3's Vgs, which lifts the fold by about 24 mV and gave the resistor more room; the linearity bench's least headroom is then 97.5 mV at tt (xm2), 63.5 mV at ss_cold (xm3 at 20 fC, code 15) and 73.0 mV at ff_hot (xm2).
 

@@ -13,6 +13,7 @@ Every figure is `other_e` of the noise bench on the extracted core (`signoff sim
 | 2 | level shift bypasses in ormex_csa: xcsh 4 pF (was 1), xcfg 2 pF (was 0.5) | 56.9 | 53.4 | 66.1 |
 | 3 | shaper amplifier: tail 40 uA (was 20), pair 200/2 um, mirror 10/1 um, Cc 8 pF (was 4), so the crossover stays | 52.4 | 48.8 | 60.6 |
 | kept | attempt 3 with the fold changes (doc/attempts/fold_noise.md) | 52.2 | 48.5 | 60.4 |
+| shipped | as kept, with the vref diode as one input finger and vcp's diode at xm6's density (`signoff run signoff/ormex.toml`) | 52.8 | 49.3 | 60.2 |
 
 The vbn filter's resistor was the largest single device of the group (3.65 % of the output noise power at tt). Its noise at vbn falls as 1 / (R C^2). The filters' time constant of 160 us lengthens the start-up, which the start-up bench gives as 640.4, 684.6 and 588.5 us at tt, ss_cold and ff_hot (355.7 us at ss_cold before) against 1 ms; the same noise with a shorter time constant needs a larger capacitor. The level shift's current sources xm9 and xm11 put their noise current across the 153 kohm string and across xm10's 1/gm, which act in series with the loop above the pulse band, where the loop gain is low; the larger bypasses took out most of that. Twice the shaper pair's current halves its noise, and twice its Cc keeps its crossover and the pulse's shape (peaking 0.954, 1.158 and 0.906 us).
 
