@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.ormex import channel, netlist, noise, pulse, spice, timing, wrdata
+from tools.ormex import channel, netlist, noise, pulse, spice, timing
 
 SHARE_FLOOR_PCT = 1.0
 MF = r"^xch\.xreset\.xmf\w*$"
@@ -83,21 +83,7 @@ print(f"peaking_us = {1e6 * (peaking - channel.HIT_EDGE - channel.HIT_WIDTH / 2)
 print(f"tau_f_us = {1e6 * timing.decay_time(t, csa, 2e-6, 12e-6):.4f}")
 
 # output noise with the detector's shot noise
-body = [
-    "* a dummy input for .noise, which wants one; its output noise is not used",
-    "vnin nin 0 dc 0 ac 1",
-    "rnin nin 0 1g",
-    ".control",
-    "set num_threads=1",
-    "noise v(out) vnin dec 20 1 100meg 1",
-    "setplot noise1",
-    "wrdata onoise.dat onoise_spectrum",
-    "setplot noise2",
-    "print all",
-    ".endc",
-]
-figures = spice.run(channel.deck("ormex noise", body, code, peaking_code=peaking_code), work, "noise").figures
-f, (density,) = wrdata.read_real(Path(work) / "onoise.dat")
+f, density, figures = channel.noise_run(work, "noise", code, peaking_code)
 v_rms = noise.output_rms(f, density)
 print(f"out_noise_uv = {1e6 * v_rms:.3f}")
 print(f"enc_e = {noise.enc_electrons(v_rms, gain):.2f}")

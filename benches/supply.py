@@ -55,18 +55,7 @@ f, (charge,) = wrdata.read_complex(work / "ac_charge.dat")
 # gain and ENC at the same codes, for the noise that each pin may carry
 t, (out,) = channel.hit_run(work, "supply_hit", code, [(2e-6, 1.0)], 14e-6, peaking_code=peaking_code)
 gain = pulse.peak_height(t, out, 2e-6, 10e-6, base=1.5e-6).height / 1e-15
-body = [
-    "vnin nin 0 dc 0 ac 1",
-    "rnin nin 0 1g",
-    ".control",
-    "set num_threads=1",
-    "noise v(out) vnin dec 20 1 100meg 1",
-    "setplot noise1",
-    "wrdata supply_onoise.dat onoise_spectrum",
-    ".endc",
-]
-spice.run(channel.deck("ormex supply noise", body, code, peaking_code=peaking_code), work, "supply_noise")
-fn, (density,) = wrdata.read_real(work / "supply_onoise.dat")
+fn, density, _ = channel.noise_run(work, "supply_noise", code, peaking_code)
 enc = noise.enc_electrons(noise.output_rms(fn, density), gain)
 print(f"enc_e = {enc:.2f}")
 

@@ -183,6 +183,30 @@ def injection_run(workdir, name, gain_code, charge_fc, tp_rise, stop, nodes=("v(
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 
+def noise_run(workdir, name, gain_code, peaking_code=NOMINAL_PEAKING_CODE):
+    """.noise at `out` from 1 Hz to 100 MHz with the detector's shot noise.
+
+    Returns the frequencies, the output density in V/rtHz and the figures of the run, which hold
+    the `print all` summary of every device's integrated noise.
+    """
+    body = [
+        "* a dummy input for .noise, which wants one; its output noise is not used",
+        "vnin nin 0 dc 0 ac 1",
+        "rnin nin 0 1g",
+        ".control",
+        "set num_threads=1",
+        "noise v(out) vnin dec 20 1 100meg 1",
+        "setplot noise1",
+        f"wrdata {name}.dat onoise_spectrum",
+        "setplot noise2",
+        "print all",
+        ".endc",
+    ]
+    figures = spice.run(deck(f"ormex {name}", body, gain_code, peaking_code=peaking_code), workdir, name).figures
+    f, (density,) = wrdata.read_real(Path(workdir) / f"{name}.dat")
+    return f, density, figures
+
+
 def op_values(workdir, name, gain_code, quantities, reset_code=None,
               peaking_code=NOMINAL_PEAKING_CODE):
     """Operating-point values, {label: value}, of {label: ngspice expression}; fails on a missing one."""
