@@ -139,7 +139,7 @@ def test_full_shot_raises_mf_and_mpz_only():
     assert enc.enc(TT, full_shot=True) > enc.enc(TT)
 
 
-@pytest.mark.parametrize("name", list(enc.PARAMETERS))
+@pytest.mark.parametrize("name", list(enc.PARAMETERS) + list(enc.SPECTRA))
 def test_missing_parameter_is_named(name):
     parameters = dict(TT)
     del parameters[name]
@@ -191,14 +191,6 @@ def test_shaper_amp_by_hand_both_ways_round():
     base = enc.terms(HAND)["shaper_amp"]
     assert enc.terms({**HAND, "shaper_gain": 6.0})["shaper_amp"] == pytest.approx(base / 2, rel=1e-9)
     assert enc.terms({**HAND, "shaper_amp_power": 4e-8})["shaper_amp"] == pytest.approx(2 * base, rel=1e-9)
-
-
-@pytest.mark.parametrize("name", list(enc.SPECTRA))
-def test_missing_spectrum_is_named(name):
-    parameters = dict(TT)
-    del parameters[name]
-    with pytest.raises(ModelError, match=f"{name} .*missing"):
-        enc.terms(parameters)
 
 
 @pytest.mark.parametrize("name, value, message", [
