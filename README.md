@@ -1,6 +1,6 @@
 # ORMEX
 
-ORMEX is a trimmed charge-sensitive preamplifier and CR-RC shaper channel for a wearable CdZnTe X-ray dosimeter, on SKY130. It reads one 3 pF pixel leaking 1 nA and turns each X-ray's charge into a pulse of 20 mV/fC at about 1 us peaking, from 1.62 to 1.98 V and 0 to 70 C. A calibration sets a 2-bit peaking select and then a 4-bit Cf gain code, and a 3-bit static code sets the reset bias. A serial configuration register (ormex_ctrl, SystemVerilog, placed and routed on sky130hd cells) holds the gain and peaking codes and the injector enable. A test-charge injector on a MIM capacitor serves self-test and linearity sweeps.
+ORMEX is a trimmed charge-sensitive preamplifier and CR-RC shaper channel for a wearable CdZnTe X-ray dosimeter, on SKY130. It reads one 3 pF pixel leaking 1 nA and turns each X-ray's charge into a pulse of 20 mV/fC at about 1 us peaking, from 1.62 to 1.98 V and 0 to 70 C. A calibration sets a 2-bit peaking select and then a 4-bit Cf gain code, and a 3-bit static code sets the reset bias. A serial configuration register (ormex_ctrl, SystemVerilog, placed and routed on sky130hd cells) holds the gain and peaking codes and the injector enable. A test-charge injector on two of Cf's MIM cells serves self-test and linearity sweeps. The input device and the diode that sets `vref` run from a quiet supply pin, `vddi`, because the pixel returns to ground and any ripple at the input device's source is charge at the input.
 
 ```
  detector (bench model)          ormex_channel
@@ -55,7 +55,7 @@ Every figure below comes from `signoff run` on signoff/ormex.toml and signoff/or
 | code_write | code_write.code_write_err_pct | -1 to 1 % | -0.0316 | -0.0358 | -0.0389 | 0.9611 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | csa_pm_drawn | csa_core.pm_deg | at least 55 deg | 67.51 | 68.41 | 67.49 | 12.49 deg | extracted layout | signoff run signoff/ormex_csa.toml |
 
-Both configurations end in SIGNOFF PASS. The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS, and the four planted faults (two in circuits, one in the layout, one in the logic) are caught. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme. The least is 119.9 mV at tt, 76.6 mV at ss_cold and 68.3 mV at ff_hot. The crossings of process, supply, temperature and passives, run once outside CI, are in doc/crossings.md. Four cases are open in signoff/pending, with their figures and reasons, and CI prints that list: the fold sink's noise against its budget, the self-test at one passives crossing, the peaking margin at two crossings, and the injector's small charges. A whole `signoff run signoff/ormex.toml` takes about 14 minutes on 8 cores, and signoff/ormex_csa.toml about 5.
+Results pending the final run.
 
 ![Drawn CSA core](doc/csa_core_layout.png)
 
@@ -88,10 +88,10 @@ Both commands first make their own Python environment in build/venv (pytest and 
 | benches/blocks/ | each leaf's own bench, and run.py, which runs one at a corner |
 | model/ | enc.py, the noise and gain model, and sweeps.py, which writes its long records |
 | flow/ctrl/ | the register's settings for the stock OpenROAD flow (design, constraints, timing script) |
-| tools/ | the measurements (peak, baseline, INL, ENC, device shares, shot fraction, headroom, calibration, code writes, phase margin, device lookup in an extracted netlist, the register's reports), the records and plots of the datasheet, and their tests in tests/ |
+| tools/ | the measurements (peak, baseline, INL, ENC, device shares and noise groups, shot fraction, supply rejection, headroom, calibration, code writes, phase margin, device lookup in an extracted netlist, the register's reports), the records and plots of the datasheet, and their tests in tests/ |
 | layout/ | csa_core.py, the klayout.db script that draws the CSA core |
 | signoff/ | ormex.toml (cells, benches, project rows, the drawn core's layout key, planted faults), ormex_csa.toml (the drawn core alone, with a planted layout fault), the locked limits files (unchanged) and pending |
 | tests/faults/ | the planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| doc/ | the datasheet, the design review record and its status, input device sizing, gain budget, the model, code writes, the configuration register, crossings, mismatch, design failures, and the records and plots of the datasheet |
+| doc/ | the datasheet, the design review record and its status, input device sizing, gain budget, the model, code writes, the configuration register, crossings, mismatch, design failures, the records of three attempts at each open row (doc/attempts/), and the records and plots of the datasheet |
 
 One test case is a listed miss and is marked as an expected failure: the calibration's search probes only some codes, so a dip in the gain law between two probed codes is not detected (tests/test_calibrate.py).
