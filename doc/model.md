@@ -90,60 +90,60 @@ A missing parameter, a negative one, zero where zero has no meaning, NaN and inf
 
 ## Results
 
-Made by `signoff sim signoff/ormex.toml model --corner CORNER --samples 0` on the extracted CSA core at gain code 8 and peaking code 1. The row model_agreement is judged at tt, and model_spread at every corner.
+Made by `make records`, which runs `signoff sim signoff/ormex.toml model --corner CORNER --samples 0`, on the extracted CSA core at gain code 8 and peaking code 1. The row model_agreement is judged at tt, and model_spread at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model ENC (e) | 176.04 | 171.48 | 190.68 |
-| transistor ENC, .noise (e) | 179.67 | 175.74 | 194.67 |
-| model against transistors (%) | -2.02 | -2.42 | -2.05 |
-| model ENC, Mf and Mpz at 2qI (e) | 192.63 | 193.66 | 202.52 |
-| channel thermal (e) | 69.62 | 57.61 | 87.33 |
-| induced gate (e) | 8.76 | 6.96 | 11.37 |
-| correlation (e) | 20.17 | 16.42 | 25.59 |
-| 1/f (e) | 49.37 | 46.63 | 53.05 |
-| feedback device Mf (e) | 56.87 | 58.82 | 52.94 |
-| detector shot (e) | 96.39 | 107.15 | 86.13 |
-| fold sink and load (e) | 65.93 | 53.46 | 85.18 |
-| pole-zero device Mpz (e) | 6.97 | 7.27 | 6.43 |
-| R_d (e) | 34.99 | 36.45 | 33.78 |
-| R_i (e) | 19.74 | 19.86 | 20.15 |
-| vbn bias line (e) | 39.62 | 35.59 | 45.21 |
-| level shift and follower (e) | 33.98 | 27.88 | 44.21 |
-| shaper amplifier (e) | 44.30 | 44.46 | 45.52 |
-| model gain (mV/fC) | 19.6311 | 17.3445 | 22.0274 |
-| transistor gain, 1 fC hit (mV/fC) | 19.4945 | 17.1830 | 21.8280 |
-| model gain against transistors (%) | 0.70 | 0.94 | 0.91 |
-| model gain against 20 mV/fC (%) | -1.84 | -13.28 | 10.14 |
-| open-loop gain A | 2748.1 | 1602.3 | 2064.7 |
-| CSA open-loop gain at 10 Hz, ac of the loop block | 1463.1 | 1061.4 | 1140.2 |
-| ballistic deficit (%) | 0.043 | 0.026 | 0.076 |
-| shaper gain g_s | 3.4591 | 3.5184 | 3.3758 |
-| shaper peaking time (us) | 0.9038 | 1.1039 | 0.7370 |
-| gm (mS) | 2.3614 | 2.5067 | 2.1698 |
-| input device current (uA) | 248.93 | 237.59 | 259.58 |
-| C_gs (fF) | 1014.89 | 962.11 | 1065.90 |
-| C_gd (fF) | 5.04 | 4.87 | 5.22 |
+| model ENC (e) | 163.74 | 161.68 | 174.65 |
+| transistor ENC, .noise (e) | 165.03 | 163.67 | 175.80 |
+| model against transistors (%) | -0.79 | -1.22 | -0.65 |
+| model ENC, Mf and Mpz at 2qI (e) | 181.39 | 184.93 | 187.52 |
+| channel thermal (e) | 70.27 | 58.31 | 87.85 |
+| induced gate (e) | 8.75 | 6.96 | 11.33 |
+| correlation (e) | 20.25 | 16.52 | 25.62 |
+| 1/f (e) | 49.71 | 47.00 | 53.35 |
+| feedback device Mf (e) | 56.66 | 58.68 | 52.47 |
+| detector shot (e) | 96.15 | 106.88 | 85.87 |
+| fold sink and load (e) | 51.05 | 40.53 | 67.82 |
+| pole-zero device Mpz (e) | 6.94 | 7.24 | 6.39 |
+| R_d (e) | 34.90 | 36.39 | 33.63 |
+| R_i (e) | 19.79 | 19.88 | 20.24 |
+| vbn bias line (e) | 10.69 | 9.37 | 12.68 |
+| level shift and follower (e) | 25.98 | 21.23 | 34.12 |
+| shaper amplifier (e) | 37.52 | 37.30 | 39.02 |
+| model gain (mV/fC) | 19.7800 | 17.4645 | 22.2956 |
+| transistor gain, 1 fC hit (mV/fC) | 19.5889 | 17.2659 | 22.0088 |
+| model gain against transistors (%) | 0.98 | 1.15 | 1.30 |
+| model gain against 20 mV/fC (%) | -1.10 | -12.68 | 11.48 |
+| open-loop gain A | 3935.9 | 2086.6 | 3249.7 |
+| CSA open-loop gain at 10 Hz, ac of the loop block | 1675.9 | 1211.3 | 1375.2 |
+| ballistic deficit (%) | 0.043 | 0.026 | 0.075 |
+| shaper gain g_s | 3.4762 | 3.5323 | 3.4001 |
+| shaper peaking time (us) | 0.9088 | 1.1070 | 0.7438 |
+| gm (mS) | 2.3511 | 2.4949 | 2.1622 |
+| input device current (uA) | 247.28 | 235.90 | 258.20 |
+| C_gs (fF) | 1013.86 | 961.01 | 1065.23 |
+| C_gd (fF) | 5.04 | 4.87 | 5.23 |
 | C_f (fF) | 174.56 | 200.12 | 151.04 |
-| C_T (pF) | 4.3065 | 4.2909 | 4.3237 |
-| gamma | 0.9352 | 0.9191 | 0.9567 |
-| gate white floor (nV/rtHz) | 2.5686 | 2.3581 | 2.8972 |
+| C_T (pF) | 4.3488 | 4.3385 | 4.3614 |
+| gamma | 0.9354 | 0.9191 | 0.9570 |
+| gate white floor (nV/rtHz) | 2.5744 | 2.3636 | 2.9028 |
 | 1/f slope a | 0.8809 | 0.8809 | 0.8809 |
-| fold white floor (pA/rtHz) | 4.9814 | 4.6076 | 5.4999 |
-| fold 1/f slope | 0.8480 | 0.8498 | 0.8466 |
-| f_Mf | 0.3492 | 0.3025 | 0.3793 |
-| f_Mpz | 0.3492 | 0.3034 | 0.3765 |
-| f_Mf alone at the current of 0.2 nA | 0.0861 | 0.0802 | 0.1152 |
-| f_Mf alone at the current of 5 nA | 0.6191 | 0.4660 | 0.8032 |
-| parallel index | 0.8897 | 0.9038 | 0.8667 |
-| series index | 1.0019 | 0.9950 | 1.0121 |
-| R_d (kohm) | 60.90 | 67.46 | 54.07 |
-| R_i (kohm) | 623.41 | 690.46 | 553.43 |
-| shaper amplifier's noise at `out` (uV rms) | 140.66 | 125.23 | 163.00 |
+| fold white floor (pA/rtHz) | 4.1365 | 3.7971 | 4.6231 |
+| fold 1/f slope | 0.8629 | 0.8660 | 0.8601 |
+| f_Mf | 0.3484 | 0.3025 | 0.3748 |
+| f_Mpz | 0.3488 | 0.3034 | 0.3755 |
+| f_Mf alone at the current of 0.2 nA | 0.0844 | 0.0796 | 0.1027 |
+| f_Mf alone at the current of 5 nA | 0.6220 | 0.4684 | 0.8060 |
+| parallel index | 0.8803 | 0.8968 | 0.8536 |
+| series index | 0.9982 | 0.9878 | 1.0147 |
+| R_d (kohm) | 60.90 | 67.45 | 54.07 |
+| R_i (kohm) | 623.40 | 690.37 | 553.43 |
+| shaper amplifier's noise at `out` (uV rms) | 119.70 | 105.48 | 140.72 |
 
-The model reads 2.0 to 2.4 % low at every corner. The devices outside its terms hold 2.5 to 3.7 % of the output noise power (noise bench at the calibrated codes, doc/records/enc_terms.csv), which accounts for 1.2 to 1.9 points of that, and the vbp filter resistor xbias.xrbp leads them at 0.9 to 1.2 %. Beside the transistors' device shares at the same codes (doc/records/model_groups_vs_transistors.csv), the model's input device reads 2.7 % high and its fold sink and load, R_d and level shift 5 to 9 % low at tt.
+The model reads 0.7 to 1.2 % low at every corner. The devices outside its terms hold 1.5 to 2.3 % of the output noise power at the calibrated codes (noise bench, doc/records/enc_terms.csv), which accounts for most of that. doc/records/model_groups_vs_transistors.csv sets each of the model's groups beside the transistors' device shares at the same codes.
 
-The CSA's open-loop gain that the loop block measures at 10 Hz is about half of the one that the gain model builds from the operating point. The gain model still uses the latter.
+The CSA's open-loop gain that the loop block measures at 10 Hz is less than half of the one that the gain model builds from the operating point (1676 against 3936 at tt). The gain model still uses the latter, and with a loop gain in the thousands the difference moves the model's gain by under 0.1 %.
 
 ## Sweeps
 
@@ -153,13 +153,13 @@ The same command checks the model against the transistors away from the bench's 
 
 | Detector | Model (e) | Transistors (e) | Model against transistors (%) |
 |---|---|---|---|
-| 3 pF, 1 nA (the bench's) | 176.04 | 179.67 | -2.02 |
-| 1.5 pF, 1 nA | 150.48 | 153.28 | -1.82 |
-| 6 pF, 1 nA | 240.10 | 243.99 | -1.59 |
-| 3 pF, 0.2 nA | 143.02 | 147.36 | -2.94 |
-| 3 pF, 5 nA | 306.34 | 308.32 | -0.64 |
+| 3 pF, 1 nA (the bench's) | 163.74 | 165.03 | -0.78 |
+| 1.5 pF, 1 nA | 143.24 | 144.83 | -1.10 |
+| 6 pF, 1 nA | 216.72 | 215.78 | +0.44 |
+| 3 pF, 0.2 nA | 127.80 | 129.26 | -1.13 |
+| 3 pF, 5 nA | 299.13 | 299.78 | -0.22 |
 
-doc/records/model_groups_vs_transistors.csv gives each group's ENC alone at these points, the transistors' from the device shares of the same .noise. The detector, Mf and Mpz agree within 2 % at 0.2 and 5 nA. The devices outside the model's terms stay near 28 to 29 e at 3 pF and grow with the detector capacitance (44 e at 6 pF), so the model reads lowest where the other terms are smallest, at 0.2 nA.
+doc/records/model_groups_vs_transistors.csv gives each group's ENC alone at these points, the transistors' from the device shares of the same .noise. The devices outside the model's terms stay near 20 to 21 e at 3 pF and grow with the detector capacitance (27.8 e at 6 pF).
 
 | Record | Columns |
 |---|---|
@@ -172,15 +172,14 @@ doc/records/model_groups_vs_transistors.csv gives each group's ENC alone at thes
 
 ## Planted fault
 
-tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead of 1.2 um. That half then carries 2.7 nA instead of 33 nA at tt, Mpz no longer cancels the pole of Cf and Mf, and part of the pulse is lost to the uncancelled tail. In a copy with the patch applied, the model bench at tt gives these figures.
+tests/faults/pz_length_slipped.patch draws Mpz's first half at L = 12 um instead of 1.2 um. That half then carries a small part of its current, Mpz no longer cancels the pole of Cf and Mf, and part of the pulse is lost to the uncancelled tail. In a copy with the patch applied, `signoff sim signoff/ormex.toml model --corner tt --samples 0` gives these figures.
 
 | Figure | With the patch | Without it |
 |---|---|---|
-| Mpz current (nA) | 36.1 | 66.6 |
 | f_Mpz, measured on the first half | 0.034 | 0.349 |
-| enc_pz_e (e) | 1.54 | 6.97 |
-| shaper gain g_s | 2.881 | 3.459 |
-| model gain (mV/fC) | 16.35 | 19.63 |
-| model against transistors (%) | -6.35 | -2.02 |
+| enc_pz_e (e) | 1.53 | 6.94 |
+| shaper gain g_s | 2.895 | 3.476 |
+| model gain (mV/fC) | 16.47 | 19.78 |
+| model against transistors (%) | -5.59 | -0.79 |
 
-The fraction of 2qI is measured on the first half only, which is right while both halves are alike. With the patch the model therefore understates Mpz's noise, and it leaves out the noise that the uncancelled tail lets through, so its agreement falls to -6.35 %, outside model_spread's 5 %. The chain bench with the patch gives a 10 fC peak of 158.9 mV (195.9 mV without it) against the function_tt row's 180 to 220 mV, and `signoff run signoff/ormex.toml --only faults` reports the fault caught by function_tt.
+The fraction of 2qI is measured on the first half only, which is right while both halves are alike. With the patch the model therefore understates Mpz's noise, and it leaves out the noise that the uncancelled tail lets through, so its agreement falls to -5.59 %, outside model_spread's 5 %. The chain bench with the patch gives a 10 fC peak of 159.9 mV (197.0 mV without it) against the function_tt row's 180 to 220 mV, and `signoff run signoff/ormex.toml` reports the fault caught by function_tt.
