@@ -237,3 +237,11 @@ xm11 and xm13 of the CSA's level shift drawn at L = 32 um stopped ngspice with "
 ## A narrow vref diode lifted Vsd of Mf
 
 The first `vref` diode on `vddi` was 2.5 um wide at 2.5 uA, the input device's current density on a quarter of its finger. The kit bins the threshold voltage by finger width, so `vref` sat 44 mV above the level that a 10 um finger gives, the replica held Vsd of Mf at 156 mV instead of about 118 mV at ff 1.62 V 70 C, and `csa` rose with it: the follower's source xm8 kept only 49.3 mV at 20 fC and gain code 0 at that crossing, and xm6 31.5 mV at ff_hot with reset code 0 (linearity bench). The diode is now one 10 um finger at 10 uA, as the input device's fingers, fed by a degenerated copy of two sink-diode fingers, and Vsd of Mf is 113 mV at ff_hot, gain code 8 (an operating point of the channel with the extracted core). ff_hot with reset code 0 keeps 73.7 mV (`signoff sim signoff/ormex.toml linearity --corner ff_hot --at rcode=0`).
+
+## The load cascode's bias lost its density
+
+The load xm5 went to half the branch current for the fold's noise, while the cascode xm6 kept its 160 um and vcp's diode xmcp kept its 16 um at 2.5 uA. xm6 then ran at half the diode's density, its Vsg fell, and `ld` with it, so the cascode lost the room that the design gives it below `core` (part of the 31.5 mV that xm6 kept at 20 fC, gain code 0, ff_hot with reset code 0, linearity bench). xmcp is now 32 um, the density of xm6 at 12.5 uA, so `ld` sits the resistor's drop below vdd again.
+
+## The noise budget's other group shrank when the model took its groups
+
+The noise bench took other_e as whatever no named noise group held. When the model gained terms for the vbn bias line, the level shift and the shaper amplifier, their groups were named too, and other_e fell from 74.6 to 29.5 e at tt with no device made quieter. other_e is now taken over the seven groups that the noise budget names (tools/ormex/noise.py, BUDGET_GROUPS), so the devices that the model carries still count against the budget's 40 e, and a test holds the two apart.
