@@ -25,6 +25,9 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | noise | `white_parts(summary, pattern)` | `{device path: rms}` of the white (.id) part of each MOS whose path matches the regex |
 | noise | `shot_fraction(density, current)` | density^2 / (2 q \|I\|): the share of full shot noise that a device makes |
 | noise | `raised_total(total, white, fraction)` | output rms with the white parts raised from `fraction` of 2qI to all of it |
+| noise | `group_shares(shares, groups=GROUPS)` | `{group: %}` of device shares by the regexes of GROUPS; `other devices` takes what is left of 100 % |
+| noise | `outside_budget(grouped)` | % of the output noise power outside the noise budget's seven groups (BUDGET_GROUPS) |
+| noise | `group_enc(enc, share_pct)` | ENC of a group that makes share_pct of the output noise power: enc sqrt(share / 100) |
 | headroom | `upper_margin(v, rail, vdsat)` | rail - sum(vdsat) - max(v), V; negative once a device left saturation |
 | headroom | `lower_margin(v, rail, vdsat)` | min(v) - sum(vdsat) - rail, V |
 | headroom | `saturation_margin(drain, source, vdsat, polarity)` | least Vds - Vdsat over the samples (Vsd for `"p"`), V; either end may be a constant rail |
@@ -32,6 +35,7 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | timing | `settle_time(t, v, reference, tolerance, start, stop)` | time after `start` from which v stays within the band up to `stop`; None if it never does |
 | timing | `decay_time(t, v, t_step, stop)` | time for a step's excess to fall to 1/e of its peak (tau_f) |
 | channel | `deck`, `hit_run`, `op_values`, `response`, `gain_at`, `run_calibration` | channel decks on the sign-off header: hits from the detector model, gain, reset and peaking codes, the calibration (`Calibration(peaking_code, peaking_us, code, gain_mv_fc, error_pct)`) |
+| channel | `noise_run(workdir, name, gain_code, peaking_code)` | `(f, density, figures)` of the channel's .noise at `out`, 1 Hz to 100 MHz, with the `print all` summary in figures |
 | channel | `response(..., previous=None)` | with `previous = (peaking_code, gain_code)` the run starts there, writes the new codes at `WRITE_TIME` and fires the hit `WRITE_DELAY` (10 us, the datasheet's write delay) later |
 | channel | `write_sources(gain_code, peaking_code, writes)`, `fixture_lines(...)` | the fixture with PWL gain and peaking bits; `writes` holds `(time, peaking_code, gain_code)`, every bit moving at once with a 2 ns edge; `deck(..., writes=...)` and `hit_run(..., writes=...)` take them |
 | writes | `schedule(start_code, codes, probed, spacing, delay, hold)` | `(writes, probes)`: writes of codes in turn, a hit `delay` after each probed `(old, new)` step |
@@ -51,6 +55,7 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | spice | `header_lines()` | `.include` lines for `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | calibrate | `pick_code(measure, target=20.0, codes=range(16))` | `(code, gain, error_pct)` nearest the target; `CalibrationError` at an end code or a rising gain |
 | calibrate | `pick_peaking_code(measure, window=(0.8, 1.25), codes=range(4))` | the peaking code, of all four, nearest 1.0 us in ratio; `CalibrationError` when that code is outside the window or the law does not rise |
+| calibrate | `window_margin_pct(value, window=(0.8, 1.25))` | how far inside the window value lies, % of the nearer end; negative outside |
 | ctrl | `read_summary(text)` | `BenchSummary(checks, failures, unknown_outputs, groups)` of the configuration logic's testbench; `CtrlBenchError` when the summary is missing, garbled, repeated or not the sum of its groups, or a timeout was printed |
 | flow | `worst_slack(text, check)` | slack in ns from OpenSTA's `worst slack max` (`check="max"`, setup) or `min` (hold) line; `FlowReportError` when absent, repeated, garbled or INF |
 | flow | `route_violations(log_text, report_text)` | the detailed router's last `Number of violations`, or the DRC report's entry count if larger; the report is required (empty when clean) |
