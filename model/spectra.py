@@ -5,8 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-MOS_PARTS = {"id", "1overf", "igs", "igd", "igb", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
-RES_HALVES = ("rbody", "rhead")
+from tools.ormex.noise import device_path
 
 
 class SpectrumError(ValueError):
@@ -47,25 +46,8 @@ def read_raw(path):
 
 
 def device_of(name):
-    """Device path of a per-device output noise vector, or None for a part, a half's split or a total.
-
-    ngspice 45 names a BSIM4 device onoise.m.PATH.MODEL (its parts add .id, .1overf, ...), a kit
-    resistor's halves onoise_r.PATH.rbody and .rhead, a diode onoise_d.PATH, a plain resistor onoise_rNAME.
-    """
-    if name.startswith("onoise.m."):
-        parts = name[len("onoise.m."):].split(".")
-        if len(parts) < 2 or parts[-1] in MOS_PARTS:
-            return None
-        return ".".join(parts[:-1])
-    if name.startswith("onoise_r."):
-        path, _, half = name[len("onoise_r."):].rpartition(".")
-        return path if half in RES_HALVES and path else None
-    if name.startswith("onoise_d."):
-        device = name[len("onoise_d."):]
-        return None if "_" in device.rpartition(".")[2] else device
-    if name.startswith("onoise_r") and not name.endswith(("_1overf", "_thermal")) and name != "onoise_r":
-        return name[len("onoise_"):]
-    return None
+    """Device path of a per-device output noise vector of a spectrum plot, or None (noise.device_path)."""
+    return device_path(name, "onoise")
 
 
 def device_power(vectors):

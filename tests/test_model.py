@@ -325,7 +325,7 @@ def test_folded_cascode_gain_by_hand():
 # device spectra of a block run
 
 def test_device_power_of_a_raw_file():
-    power = spectra.device_power(spectra.read_raw(CASES / "noise_block.raw"))
+    power = spectra.device_power(spectra.read_raw(CASES / "noise_block_raw.txt"))
     # the MOS's own total, both halves of the kit resistor, the diode and the plain resistor; no parts
     assert set(power) == {"xcsa.x5", "xbias.xrfbn", "xdet.dleak", "rref"}
     assert power["xcsa.x5"] == pytest.approx([9e-16, 36e-16])
@@ -335,13 +335,13 @@ def test_device_power_of_a_raw_file():
 
 
 def test_group_with_no_device_fails():
-    power = spectra.device_power(spectra.read_raw(CASES / "noise_block.raw"))
+    power = spectra.device_power(spectra.read_raw(CASES / "noise_block_raw.txt"))
     with pytest.raises(spectra.SpectrumError, match="no device"):
         spectra.group_power(power, r"xch\.xamp\..*")
 
 
 def test_garbled_or_missing_raw_fails(tmp_path):
-    text = (CASES / "noise_block.raw").read_text()
+    text = (CASES / "noise_block_raw.txt").read_text()
     (tmp_path / "short.raw").write_text(text.rsplit("\n", 3)[0] + "\n")
     (tmp_path / "word.raw").write_text(text.replace("1.2e-08", "oops", 1))
     (tmp_path / "negative.raw").write_text(text.replace("3.0e-08", "-3.0e-08", 1))

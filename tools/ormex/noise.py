@@ -53,36 +53,43 @@ MOS_PARTS = {"id", "1overf", "igs", "igd", "igb", "rbdb", "rbpb", "rbpd", "rbps"
 RES_PARTS = ("rbody", "rhead")
 
 
+def device_path(name, prefix="onoise_total"):
+    """Device path of one noise figure or vector, or None for a part, a half's split or a total.
+
+    ngspice 45 names a BSIM4 device's total PREFIX.m.PATH.MODEL (its parts add .id, .1overf, ...),
+    a kit resistor's two halves PREFIX_r.PATH.rbody and .rhead, a diode PREFIX_d.PATH.NAME and a
+    plain top-level resistor PREFIX_rNAME. PREFIX is onoise_total in a `print all` summary and
+    onoise in a spectrum plot.
+    """
+    if name.startswith(f"{prefix}.m."):
+        parts = name[len(f"{prefix}.m."):].split(".")
+        if len(parts) < 2 or parts[-1] in MOS_PARTS:
+            return None
+        return ".".join(parts[:-1])
+    if name.startswith(f"{prefix}_r."):
+        path, _, half = name[len(f"{prefix}_r."):].rpartition(".")
+        return path if half in RES_PARTS and path else None
+    if name.startswith(f"{prefix}_d."):
+        device = name[len(f"{prefix}_d."):]
+        return None if "_" in device.rpartition(".")[2] else device
+    if name.startswith(f"{prefix}_r") and name != f"{prefix}_r" and not name.endswith(("_1overf", "_thermal")):
+        return name[len(f"{prefix}_"):]
+    return None
+
+
 def device_shares(summary):
     """Each device's share of the output noise power, in %, from the `print all` lines of a .noise summary.
 
-    ngspice 45 names a BSIM4 device's total onoise_total.m.PATH.MODEL (its parts add .id, .1overf, ...);
-    a kit resistor's two halves onoise_total_r.PATH.rbody and .rhead; a diode onoise_total_d.PATH.NAME;
-    a plain top-level resistor onoise_total_rNAME. Parts are left out, halves are added, and each
-    share is (device rms / total rms)^2. Returns {PATH: pct}.
+    Parts are left out, a resistor's halves are added (device_path), and each share is
+    (device rms / total rms)^2. Returns {PATH: pct}.
     """
     total = summary.get("onoise_total")
     if total is None or not np.isfinite(total) or total <= 0:
         raise NoiseError("no positive onoise_total in the noise summary")
     power = {}
     for name, value in summary.items():
-        if name.startswith("onoise_total.m."):
-            parts = name[len("onoise_total.m."):].split(".")
-            if len(parts) < 2 or parts[-1] in MOS_PARTS:
-                continue
-            device = ".".join(parts[:-1])
-        elif name.startswith("onoise_total_r."):
-            path, _, half = name[len("onoise_total_r."):].rpartition(".")
-            if half not in RES_PARTS or not path:
-                continue
-            device = path
-        elif name.startswith("onoise_total_d."):
-            device = name[len("onoise_total_d."):]
-            if "_" in device.rpartition(".")[2]:
-                continue
-        elif name.startswith("onoise_total_r") and not name.endswith(("_1overf", "_thermal")):
-            device = name[len("onoise_total_"):]
-        else:
+        device = device_path(name)
+        if device is None:
             continue
         if not np.isfinite(value) or value < 0:
             raise NoiseError(f"{name} = {value} is not a noise figure")
