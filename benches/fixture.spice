@@ -1,4 +1,6 @@
 * channel with its bench surroundings; the deck sets gcode, rcode, pcode, inj_enable (0 or 1), vinj_lo_v and drives vdd, vddi, tp and the hits
+* the detector leaks ileak, 1 na unless a later .param sets it
+.param ileak=1n
 
 * reference current: 10 uA sink with 10 mohm, scaled with the supply so that it ramps with it
 giref iref 0 vdd 0 {10u/vdd}
@@ -34,5 +36,5 @@ ren ens inj_en 1k
 rtp tps tp 1k
 
 xch in out tp inj_en vinj_hi vinj_lo iref g3 g2 g1 g0 r2 r1 r0 p1 p0 vdd vddi 0 ormex_channel
-xdet in 0 ormex_detector
+xdet in 0 ormex_detector ileak={ileak}
 cload out 0 1p

@@ -1,6 +1,6 @@
-ormex stability: loop gains of the CSA, the shaper amplifier and the vg buffer by two-injection probes
+ormex stability: loop gains of the CSA, the shaper amplifier, the vg buffer and the vsd loop by two-injection probes
 .include benches/detector.spice
-.param gcode=15 rcode=3 pcode=0
+.param gcode=15 rcode=3 pcode=0 ileak=1n
 
 vdd vdd 0 {vdd}
 vddi vddi 0 {vdd}
@@ -32,17 +32,23 @@ xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
 xcsa in csa_drv vdd vddi 0 vbp vcp vcn vbn vbf ormex_csa
 vcsa csa csa_drv dc 0 ac 0
 icsa 0 csa_drv dc 0 ac 0
-* the reset's own copy with its vg buffer's feedback gate brought out as vgfb (benches/stability.py)
-xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 vgfb ormex_reset_cut
+* the reset's own copy with the feedback gates of its vg buffer and vsd loop brought out (benches/stability.py)
+xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 vgfb csafb ormex_reset_cut
 vvg vgfb vg dc 0 ac 0
 ivg 0 vg dc 0 ac 0
+* the vsd loop's input holds csa's operating point but no ac until rhold is shorted: its crossover lies
+* four decades below those of the csa and the vg buffer, and closed it would take their low-frequency gain
+vvsd csafb csahold dc 0 ac 0
+ivsd 0 csa dc 0 ac 0
+rhold csahold csa 1t
+chold csahold 0 1
 xinj in 0 0 vhi vhi vdd 0 ormex_inj
 vhi vhi 0 1.2
 xnet csa vg inn out vdd 0 p1 p0 ormex_shaper_net
 xamp vref inn out_drv vdd 0 vbs ormex_shaper_amp
 vamp out out_drv dc 0 ac 0
 iamp 0 out_drv dc 0 ac 0
-xdet in 0 ormex_detector
+xdet in 0 ormex_detector ileak={ileak}
 cload out 0 1p
 
 .control
@@ -70,5 +76,31 @@ alter vvg acmag=0
 alter ivg acmag=1
 ac dec 20 1 10g
 wrdata vgbuf_irun.txt v(vg) i(vvg)
+alter ivg acmag=0
+
+alterparam ileak=0.1n
+reset
+alter rhold resistance=1m
+alter chold capacitance=1f
+alter vvsd acmag=1
+ac dec 20 0.01 1meg
+wrdata vsd_0p1na_vrun.txt v(csa) i(vvsd)
+alter vvsd acmag=0
+alter ivsd acmag=1
+ac dec 20 0.01 1meg
+wrdata vsd_0p1na_irun.txt v(csa) i(vvsd)
+alter ivsd acmag=0
+
+alterparam ileak=5n
+reset
+alter rhold resistance=1m
+alter chold capacitance=1f
+alter vvsd acmag=1
+ac dec 20 0.01 1meg
+wrdata vsd_5na_vrun.txt v(csa) i(vvsd)
+alter vvsd acmag=0
+alter ivsd acmag=1
+ac dec 20 0.01 1meg
+wrdata vsd_5na_irun.txt v(csa) i(vvsd)
 .endc
 .end

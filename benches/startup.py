@@ -11,8 +11,8 @@ HIT = 1.01e-3
 TOLERANCE = 0.01 * channel.FULL_SCALE_V
 
 work = Path(os.environ["SIGNOFF_DIR"])
-t_ramp, (out_ramp,) = wrdata.read_real(work / "startup_ramp.dat")
-t_op, (out_op,) = wrdata.read_real(work / "startup_op.dat")
+t_ramp, (out_ramp, vsd_ramp) = wrdata.read_real(work / "startup_ramp.dat", 2)
+t_op, (out_op, vsd_op) = wrdata.read_real(work / "startup_op.dat", 2)
 
 level = pulse.baseline(t_op, out_op, HIT - 100e-6, HIT)
 settle = timing.settle_time(t_ramp, out_ramp, level, TOLERANCE, RAMP, HIT)
@@ -31,3 +31,8 @@ height_ramp, _ = pulse.peak_height(t_ramp, out_ramp, HIT, 10e-6)
 print(f"hit_op_mv = {1e3 * height_op:.3f}")
 print(f"hit_ramp_mv = {1e3 * height_ramp:.3f}")
 print(f"hit_err_pct = {100 * (height_ramp / height_op - 1):.3f}")
+
+# the vsd loop starts where the replica puts vt and trims Vsd of Mf from there
+vsd_level = pulse.baseline(t_op, vsd_op, HIT - 100e-6, HIT)
+print(f"vsd_op_mv = {1e3 * vsd_level:.2f}")
+print(f"vsd_start_err_mv = {1e3 * (pulse.baseline(t_ramp, vsd_ramp, HIT - 10e-6, HIT) - vsd_level):.2f}")

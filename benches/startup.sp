@@ -15,11 +15,13 @@ ihit in 0 pwl(0 0 1.01m 0 1.010005m 363.6n 1.010055m 363.6n 1.01006m 0)
 .control
 set num_threads=1
 tran 10n 1.03m 0 20n
-wrdata startup_ramp.dat v(out)
+let vsd = v(xch.csa) - v(in)
+wrdata startup_ramp.dat v(out) vsd
 
 * the reference starts from the operating point at full supply
 alter @vramp[pwl] = [ 0 0 1 0 ]
 tran 10n 1.03m 0 20n
-wrdata startup_op.dat v(out)
+let vsd = v(xch.csa) - v(in)
+wrdata startup_op.dat v(out) vsd
 .endc
 .end

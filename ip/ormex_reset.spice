@@ -27,10 +27,10 @@ xsu2p u2 g2 pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xsu3 u3 gb3 csa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kohms against 48 ff
 xsu3p u3 g3 pk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xsu3
 
-* park level: a copy of mf at code 8 density with gate vg, so pk follows csa over corners and reset codes
+* park level: a copy of the replica on vrep, so pk follows csa over corners and reset codes and not the loop's vg
 xmpk1 pkm pa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two xmpa units in series, about 1.25 na
 xmpk2 pk pa pkm vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit of the series pair
-xmpk vss vg pk vdd sky130_fd_pr__pfet_01v8 w=44 l=1.2 nf=88 ad=6.38 as=6.525 pd=69.52 ps=71.1 $ 88 mf fingers at 1.25 na, drain at vss: pk on csa near code 8
+xmpk vss vrep pk vdd sky130_fd_pr__pfet_01v8 w=34.5 l=1.2 nf=69 ad=5.075 as=5.075 pd=55.3 ps=55.3 $ 1.5 x xmrep's density on vrep, drain at vss: pk sits where the loop holds csa, at any leakage
 xcpk vdd pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, takes the plates' charge; to vdd so pk starts high at power-up
 
 * feedback device: 42 base fingers plus 2, 4, 8, 16 switched with the capacitor bits, in cf's proportion
@@ -59,7 +59,7 @@ xmpb sa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 
 * replica: vsd(mf) = n ut ln(d1/d2), f1 and f2 share source and well
 xmr1 vss vref sa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, weak inversion; lvt leaves sa room below vdd
 xmr2 sc sc sa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ eight of xmr1's fingers, about 70 times sparser: vsd(mf) near 105 mv at 70 c
-xmrep vrep vrep sc vdd sky130_fd_pr__pfet_01v8 w=29 l=1.2 nf=58 ad=4.205 as=4.35 pd=45.82 ps=47.4 $ mf fingers at gain code 8, mf's density at 1 na
+xmrep vrep vrep sc vdd sky130_fd_pr__pfet_01v8 w=43.5 l=1.2 nf=87 ad=6.38 as=6.38 pd=69.52 ps=69.52 $ 1.5 x mf's fingers at gain code 8: at 1 na mf then sits nut ln 1.5 above sc, where the loop holds it
 
 * mrep current, trimmed by the reset code
 xmk vrep irst vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6/16 of irst
@@ -74,13 +74,24 @@ xsk0 vrep r0 k0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xsk1 vrep r1 k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 xsk2 vrep r2 k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
+* vsd loop: holds csa at sc, so vsd of mf keeps its 1 na value whatever the leakage; the replica only sets vt's start
+xmq1 lq1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two 1/20 units in series on pa, about irst / 10; a longer stack settles for milliseconds at power-up
+xmq2 lt pa lq1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xmqa vt csa lt vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ three fingers against two: csa balances nut ln 1.5 above sc, which lifts vsd most at ff_hot; lvt leaves the tail room at ss_cold
+xmqb qb sc lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ two fingers of xmqa's; long, so the drains' difference moves little; wells at vdd, since a well on lt would take the tail's nanoamps hundreds of us to charge at power-up
+xmqc qb qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xmqd vt qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xcq vt vrep sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf: crossover near 50 hz, far below the pole of mf and cf at 0.1 na; on vrep, so vt starts at the replica's level
+xcr vrep vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf: the loop's current through xcq lands here and not on mrep's 30 mohm, so vrep and pk barely move on a pulse; to vss, so mrep charges it fast at power-up
+
 * vg buffer: the shaper's mpz puts pfs on vg
 xmt tail vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 ua at the input density
-xmba da vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair in weak inversion
+xmba da vt tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair in weak inversion
 xmbb vg vg tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair in weak inversion
 xmla da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
 xmlb vg da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
 
 cwvg vg vss 50f $ est. wire
 cwrep vrep vss 10f $ est. wire
+cwvt vt vss 10f $ est. wire
 .ends ormex_reset

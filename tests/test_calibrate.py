@@ -170,7 +170,8 @@ def test_channel_calibration_picks_peaking_first_then_gain(monkeypatch):
 
     calls = []
 
-    def fake_response(workdir, gain_code, reset_code=3, charge_fc=10.0, peaking_code=2, previous=None):
+    def fake_response(workdir, gain_code, reset_code=3, charge_fc=10.0, peaking_code=2, previous=None,
+                      leakage=None):
         calls.append((peaking_code, gain_code))
         # slow corner: peaking code 1 is chosen; the gain law differs by peaking code so a mix-up shows
         return channel.Response(inverse_cf(gain_code) * (1.0 if peaking_code == 1 else 0.8),
@@ -190,8 +191,8 @@ def test_channel_calibration_picks_peaking_first_then_gain(monkeypatch):
 def test_channel_calibration_fails_with_no_peaking_code_in_the_window(monkeypatch):
     from tools.ormex import channel
 
-    monkeypatch.setattr(channel, "response", lambda workdir, gain_code, reset_code=3, charge_fc=10.0,
-                        peaking_code=2, previous=None: channel.Response(20.0, 2.0 * peaking_law(peaking_code)))
+    monkeypatch.setattr(channel, "response", lambda workdir, gain_code, reset_code=3, charge_fc=10.0, peaking_code=2,
+                        previous=None, leakage=None: channel.Response(20.0, 2.0 * peaking_law(peaking_code)))
     with pytest.raises(CalibrationError, match="no peaking code lies inside"):
         channel.run_calibration("unused")
 

@@ -131,7 +131,7 @@ def test_fixture_keeps_everything_but_the_written_bits():
 def test_calibration_runs_each_response_after_a_write_from_the_codes_before(monkeypatch):
     calls = []
 
-    def fake(workdir, gain_code, reset_code=None, charge_fc=10.0, peaking_code=1, previous=None):
+    def fake(workdir, gain_code, reset_code=None, charge_fc=10.0, peaking_code=1, previous=None, leakage=None):
         calls.append((previous, (peaking_code, gain_code)))
         return channel.Response(3000 / (126 + 3 * gain_code) * (1 + 0.01 * peaking_code), 0.8 + 0.15 * peaking_code)
 

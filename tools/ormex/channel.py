@@ -51,6 +51,31 @@ def default_reset_code():
     return int(code)
 
 
+# the detector's leakage in A where a bench does not set it (benches/fixture.spice)
+LEAKAGE = 1e-9
+LEAKAGE_RANGE = (0.1e-9, 5e-9)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def leakage_value(text):
+    """A leakage in A from a number with an optional SPICE suffix (f, p, n, u); fails outside 0.01 to 100 nA."""
+    word = str(text).strip().lower()
+    scale = SUFFIXES.get(word[-1:], 1.0)
+    try:
+        value = float(word[:-1] if word[-1:] in SUFFIXES else word) * scale
+    except ValueError:
+        raise ValueError(f"leakage {text!r} is not a number") from None
+    if not 1e-11 <= value <= 1e-7:
+        raise ValueError(f"leakage {text!r} is outside 0.01 to 100 nA")
+    return value
+
+
+def default_leakage():
+    """The leakage that `signoff ... at = {ileak = ...}` asks for, else the fixture's 1 nA."""
+    value = os.environ.get("SIGNOFF_ILEAK")
+    return LEAKAGE if value is None else leakage_value(value)
+
+
 def hit_source(name, hits):
     """Current source drawing each (time, charge in fC) out of `in`: 50 ns flat, 5 ns edges."""
     if not hits:
@@ -123,8 +148,9 @@ def tp_source(rise):
 
 
 def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=INJECTOR_HIGH_V,
-         peaking_code=NOMINAL_PEAKING_CODE, writes=(), tp_rise=None):
+         peaking_code=NOMINAL_PEAKING_CODE, writes=(), tp_rise=None, leakage=None):
     reset_code = default_reset_code() if reset_code is None else reset_code
+    leakage = default_leakage() if leakage is None else leakage_value(leakage)
     if writes:
         fixture = fixture_lines(gain_code, peaking_code, writes)
     else:
@@ -136,6 +162,7 @@ def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=INJECTOR_HIG
         f".include {ROOT / 'benches' / 'detector.spice'}",
         f".param gcode={gain_code} rcode={reset_code} pcode={peaking_code} inj_enable={inj_en} vinj_lo_v={vinj_lo:.6g}",
         *fixture,
+        f".param ileak={leakage:.6g}",
         "vdd vdd 0 {vdd}",
         "vddi vddi 0 {vdd}",
         tp_source(tp_rise),
@@ -146,7 +173,7 @@ def deck(title, body, gain_code, reset_code=None, inj_en=0, vinj_lo=INJECTOR_HIG
 
 
 def hit_run(workdir, name, gain_code, hits, stop, reset_code=None, nodes=("v(out)",),
-            peaking_code=NOMINAL_PEAKING_CODE, writes=()):
+            peaking_code=NOMINAL_PEAKING_CODE, writes=(), leakage=None):
     """Transient from the operating point with the given hits and code writes (see write_sources()).
 
     Returns time and one array per node.
@@ -159,8 +186,8 @@ def hit_run(workdir, name, gain_code, hits, stop, reset_code=None, nodes=("v(out
         f"wrdata {name}.dat {' '.join(nodes)}",
         ".endc",
     ]
-    spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code, writes=writes),
-              workdir, name)
+    spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code, writes=writes,
+                   leakage=leakage), workdir, name)
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 
@@ -183,7 +210,7 @@ def injection_run(workdir, name, gain_code, charge_fc, tp_rise, stop, nodes=("v(
     return wrdata.read_real(Path(workdir) / f"{name}.dat", len(nodes))
 
 
-def noise_run(workdir, name, gain_code, peaking_code=NOMINAL_PEAKING_CODE):
+def noise_run(workdir, name, gain_code, peaking_code=NOMINAL_PEAKING_CODE, leakage=None):
     """.noise at `out` from 1 Hz to 100 MHz with the detector's shot noise.
 
     Returns the frequencies, the output density in V/rtHz and the figures of the run, which hold
@@ -202,13 +229,14 @@ def noise_run(workdir, name, gain_code, peaking_code=NOMINAL_PEAKING_CODE):
         "print all",
         ".endc",
     ]
-    figures = spice.run(deck(f"ormex {name}", body, gain_code, peaking_code=peaking_code), workdir, name).figures
+    figures = spice.run(deck(f"ormex {name}", body, gain_code, peaking_code=peaking_code, leakage=leakage),
+                        workdir, name).figures
     f, (density,) = wrdata.read_real(Path(workdir) / f"{name}.dat")
     return f, density, figures
 
 
 def op_values(workdir, name, gain_code, quantities, reset_code=None,
-              peaking_code=NOMINAL_PEAKING_CODE):
+              peaking_code=NOMINAL_PEAKING_CODE, leakage=None):
     """Operating-point values, {label: value}, of {label: ngspice expression}; fails on a missing one."""
     if not quantities:
         raise ValueError("no quantities")
@@ -216,8 +244,8 @@ def op_values(workdir, name, gain_code, quantities, reset_code=None,
     body += [f"let op_{label} = {expr}" for label, expr in quantities.items()]
     body += [f"print op_{label}" for label in quantities]
     body.append(".endc")
-    figures = spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code), workdir, name,
-                        expect=[f"op_{label}" for label in quantities]).figures
+    figures = spice.run(deck(f"ormex {name}", body, gain_code, reset_code, peaking_code=peaking_code,
+                             leakage=leakage), workdir, name, expect=[f"op_{label}" for label in quantities]).figures
     return {label: figures[f"op_{label}"] for label in quantities}
 
 
@@ -235,21 +263,24 @@ class Calibration(NamedTuple):
 
 
 def response(workdir, gain_code, reset_code=None, charge_fc=CAL_CHARGE_FC,
-             peaking_code=NOMINAL_PEAKING_CODE, previous=None):
+             peaking_code=NOMINAL_PEAKING_CODE, previous=None, leakage=None):
     """Charge gain in mV/fC and peaking time in us, from the middle of the hit, of one known charge.
 
     Without previous the channel starts at these codes and the hit comes at
     2 us. With previous = (peaking_code, gain_code) the channel starts at those
     codes, the register writes these at WRITE_TIME and the hit follows
-    WRITE_DELAY later, as the calibration does on the chip.
+    WRITE_DELAY later, as the calibration does on the chip. A leakage in A,
+    where given, names the run too.
     """
-    name = f"hit_p{peaking_code}_g{gain_code}"
+    name = f"hit_p{peaking_code}_g{gain_code}_q{charge_fc:g}"
+    if leakage is not None:
+        name += f"_l{leakage_value(leakage) * 1e9:g}"
     writes, hit, start = (), 2e-6, (peaking_code, gain_code)
     if previous is not None and tuple(previous) != start:
         writes, hit, start = [(WRITE_TIME, peaking_code, gain_code)], WRITE_TIME + WRITE_DELAY, tuple(previous)
         name += f"_from_p{start[0]}_g{start[1]}"
     t, (v,) = hit_run(workdir, name, start[1], [(hit, charge_fc)], hit + 12e-6, reset_code,
-                      peaking_code=start[0], writes=writes)
+                      peaking_code=start[0], writes=writes, leakage=leakage)
     height, peaking = pulse.peak_height(t, v, hit, 10e-6, base=1.5e-6)
     return Response(1e3 * height / charge_fc, 1e6 * (peaking - HIT_EDGE - HIT_WIDTH / 2))
 
@@ -260,15 +291,15 @@ def gain_at(workdir, gain_code, reset_code=None, charge_fc=CAL_CHARGE_FC,
     return response(workdir, gain_code, reset_code, charge_fc, peaking_code).gain_mv_fc
 
 
-def cached_response(workdir, runs, peaking_code, gain_code, reset_code=None, previous=None):
+def cached_response(workdir, runs, peaking_code, gain_code, reset_code=None, previous=None, leakage=None):
     """response() at the given codes, kept in runs[peaking_code, gain_code] and taken from there when present."""
     if (peaking_code, gain_code) not in runs:
         runs[peaking_code, gain_code] = response(workdir, gain_code, reset_code, peaking_code=peaking_code,
-                                                 previous=previous)
+                                                 previous=previous, leakage=leakage)
     return runs[peaking_code, gain_code]
 
 
-def run_calibration(workdir, reset_code=None, runs=None):
+def run_calibration(workdir, reset_code=None, runs=None, leakage=None):
     """The trim: a known charge from the detector model sets the peaking code, then the gain code.
 
     The channel starts at the register's reset codes, and each new pair of
@@ -281,7 +312,8 @@ def run_calibration(workdir, reset_code=None, runs=None):
 
     def measure(peaking_code, gain_code):
         if (peaking_code, gain_code) not in runs:
-            cached_response(workdir, runs, peaking_code, gain_code, reset_code, previous=applied[-1])
+            cached_response(workdir, runs, peaking_code, gain_code, reset_code, previous=applied[-1],
+                            leakage=leakage)
             applied.append((peaking_code, gain_code))
         return runs[peaking_code, gain_code]
 
