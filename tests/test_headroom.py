@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tools.ormex.headroom import HeadroomError, least, lower_margin, saturation_margin, upper_margin
+from tools.ormex.headroom import (HeadroomError, least, lower_margin, saturation_margin, thermal_voltage,
+                                  upper_margin)
 
 PULSE = 1.2 + 0.3 * np.sin(np.linspace(0, np.pi, 101))   # 1.2 V rising to 1.5 V
 
@@ -87,3 +88,14 @@ def test_least_of_nothing_or_nan_fails():
         least({})
     with pytest.raises(HeadroomError, match="not a finite"):
         least({"xm3": 0.04, "xm5": float("nan")})
+
+
+@pytest.mark.parametrize("temp_c, expected_mv", [(27, 25.865), (0, 23.538), (70, 29.570), ("27", 25.865)])
+def test_thermal_voltage_is_kt_over_q(temp_c, expected_mv):
+    assert 1e3 * thermal_voltage(temp_c) == pytest.approx(expected_mv, rel=1e-4)
+
+
+@pytest.mark.parametrize("temp_c", [-273.15, -300, np.nan, "hot", None])
+def test_thermal_voltage_of_a_bad_temperature_fails(temp_c):
+    with pytest.raises(HeadroomError):
+        thermal_voltage(temp_c)

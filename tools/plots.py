@@ -1,22 +1,25 @@
 import argparse
 import csv
+import sys
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.ormex.headroom import thermal_voltage  # noqa: E402
+from tools.records import RecordError, leakage_curves  # noqa: E402
+
 RECORDS = ROOT / "doc" / "records"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (4.8, 3.2)
 DPI = 110
-
-
-class RecordError(ValueError):
-    pass
 
 
 def read(name):
@@ -80,20 +83,38 @@ def inl(out):
     save(fig, out, "inl.png")
 
 
-def leakage(out):
-    rows = read("leakage.csv")
-    at_tt = lambda row: row["corner"] == "tt"  # noqa: E731
-    current = column(rows, "leakage_na", at_tt)
+def rest_level(out):
+    curves = leakage_curves(RECORDS / "leakage.csv", ["rest_v"])
     fig, axes = figure("detector leakage (nA)", "rest level of out (V)")
-    axes.plot(current, column(rows, "rest_v", at_tt), "o-", color=COLOURS["tt"], markersize=3, linewidth=1,
-              label="tt, nominal codes")
-    for corner in ("ss_cold", "ff_hot"):
-        at = lambda row, corner=corner: row["corner"] == corner  # noqa: E731
-        axes.plot(column(rows, "leakage_na", at), column(rows, "rest_v", at), "s", color=COLOURS[corner],
-                  markersize=4, label=f"{corner}, 1 nA")
+    for corner in CORNERS:
+        axes.plot(curves[corner]["leakage_na"], curves[corner]["rest_v"], "o-", color=COLOURS[corner], markersize=3,
+                  linewidth=1, label=corner)
     axes.legend(fontsize=8)
-    axes.set_title("rest level against leakage", fontsize=9)
+    axes.set_title("rest level against leakage, nominal codes", fontsize=9)
     save(fig, out, "rest_level.png")
+
+
+def vsd(out):
+    curves = leakage_curves(RECORDS / "leakage.csv", ["vsd_mf_code8_mv", "vsd_mpz_code8_mv"])
+    fig, axes = figure("detector leakage (nA)", "Vsd at gain code 8 (mV)")
+    for corner in CORNERS:
+        curve, colour = curves[corner], COLOURS[corner]
+        axes.plot(curve["leakage_na"], curve["vsd_mf_code8_mv"], "o-", color=colour, markersize=3, linewidth=1,
+                  clip_on=False)
+        axes.plot(curve["leakage_na"], curve["vsd_mpz_code8_mv"], "s--", color=colour, markersize=3, linewidth=1,
+                  clip_on=False)
+        axes.axhline(3e3 * thermal_voltage(curve["temp_c"]), color=colour, linestyle="-.", linewidth=0.8)
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
+    handles += [Line2D([], [], color="black", linestyle=style, linewidth=1, label=label)
+                for style, label in (("-", "Mf"), ("--", "Mpz"), ("-.", "3 UT"))]
+    axes.legend(handles=handles, fontsize=7, ncol=2, loc="lower left")
+    axes.set_xscale("log")
+    axes.set_xlim(0.1, 5)
+    axes.set_xticks([0.1, 0.2, 0.5, 1, 2, 5], ["0.1", "0.2", "0.5", "1", "2", "5"])
+    axes.set_xticks([], minor=True)
+    axes.set_ylim(0, 200)
+    axes.set_title("Vsd of Mf and Mpz against leakage", fontsize=9)
+    save(fig, out, "vsd_vs_leakage.png")
 
 
 def by_corner(axes, rows, x, y, style="-", label=""):
@@ -153,7 +174,7 @@ def decomposition(out):
     save(fig, out, "enc_decomposition.png")
 
 
-PLOTS = [pulse, inl, leakage, enc_sweeps, gain, decomposition]
+PLOTS = [pulse, inl, rest_level, vsd, enc_sweeps, gain, decomposition]
 
 
 def main():

@@ -1,5 +1,7 @@
 import numpy as np
 
+from .noise import K_B, Q_E
+
 
 class HeadroomError(ValueError):
     """The signal or the saturation voltages cannot give a margin."""
@@ -60,3 +62,14 @@ def least(margins):
         raise HeadroomError(f"margin is not a finite number for {bad}")
     key = min(margins, key=margins.get)
     return key, margins[key]
+
+
+def thermal_voltage(temp_c):
+    """kT/q in V at a temperature in C; a weak-inversion device is saturated from about 3 kT/q."""
+    try:
+        kelvin = float(temp_c) + 273.15
+    except (TypeError, ValueError):
+        raise HeadroomError(f"temperature {temp_c!r} is not a number") from None
+    if not (np.isfinite(kelvin) and kelvin > 0):
+        raise HeadroomError(f"temperature {temp_c!r} C is not above absolute zero")
+    return K_B * kelvin / Q_E

@@ -32,6 +32,7 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | headroom | `lower_margin(v, rail, vdsat)` | min(v) - sum(vdsat) - rail, V |
 | headroom | `saturation_margin(drain, source, vdsat, polarity)` | least Vds - Vdsat over the samples (Vsd for `"p"`), V; either end may be a constant rail |
 | headroom | `least(margins)` | `(key, margin)` of the smallest of `{key: margin}` |
+| headroom | `thermal_voltage(temp_c)` | kT/q in V at a temperature in C |
 | timing | `settle_time(t, v, reference, tolerance, start, stop)` | time after `start` from which v stays within the band up to `stop`; None if it never does |
 | timing | `decay_time(t, v, t_step, stop)` | time for a step's excess to fall to 1/e of its peak (tau_f) |
 | channel | `deck`, `hit_run`, `op_values`, `response`, `gain_at`, `run_calibration` | channel decks on the sign-off header: hits from the detector model, gain, reset and peaking codes, the calibration (`Calibration(peaking_code, peaking_us, code, gain_mv_fc, error_pct)`) |
@@ -43,6 +44,7 @@ Tests: `python3 -m pytest -q tests` from the project root (`python3 -m` puts the
 | writes | `worst(errors)` | `(key, error)` of the largest magnitude, sign kept |
 | writes | `excursion(t, v, t_write, t_end, span)` | signed largest departure after a write from the mean over `span` before it |
 | channel | `default_reset_code()` | the reset code that `signoff sim --at rcode=N` sets (`$SIGNOFF_RCODE`), else the nominal 3 |
+| channel | `leakage_value(text)`, `default_leakage()` | a leakage in A from a number with an optional f, p, n or u, 0.01 to 100 nA; the one that `$SIGNOFF_ILEAK` sets, else 1 nA. `deck`, `hit_run`, `op_values`, `noise_run`, `response` and `run_calibration` take `leakage=` in A |
 | supply | `electrons_per_mv(f, ripple, current, at)` | charge at `in`, e, equal to 1 mV of ripple at `at` (a sweep point): \|ripple\| / (2 pi f \|current\|), ripple the output per volt on a pin, current the output per ampere into `in` |
 | supply | `worst(figures)` | `(key, value)` of the largest charge per mV |
 | supply | `allowed_density(f, ripple, enc_e, gain_v_per_c, rise=0.1)` | white noise on a pin, V/rtHz, that raises the ENC by `rise` |
