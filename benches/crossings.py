@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -38,6 +39,12 @@ LEAVES = channel.LEAVES
 # the function row's window for the self-test, and the margin every crossing keeps inside the peaking window
 SELF_TEST_MV = (170.0, 230.0)
 PEAKING_MARGIN_PCT = 3.0
+# --leakages: the linearity bench at the headroom crossing with the detector's leakage set (SIGNOFF_ILEAK)
+LEAKAGE_CROSSINGS = ["ff_1v62_70c"]
+LEAKAGES = ["0.1n", "1n", "5n"]
+HEADROOM_MV = 50.0
+LEAST = re.compile(r"^headroom least: (\S+) (\S+) (\S+)\s*$", re.M)
+REPORT = ROOT / "doc" / "crossings.md"
 
 
 def prepare(work, crossing):
@@ -59,9 +66,15 @@ def run_block(crossing, block):
     return spice.run(text, work, "run").figures
 
 
-def run_channel(crossing, bench):
-    work = ROOT / "build" / "crossings" / crossing / bench
+def channel_folder(crossing, bench, leakage=None):
+    return ROOT / "build" / "crossings" / crossing / (bench if leakage is None else f"{bench}_ileak_{leakage}")
+
+
+def run_channel(crossing, bench, leakage=None):
+    work = channel_folder(crossing, bench, leakage)
     env = prepare(work, crossing)
+    if leakage is not None:
+        env["SIGNOFF_ILEAK"] = leakage
     kind, deck_path, script = CHANNEL[bench]
     if kind == "deck":
         title, *body = (ROOT / deck_path).read_text().splitlines()
@@ -74,6 +87,17 @@ def run_channel(crossing, bench):
         raise RuntimeError(f"{script} exited {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
     figures = spice.figures(done.stdout)
     return {name: value for name, value in figures.items() if name in KEY_FIGURES[bench]}
+
+
+def run_leakage(crossing, bench, leakage):
+    """A channel bench at a crossing and a leakage; the linearity bench's row adds the device of its least headroom."""
+    figures = run_channel(crossing, bench, leakage)
+    if bench == "linearity":
+        found = LEAST.findall((channel_folder(crossing, bench, leakage) / "script.log").read_text())
+        if not found:
+            raise RuntimeError(f"no 'headroom least' line in {channel_folder(crossing, bench, leakage) / 'script.log'}")
+        figures["headroom_least"] = " ".join(found[-1])
+    return figures
 
 
 def run_reset_codes(bench):
@@ -103,10 +127,43 @@ def run_reset_codes(bench):
 def job(task):
     kind, *args = task
     try:
-        result = {"block": run_block, "channel": run_channel, "reset": run_reset_codes}[kind](*args)
+        result = {"block": run_block, "channel": run_channel, "reset": run_reset_codes,
+                  "leakage": run_leakage}[kind](*args)
         return task, result, None
     except Exception as error:  # every failure is recorded, none is skipped
         return task, None, f"{type(error).__name__}: {error}"
+
+
+def figure_text(value):
+    return f"{value:.5g}" if isinstance(value, float) else str(value)
+
+
+def recorded(path):
+    """The runs of an earlier report, (task, figures, error), read back from its table of runs."""
+    if not path.is_file():
+        return []
+    results, inside = [], False
+    for line in path.read_text().splitlines():
+        if line == "| Run | Figures |":
+            inside = True
+        elif inside and line.startswith("| ") and line != "|---|---|":
+            label, text = line[2:-2].split(" | ", 1)
+            if text.startswith("FAILED: "):
+                results.append((tuple(label.split()), None, text[len("FAILED: "):]))
+                continue
+            figures = {}
+            for item in text.split(", "):
+                name, value = item.split(" = ", 1)
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    figures[name] = value
+            results.append((tuple(label.split()), figures, None))
+        elif inside and line != "|---|---|":
+            break
+    if not results:
+        raise SystemExit(f"no table of runs in {path}")
+    return results
 
 
 def report(results):
@@ -129,8 +186,9 @@ def report(results):
         if error:
             lines.append(f"| {label} | FAILED: {error} |")
         else:
-            lines.append(f"| {label} | {', '.join(f'{k} = {v:.5g}' for k, v in figures.items())} |")
+            lines.append(f"| {label} | {', '.join(f'{k} = {figure_text(v)}' for k, v in figures.items())} |")
     lines += summary(results)
+    lines += leakage_summary(results)
     return "\n".join(lines) + "\n"
 
 
@@ -159,24 +217,69 @@ def summary(results):
     return lines
 
 
+def leakage_summary(results):
+    """The least headroom of the CSA's signal path and its device at each leakage run, against HEADROOM_MV."""
+    runs = [(task, figures, error) for task, figures, error in results if task[0] == "leakage"]
+    if not runs:
+        return []
+    lines = ["", "The leakage rows (`benches/crossings.py --leakages`, or `--leakages-only` for them alone) ran the",
+             "linearity bench with SIGNOFF_ILEAK set to the detector's leakage. Its least headroom is the smallest",
+             "Vds - Vdsat of the CSA's signal path at rest and at 20 fC (q20), at gain codes 0, 15 and the calibrated",
+             "one (cal).",
+             "", f"| Crossing | Leakage | Least headroom (mV) | Device, window, code | At least {HEADROOM_MV:g} mV |",
+             "|---|---|---|---|---|"]
+    for (_, crossing, _, leakage), figures, error in runs:
+        if error or "headroom_least_mv" not in figures or "headroom_least" not in figures:
+            lines.append(f"| {crossing} | {leakage} | FAILED | | NO |")
+            continue
+        least = figures["headroom_least_mv"]
+        verdict = "yes" if least >= HEADROOM_MV else "NO"
+        lines.append(f"| {crossing} | {leakage} | {least:.1f} | {figures['headroom_least']} | {verdict} |")
+    return lines
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", default=None, help="crossing names to run")
+    parser.add_argument("--leakages", nargs="*", default=None, metavar="ILEAK",
+                        help=f"add the linearity bench at {', '.join(LEAKAGE_CROSSINGS)} at these leakages "
+                             f"(default {' '.join(LEAKAGES)})")
+    parser.add_argument("--leakages-only", action="store_true",
+                        help="run only the leakage runs and keep the other rows of doc/crossings.md")
     args = parser.parse_args(argv)
+    leakages = args.leakages or (LEAKAGES if args.leakages == [] or args.leakages_only else [])
+    for leakage in leakages:
+        try:
+            channel.leakage_value(leakage)
+        except ValueError as error:
+            raise SystemExit(str(error)) from None
     if not KIT.is_dir():
         raise SystemExit(f"no kit under {KIT}")
     names = args.only or list(CROSSINGS)
     unknown = set(names) - set(CROSSINGS)
     if unknown:
         raise SystemExit(f"unknown crossings: {sorted(unknown)}")
-    tasks = [("block", name, block) for name in names for block in BLOCKS]
-    tasks += [("channel", name, bench) for name in names for bench in CHANNEL]
-    if args.only is None:
-        tasks += [("reset", bench) for bench in ("chain", "linearity")]
+    tasks = []
+    if not args.leakages_only:
+        tasks += [("block", name, block) for name in names for block in BLOCKS]
+        tasks += [("channel", name, bench) for name in names for bench in CHANNEL]
+        if args.only is None:
+            tasks += [("reset", bench) for bench in ("chain", "linearity")]
+    tasks += [("leakage", name, "linearity", leakage) for name in LEAKAGE_CROSSINGS if name in names
+              for leakage in leakages]
+    if not tasks:
+        raise SystemExit("no runs: --leakages-only needs a crossing of " + ", ".join(LEAKAGE_CROSSINGS))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(job, tasks))
-    (ROOT / "doc" / "crossings.md").write_text(report(results))
+    if args.leakages_only:
+        # the other rows as the report holds them, this run's rows in place of their earlier ones
+        fresh = {task: (task, figures, error) for task, figures, error in results}
+        kept = [fresh.pop(task, (task, figures, error)) for task, figures, error in recorded(REPORT)]
+        merged = kept + list(fresh.values())
+    else:
+        merged = results
+    REPORT.write_text(report(merged))
     failed = [task for task, _, error in results if error]
     print(f"{len(results) - len(failed)} runs done, {len(failed)} failed; see doc/crossings.md")
 

@@ -4,9 +4,10 @@ Design review
 The plan of the channel was read by reviewers who had no part in it, each working concrete
 cases through it. Every finding that held is listed below with the fix that was made and the
 run or test that covers it. Cases S1 and S2 come from a second reading of the plan after the
-first fixes, cases R10 to R18 from a review of the first cut, and cases R19 to R25 from a
-review of the counting pixel, the channel's repairs and the drawn blocks. The figures that each
-run gave are kept in Review status.
+first fixes, cases R10 to R18 from a review of the first cut, cases R19 to R25 from a review
+of the counting pixel, the channel's repairs and the drawn blocks, and cases R26 to R31 from a
+review of the channel as built and of the plan's fourth revision. The figures that each run gave
+are kept in Review status.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +198,70 @@ run gave are kept in Review status.
      - high
      - The comparator's output stage and the logic on their own pin `vddd`. Not built yet.
      - count bench with the supplies behind a bond-wire model, row idle_counts
+   * - R26
+     - The holder's input is disconnected while `hit` is high, so a held level more than the
+       threshold above `out` keeps `hit` high for good and the pixel counts once and stops.
+       A power-up, in which `out` settles over 590 to 674 us while the slow holder lags, and a
+       leakage step from 1 to 5 nA, which lowers the rest level by 166 mV, both lead there.
+     - high
+     - The input stays disconnected for a bounded time only (about 100 us, longer than any
+       pulse including a 200 fC overload) and is then connected until `hit` falls. While
+       counting is off the holder follows `out` fast. Not built yet.
+     - hits bench at every corner, with the fast track released 1 ms after a supply ramp
+       (row startup_hit_err) and a leakage step from 1 to 5 nA (rows leak_step_us and
+       leak_step_hit_err)
+   * - R27
+     - `in` is held by the CSA and `vg` by the replica, so `csa` moves with Mf's Vsd, which
+       follows the leakage. A pixel at 0 C leaks near 0.1 nA. There, at ss_cold, `csa` falls
+       66 mV, the fold cascode keeps 9.2 mV of headroom and 2 of 8 mismatch samples cannot be
+       calibrated. At ff_hot and 0.1 nA Mf leaves saturation and the baseline reaches -0.67 %.
+       At 5 nA the level shift keeps 34.9 mV at ff_hot.
+     - high
+     - A slow loop in ormex_reset ties `csa` to the replica's node `sc`, the 1 nA level above
+       `vref`, so that Vsd of Mf no longer follows the leakage (see R28).
+     - trim_leak bench at 0.1 and 5 nA, rows gain_leak and gain_leak_mismatch (8 samples at
+       ss_cold); baseline bench at 0.1 and 5 nA, rows baseline_leak and baseline_leak_mismatch
+       (10 samples at ff_hot); leakage record (`make leakage`)
+   * - R28
+     - Neither simple fix for R27 fits its budget. A standing current of 0.33 to 0.43 nA into
+       `in` takes enc_full_shot at ff_hot to about 213 to 218 e against 200 e. A replica aimed
+       at 155 to 162 mV at ff_hot leaves the follower's source xm8 about 49 mV at the ff
+       1.62 V 70 C crossing and still lets `csa` move. With Vsd forced to its 1 nA value of 113 mV at ff_hot, a 20 fC
+       pulse at 5 nA still comes out 3.3 % low.
+     - high
+     - An lvt PMOS pair of five fingers against four compares `csa` with `sc`, and the error
+       is integrated on 4 pF whose other plate is the replica's `vrep`, so the loop's output
+       `vt` starts where the replica puts it. `vrep` has 2 pF of its own to vss, which takes
+       the loop's current during a pulse. `vt` drives the existing `vg` buffer. Vsd of Mf
+       stays within about 2 mV from 0.1 to 5 nA, at 172, 162 and 135 mV at ss_cold, tt and
+       ff_hot. The park level `pk` takes its gate from `vrep` and stays 5 to 9 mV from `csa`
+       at every leakage.
+     - operating points of the channel at 0.1, 1 and 5 nA (schematic blocks with the
+       extracted CSA core); stability bench, row reset_loop_pm; startup bench; the runs of R27
+   * - R29
+     - The threshold is set in millivolts and the gain at fixed codes moves with the leakage,
+       by -3.3 and +1.7 % at ss_cold and -1.4 and +2.2 % at ff_hot at 0.1 and 5 nA against
+       1 nA. A 5 fC threshold then shifts 0.135 fC against the 0.05 fC allowed, and
+       equalising at each leakage would hide it.
+     - high
+     - threshold_leak is judged at 1 fC with one equalisation at 1 nA. A row gain_drift_leak
+       holds the 10 and 20 fC pulses at the codes calibrated at 1 nA within 2 % of their
+       1 nA heights at 0.1 and 5 nA. The threshold row is not built yet.
+     - drift bench at 0.1 and 5 nA, row gain_drift_leak; threshold bench, row threshold_leak
+   * - R30
+     - While `track` is high the holder follows `out` with its pulses. In a field of 20 kcps
+       of 10 fC hits it sits about 0.41 fC below the rest level, and each count window then
+       opens with the threshold 0.3 to 2 fC off for milliseconds.
+     - medium
+     - The fast track is gated by `hit` like the slow holder, with the same bound. Not built
+       yet.
+     - hits bench, `track` released inside a 20 kcps train and then hits at 0.9 and 1.1 times
+       the idle threshold (row track_release_hit_err)
+   * - R31
+     - The transient has no noise, so a pixel that triggers itself through its supplies needs
+       a first `hit` edge at the lowest code. If only the idle stretch runs at the lowest code,
+       idle_counts reads 0 for a pixel that would count itself.
+     - medium
+     - The count train ends with hits of 0.5 and 5 fC at the lowest code, with counting on and
+       the supplies behind the bond-wire model, before the idle stretch. Not built yet.
+     - count bench, rows count_err and idle_counts

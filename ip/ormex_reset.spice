@@ -30,7 +30,7 @@ xsu3p u3 g3 pk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * park level: a copy of the replica on vrep, so pk follows csa over corners and reset codes and not the loop's vg
 xmpk1 pkm pa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two xmpa units in series, about 1.25 na
 xmpk2 pk pa pkm vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit of the series pair
-xmpk vss vrep pk vdd sky130_fd_pr__pfet_01v8 w=34.5 l=1.2 nf=69 ad=5.075 as=5.075 pd=55.3 ps=55.3 $ 1.5 x xmrep's density on vrep, drain at vss: pk sits where the loop holds csa, at any leakage
+xmpk vss vrep pk vdd sky130_fd_pr__pfet_01v8 w=34.5 l=1.2 nf=69 ad=5.075 as=5.075 pd=55.3 ps=55.3 $ 1.25 x xmrep's density on vrep, drain at vss: pk sits where the loop holds csa, at any leakage
 xcpk vdd pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, takes the plates' charge; to vdd so pk starts high at power-up
 
 * feedback device: 42 base fingers plus 2, 4, 8, 16 switched with the capacitor bits, in cf's proportion
@@ -59,7 +59,7 @@ xmpb sa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 
 * replica: vsd(mf) = n ut ln(d1/d2), f1 and f2 share source and well
 xmr1 vss vref sa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, weak inversion; lvt leaves sa room below vdd
 xmr2 sc sc sa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ eight of xmr1's fingers, about 70 times sparser: vsd(mf) near 105 mv at 70 c
-xmrep vrep vrep sc vdd sky130_fd_pr__pfet_01v8 w=43.5 l=1.2 nf=87 ad=6.38 as=6.38 pd=69.52 ps=69.52 $ 1.5 x mf's fingers at gain code 8: at 1 na mf then sits nut ln 1.5 above sc, where the loop holds it
+xmrep vrep vrep sc vdd sky130_fd_pr__pfet_01v8 w=36.5 l=1.2 nf=73 ad=5.365 as=5.365 pd=58.46 ps=58.46 $ 1.25 x mf's fingers at gain code 8: at 1 na mf then sits nut ln 1.25 above sc, where the loop holds it
 
 * mrep current, trimmed by the reset code
 xmk vrep irst vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6/16 of irst
@@ -77,8 +77,8 @@ xsk2 vrep r2 k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * vsd loop: holds csa at sc, so vsd of mf keeps its 1 na value whatever the leakage; the replica only sets vt's start
 xmq1 lq1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two 1/20 units in series on pa, about irst / 10; a longer stack settles for milliseconds at power-up
 xmq2 lt pa lq1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xmqa vt csa lt vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ three fingers against two: csa balances nut ln 1.5 above sc, which lifts vsd most at ff_hot; lvt leaves the tail room at ss_cold
-xmqb qb sc lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ two fingers of xmqa's; long, so the drains' difference moves little; wells at vdd, since a well on lt would take the tail's nanoamps hundreds of us to charge at power-up
+xmqa vt csa lt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five fingers against four: csa balances nut ln 1.25 above sc, which lifts vsd most at ff_hot but leaves the follower its room; lvt leaves the tail room at ss_cold
+xmqb qb sc lt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four fingers of xmqa's; long, so the drains' difference moves little; wells at vdd, since a well on lt would take the tail's nanoamps hundreds of us to charge at power-up
 xmqc qb qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 xmqd vt qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 xcq vt vrep sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf: crossover near 50 hz, far below the pole of mf and cf at 0.1 na; on vrep, so vt starts at the replica's level

@@ -82,6 +82,9 @@ A failed run is listed with its reason.
 | channel ff_passives_high linearity | code = 4, peaking_code = 0, out_margin_mv_cal = 891.3, headroom_least_mv = 120.3, inl_pct = 0.1971 |
 | reset chain | peak_mv@ss_cold_rcode0 = 173.88, inj_peak_mv@ss_cold_rcode0 = 198.21, return_edge_pct@ss_cold_rcode0 = 0.576, inj_repeat_pct@ss_cold_rcode0 = -0.044, peak_mv@ss_cold_rcode7 = 173.56, inj_peak_mv@ss_cold_rcode7 = 197.87, return_edge_pct@ss_cold_rcode7 = 0.579, inj_repeat_pct@ss_cold_rcode7 = -0.047, peak_mv@ff_hot_rcode0 = 221.81, inj_peak_mv@ff_hot_rcode0 = 191.69, return_edge_pct@ff_hot_rcode0 = 0.589, inj_repeat_pct@ff_hot_rcode0 = -0.018, peak_mv@ff_hot_rcode7 = 221.76, inj_peak_mv@ff_hot_rcode7 = 191.65, return_edge_pct@ff_hot_rcode7 = 0.588, inj_repeat_pct@ff_hot_rcode7 = -0.019 |
 | reset linearity | code@ss_cold_rcode0 = 4, peaking_code@ss_cold_rcode0 = 0, out_margin_mv_cal@ss_cold_rcode0 = 297.1, headroom_least_mv@ss_cold_rcode0 = 89.4, inl_pct@ss_cold_rcode0 = 0.2732, code@ss_cold_rcode7 = 4, peaking_code@ss_cold_rcode7 = 0, out_margin_mv_cal@ss_cold_rcode7 = 297.7, headroom_least_mv@ss_cold_rcode7 = 70, inl_pct@ss_cold_rcode7 = 0.2816, code@ff_hot_rcode0 = 12, peaking_code@ff_hot_rcode0 = 3, out_margin_mv_cal@ff_hot_rcode0 = 894.8, headroom_least_mv@ff_hot_rcode0 = 73.7, inl_pct@ff_hot_rcode0 = 0.1694, code@ff_hot_rcode7 = 12, peaking_code@ff_hot_rcode7 = 3, out_margin_mv_cal@ff_hot_rcode7 = 895.4, headroom_least_mv@ff_hot_rcode7 = 73.5, inl_pct@ff_hot_rcode7 = 0.1549 |
+| leakage ff_1v62_70c linearity 0.1n | code = 11, peaking_code = 3, out_margin_mv_cal = 572.7, headroom_least_mv = 53.2, inl_pct = 0.4645, headroom_least = xm8 q20 code0 |
+| leakage ff_1v62_70c linearity 1n | code = 11, peaking_code = 3, out_margin_mv_cal = 526.6, headroom_least_mv = 67.9, inl_pct = 0.1825, headroom_least = xm8 q20 code0 |
+| leakage ff_1v62_70c linearity 5n | code = 12, peaking_code = 3, out_margin_mv_cal = 362.4, headroom_least_mv = 68.1, inl_pct = 1.6021, headroom_least = xm2 q20 code0 |
 
 | Crossing | Peaking (us) | Inside 0.8 to 1.25 us | Self-test (mV) | Inside 170 to 230 mV |
 |---|---|---|---|---|
@@ -94,3 +97,26 @@ A failed run is listed with its reason.
 | ff_passives_high | 1.055 | yes, 15.6 % | 197.5 | yes, 14.1 % |
 
 A peaking time must lie at least 3 % inside its window; the margin is taken from the nearer end.
+
+The leakage rows (`benches/crossings.py --leakages`, or `--leakages-only` for them alone) ran the
+linearity bench with SIGNOFF_ILEAK set to the detector's leakage. Its least headroom is the smallest
+Vds - Vdsat of the CSA's signal path at rest and at 20 fC (q20), at gain codes 0, 15 and the calibrated
+one (cal).
+
+| Crossing | Leakage | Least headroom (mV) | Device, window, code | At least 50 mV |
+|---|---|---|---|---|
+| ff_1v62_70c | 0.1n | 53.2 | xm8 q20 code0 | yes |
+| ff_1v62_70c | 1n | 67.9 | xm8 q20 code0 | yes |
+| ff_1v62_70c | 5n | 68.1 | xm2 q20 code0 | yes |
+
+## Headroom against leakage
+
+The reset's loop holds Vsd of Mf at its 1 nA value from 0.1 to 5 nA, so the CSA's headroom keeps its 1 nA value at rest. The linearity bench's headroom at 0.1, 1 and 5 nA at ss_cold and ff_hot comes from `signoff sim signoff/ormex.toml linearity --corner ss_cold,ff_hot --samples 0 --at ileak=0.1n,1n,5n`, and at the ff 1.62 V 70 C crossing from the leakage rows above, all on the schematic blocks with the extracted CSA core. Every point keeps at least 50 mV. These runs were made after the loop went in; the other rows of this page come from runs before it.
+
+| Point | 0.1 nA (mV, device) | 1 nA (mV, device) | 5 nA (mV, device) |
+|---|---|---|---|
+| ss_cold | 84.6, xm3 rest code 15 | 83.8, xm3 q20 cal | 85.5, xm3 q20 code 15 |
+| ff_hot | 58.7, xm9 q20 code 0 | 72.7, xm9 q20 code 0 | 71.8, xm2 q20 code 0 |
+| ff_1v62_70c | 53.2, xm8 q20 code 0 | 67.9, xm8 q20 code 0 | 68.1, xm2 q20 code 0 |
+
+At 0.1 nA the 20 fC hit at gain code 0 sits on the tail of the 15 fC hit 30 us before it, since Mf returns `csa` slowly there, so the fast corners keep less at 0.1 nA than at 1 nA. The same runs give an INL of 1.83 % at ff_hot and 1.60 % at the crossing at 5 nA and gain code 0, against 0.23 % and 0.18 % at the calibrated code: at five times the current Mpz leaves saturation during the larger steps of gain code 0, which the calibration does not choose there. The specification's INL row is judged at 1 nA, and this case is listed in signoff/pending.

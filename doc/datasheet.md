@@ -182,17 +182,31 @@ The row supply_vdd holds the figure from `vdd` at most 500 e per mV at every cor
 
 ## Rest level and leakage
 
-The rest level of `out` is vref less N Ri I_L, so it follows the input device's Vsg across the corners and falls with the pixel's leakage. A 20 fC pulse falls 400 mV from it.
+The rest level of `out` is vref less N Ri I_L, so it follows the input device's Vsg across the corners and falls with the pixel's leakage. At the nominal codes it falls by 41.3 mV per nA at tt, 45.6 mV at ss_cold and 36.5 mV at ff_hot. A 20 fC pulse falls 400 mV from it at the calibrated codes.
 
-| Corner | Leakage (nA) | Rest level of out (V) | 10 fC hit, nominal codes (mV) |
-|---|---|---|---|
-| tt | 0.1 | 1.161 | 194.8 |
-| tt | 1 | 1.124 | 197.0 |
-| tt | 5 | 0.959 | 200.1 |
-| ss_cold | 1 | 0.822 | 173.8 |
-| ff_hot | 1 | 1.448 | 221.8 |
+| Corner | Leakage (nA) | Rest level of out (V) | Gain before trim (mV/fC) | 20 fC pulse (mV) |
+|---|---|---|---|---|
+| tt | 0.1 | 1.161 | 19.51 | 391.5 |
+| tt | 1 | 1.124 | 19.72 | 397.0 |
+| tt | 5 | 0.959 | 19.99 | 399.5 |
+| ss_cold | 0.1 | 0.863 | 17.23 | 346.0 |
+| ss_cold | 1 | 0.822 | 17.39 | 349.8 |
+| ss_cold | 5 | 0.639 | 17.61 | 352.7 |
+| ff_hot | 0.1 | 1.481 | 21.86 | 438.3 |
+| ff_hot | 1 | 1.448 | 22.21 | 448.3 |
+| ff_hot | 5 | 1.302 | 22.64 | 451.1 |
 
-At tt the rest level moves by -41.4 mV per nA. At that slope, a pixel leaking 5 nA at ss_cold would start about 165 mV below the 0.82 V of the table (an estimate, not a run). The 10 fC hit grows by 1.6 % from 1 to 5 nA at the same codes. The figures come from `make leakage` (benches/leakage.py, doc/records/leakage.csv), the schematic channel with the extracted CSA core, at the nominal codes.
+The gain before trim, from a 10 fC hit, rises from 0.1 to 5 nA by 2.5 % at tt, 2.2 % at ss_cold and 3.5 % at ff_hot at the same codes, and the 20 fC pulse stays within 1 % of twice the 10 fC hit. A pixel calibrated once at 1 nA keeps its 10 and 20 fC pulses within 2 % from 0.1 to 5 nA (row gain_drift_leak).
+
+Mf and Mpz work in weak-inversion saturation, which needs a Vsd above about 3 UT (UT = kT/q). Vsd of Mf is held by the reset's loop: a slow loop in ormex_reset compares `csa` with the replica's level and moves `vg`, so Vsd of Mf keeps its 1 nA value whatever the leakage. From 0.1 to 5 nA it rises by 1.1 to 1.3 mV, and it differs by at most 0.3 mV between gain codes 0 and 15. Mpz is outside the loop and carries N I_L into Rd, so its Vsd falls by N Rd I_L, most at gain code 0 and 5 nA. Both stay above 3 UT at every corner, gain code and leakage of the record: Mf at 4.5 UT at the least and Mpz at 3.7 UT (109.8 mV at ff_hot, gain code 0, 5 nA, against 88.7 mV).
+
+| Corner | 3 UT (mV) | Mf, code 8, at 0.1 / 1 / 5 nA (mV) | Mpz, code 8, at 0.1 / 1 / 5 nA (mV) | Least of Mf, codes 0, 8, 15 (mV) | Least of Mpz, codes 0, 8, 15 (mV) |
+|---|---|---|---|---|---|
+| tt, 27 C | 77.6 | 161.2 / 161.8 / 162.3 | 156.7 / 153.7 / 138.0 | 161.1 | 130.5 |
+| ss_cold, 0 C | 70.6 | 171.0 / 171.7 / 172.3 | 163.6 / 160.2 / 142.9 | 171.0 | 134.6 |
+| ff_hot, 70 C | 88.7 | 134.1 / 134.8 / 135.3 | 132.9 / 130.3 / 116.5 | 134.1 | 109.8 |
+
+The figures come from `make leakage` (benches/leakage.py, doc/records/leakage.csv), the schematic blocks with the extracted CSA core at the nominal codes (gain 8, peaking 1, reset 3), with Vsd at the operating point at gain codes 0, 8 and 15. At 0.1 nA the detector model draws 0.102 to 0.103 nA, the rest being ngspice's minimum conductance across its diode.
 
 ## Changes from the 3.3 V 0.35 um design
 
@@ -204,7 +218,7 @@ The channel was carried from a 3.3 V design in a 0.35 um process, described with
 | Feedback | 100 Mohm resistor | PMOS device in weak-inversion saturation (Mf), biased by a replica | 100 Mohm of the kit's high-resistance poly (325 ohm/sq) is about 300 000 squares, over 100 mm of a 0.35 um line, and the drop across it would follow the leakage by 0.1 V a nA. Mf carries whatever leakage the pixel has with a shot noise of 2qI_L, the least that the leakage allows, and a scaled copy of it (Mpz) cancels its pole in the shaper. |
 | Input device | NMOS, L = 2 um, least noise for W above 400 um and I_D above 300 uA (the reference's section 4) | PMOS lvt, W/L = 250/1 um in 25 fingers, 250 uA | The PMOS device has less flicker noise in the kit (noia 3e41 against 1.5e42 for the regular device). The oxide is thinner (Cox 8.4 against 4.48 fF/um2), so the same gate capacitance takes about half the area. The width was set by matching Cgs to about one third of the detector capacitance from the full ENC decomposition, and the lvt device was chosen for its lower Vsg (0.64 V at tt). |
 | Peaking time | no select | 2-bit select of Rd and Ri segments, picked by the calibration | The kit's poly resistor and MIM capacitor together move the time constant from 0.765 to 1.255 of nominal over the corners, more than the 0.8 to 1.25 us window allows. |
-| Reset bias | none, the feedback resistor needs no bias | replica Mrep from a nanoamp current, with a buffer on `vg` | Mf and Mpz share `vg`, and the gates of Mpz are several picofarads. The replica holds Vsd of Mf near 100 to 115 mV at 70 C, so Mf and Mpz stay saturated at every gain and reset code. |
+| Reset bias | none, the feedback resistor needs no bias | replica Mrep from a nanoamp current, with a buffer on `vg` | Mf and Mpz share `vg`, and the gates of Mpz are several picofarads. The replica sets Vsd of Mf, and a slow loop in the reset holds it at its 1 nA value whatever the leakage, 134 to 135 mV at 70 C, so Mf and Mpz stay saturated from 0.1 to 5 nA at every gain code (Rest level and leakage, at reset code 3). |
 
 The input device's candidates, with their figures at tt, are in the sizing note (doc/sizing.md). The chosen device gives gm = 2.37 mS, Cin = 1.02 pF, Cgs = 0.76 pF and a flicker coefficient of 5.0e-13 V^2 (benches/blocks/input_device.sp at tt, schematic).
 
@@ -238,7 +252,11 @@ Deviation of the peaks of 1 to 20 fC hits from their least-squares line at the c
 
 ![Rest level against leakage](plots/rest_level.png)
 
-Rest level of `out` against leakage at tt, and at 1 nA at ss_cold and ff_hot (benches/leakage.py, transistors).
+Rest level of `out` against leakage at the three corners at the nominal codes (`make leakage`, schematic blocks with the extracted CSA core).
+
+![Vsd against leakage](plots/vsd_vs_leakage.png)
+
+Vsd of Mf (solid) and of Mpz (dashed) at the operating point at gain code 8 against leakage, with 3 UT at each corner's temperature (dash-dotted) (`make leakage`, schematic blocks with the extracted CSA core).
 
 ![CSA core layout](csa_core_layout.png)
 

@@ -245,3 +245,35 @@ The load xm5 went to half the branch current for the fold's noise, while the cas
 ## The noise budget's other group shrank when the model took its groups
 
 The noise bench took other_e as whatever no named noise group held. When the model gained terms for the vbn bias line, the level shift and the shaper amplifier, their groups were named too, and other_e fell from 74.6 to 29.5 e at tt with no device made quieter. other_e is now taken over the seven groups that the noise budget names (tools/ormex/noise.py, BUDGET_GROUPS), so the devices that the model carries still count against the budget's 40 e, and a test holds the two apart.
+
+## Vsd of Mf followed the leakage
+
+With `vg` set by the replica alone, Mf's source `csa` moved with Mf's Vsd, about UT ln 10 down for a tenth of the current. At 0.1 nA the operating point gave Vsd of 108, 86 and 46 mV at ss_cold, tt and ff_hot (gain code 8), so the CSA core came down 66 mV at ss_cold and Mf left saturation at ff_hot, and at 5 nA `csa` rose about 55 mV. The reset now has a slow loop that compares `csa` with the replica's `sc` and drives the `vg` buffer's input `vt`, and Vsd stays within 2 mV from 0.1 to 5 nA (operating points of the channel, schematic blocks with the extracted CSA core).
+
+## The loop held Vsd too low at ff_hot
+
+Balanced at `sc`, the loop held Vsd at 163, 156 and 132 mV at ss_cold, tt and ff_hot. At ff_hot and 5 nA a 20 fC pulse at the calibrated codes then came out about 2 % below its 1 nA height, because Mpz leaves saturation during a large pulse when it carries five times the current. The loop's pair was made three fingers on `csa` against two on `sc`, which lifts the held Vsd by nUT ln 1.5, most at the hot corner, to 178, 168 and 141 mV.
+
+## The loop's mirror set its offset
+
+With 4 um devices in the loop's pair and mirror, Vsd came out 10 mV below the level that the pair's ratio gives at ff_hot and 3 mV below at tt. The NMOS mirror's output sits at `vt`, near 1.1 V at ff_hot, and its diode near 0.3 V, and in weak inversion the drain voltage's effect on the current is exponential. The pair is now at L = 8 um and the mirror at L = 16 um.
+
+## A pulse kicked vg through the loop
+
+The first loop ran its pair at irst / 8 (0.3 nA) into 1 pF on `vrep`. After a 20 fC hit at 0.1 nA the integrated error and the pair's current through the capacitor into `vrep`, which only the replica's 30 Mohm holds, moved `vg` by 17 mV, and the baseline 10 us after the hit read -1.42 % at ff_hot, gain code 0. The pair now runs at about irst / 10 into 4 pF, and `vrep` has 2 pF of its own to vss, which takes the capacitor's current. The same case reads -0.25 %, against -0.26 % with an ideal copy of `vrep` under the capacitor.
+
+## The park level followed the loop
+
+The park copy had its gate on `vg`. With the loop, `vg` moves with the leakage while `csa` stays, so `pk` would have left `csa` by about nUT ln 10 at 0.1 nA and a live code write would have moved several fC. The park copy now takes its gate from `vrep` at 1.5 times the replica's density, which puts `pk` where the loop holds `csa`, 5 to 9 mV from it at every leakage.
+
+## The loop started milliseconds late
+
+A tail of eight 1/20 um units in series settled for milliseconds at power-up, and with the pair's wells on the tail node the tail's nanoamps took hundreds of microseconds to charge them while the mirror, charged during the ramp, kept pulling `vt` down. At ff_hot Vsd was 72 mV short of its operating point 1 ms after the supply ramp, and the 20 fC hit there read -0.58 % (start-up bench). The tail is now two units and the pair's wells are at vdd, and 1 ms after the ramp Vsd is within 11 mV of its operating point at every corner.
+
+## The loop probe saw the other loops
+
+The stability bench's CSA probe with the Vsd loop closed gave a loop gain whose phase at 10 Hz was -132 degrees, because below the Vsd loop's crossover its integrator adds to Mf's feedback, and the margin could not be read. The Vsd loop's input now holds `csa`'s operating point with no ac while the CSA and the `vg` buffer are probed; their crossovers lie four decades above the Vsd loop's. The first hold, 1 F through 1 Tohm, stayed on `csa` for the Vsd loop's own probe and gave a margin of -75 degrees; its capacitor is now set to 1 fF for that probe.
+
+## The follower's source at the hot crossing
+
+With the pair at three fingers against two, the linearity bench at the ff 1.62 V 70 C crossing and 0.1 nA left the follower's source xm8 46.5 mV beyond its saturation voltage at gain code 0 and 20 fC, because at 0.1 nA the 20 fC hit still sits on the tail of the 15 fC hit 30 us before it (`benches/crossings.py --leakages-only`). The pair is now five fingers against four, which holds 172, 162 and 135 mV, and xm8 keeps 53.2 mV there. The 20 fC pulse at 5 nA then comes out 0.4 % below its 1 nA height at ff_hot (drift bench).

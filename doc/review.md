@@ -1,6 +1,6 @@
 # Review status
 
-The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R18 from its review of the first cut, and R19 to R25 from its review of the counting pixel, the channel's repairs and the drawn blocks) are listed in the design review record with their fixes. This page gives, for each, what was built and the run that shows it. Unless a row says otherwise, every figure comes from one `signoff run signoff/ormex.toml`, in which the CSA is its extracted layout (capacitance only) and the other blocks are schematics, at tt, ss_cold and ff_hot in that order. A block figure comes from `benches/blocks/run.py` on the block bench named (schematic), and a crossing figure from `make crossings` (doc/crossings.md). Rows R9, R11, R12, R14, R23, R24 and S2 give the figures of the channel with `vddi`, the injector on Cf's base cell and the quieter fold; the other rows keep the figures of the run that first showed them fixed, on the channel before those changes.
+The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R18 from its review of the first cut, R19 to R25 from its review of the counting pixel, the channel's repairs and the drawn blocks, and R26 to R31 from its review of the channel as built and of the plan's fourth revision) are listed in the design review record with their fixes. This page gives, for each, what was built and the run that shows it. Unless a row says otherwise, every figure comes from one `signoff run signoff/ormex.toml`, in which the CSA is its extracted layout (capacitance only) and the other blocks are schematics, at tt, ss_cold and ff_hot in that order. A block figure comes from `benches/blocks/run.py` on the block bench named (schematic), and a crossing figure from `make crossings` (doc/crossings.md). Rows R9, R11, R12, R14, R23, R24 and S2 give the figures of the channel with `vddi`, the injector on Cf's base cell and the quieter fold; the other rows keep the figures of the run that first showed them fixed, on the channel before those changes.
 
 | Case | Built | Run and figure | Status |
 |---|---|---|---|
@@ -19,14 +19,20 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R
 | R11 | Peaking select: Rd and Ri in segments switched together by `p1 p0`; the calibration picks the peaking code nearest 1.0 us in ratio among all four, then the gain code. | noise: peaking 0.954, 0.972 and 1.019 us at peaking codes 1, 0 and 3. At the crossings (doc/crossings.md) every calibrated peaking time lies at least 15.6 % inside 0.8 to 1.25 us. | met |
 | R12 | The noise bench measures the fraction of 2qI that a .noise run of Mf's base device, and of one half of Mpz, gives at the channel's operating point, and prints enc_full_shot_e with the white parts of Mf and Mpz divided by it. | noise: shot_fraction_mf 0.348, 0.340 and 0.333; enc_full_shot_e 182.7, 175.6 and 197.2 e (row enc_full_shot, 200 allowed). | met |
 | R13 | The stability bench opens the vg buffer's loop at its feedback gate in its own copy of ormex_reset, taken from the netlist under sign-off. | stability: vgbuf_pm_deg 90.4, 90.6 and 90.7. | met |
-| R14 | The rest level of `out` is recorded at 0.1, 1 and 5 nA at tt, and at 1 nA at ss_cold and ff_hot, and the datasheet gives it with its slope. | `make leakage` (doc/records/leakage.csv): 1.161, 1.124 and 0.959 V at tt, -41.4 mV per nA; 0.822 V at ss_cold and 1.448 V at ff_hot at 1 nA. The 10 fC hit reads 194.8, 197.0 and 200.1 mV. | met (recorded) |
+| R14 | The rest level of `out` is recorded at 0.1, 1 and 5 nA at the three corners, and the datasheet gives it with its slope. | `make leakage` (doc/records/leakage.csv): 1.161, 1.124 and 0.959 V at tt (-41.3 mV per nA), 0.863, 0.822 and 0.639 V at ss_cold, 1.481, 1.448 and 1.302 V at ff_hot. | met (recorded) |
 | R15 | One folder of documents, doc/. | the tree | met |
 | R16 | The follower's current source xm8 is a low-density device on a bias line of its own (`vbf`), and the replica holds Vsd of Mf at 104.9 mV at ff_hot, gain code 8 (csa_reset block bench; 88 mV in the first cut). | linearity: xm8 keeps at least 90.4 mV at 20 fC (ff_hot, gain code 0; 20 mV in the first cut), and more at the other corners and codes. | met |
 | R17 | lvt PMOS peaking switches, each in its own well tied to its source on the `inn` side, Rd's switches 120/0.35 um and Ri's 12/0.35 um. | peaking_select block bench: Ron at most 0.50 % of its chain at ss_cold, 0.26 % at ss 1.62 V 70 C, 0.13 % at tt with res and cap high. trim: gain change between adjacent peaking codes at most 1.08 %. | met |
-| R18 | An off Cf unit's plate is parked at `pk`, a copy of Mf on `vg` that sits within about 10 mV of `csa`, through a PMOS twin of its `csa`-side switch. The published write delay is 10 us, and the calibration waits it after each write. | code_write: the worst hit 10 us after a live write reads -0.032, -0.036 and -0.039 % against the same hit from the operating point (row code_write, 1 % allowed). With the plates at vss it read -2.39 % at tt. | met |
+| R18 | An off Cf unit's plate is parked at `pk`, a copy of the replica on `vrep` that sits within 5 to 9 mV of `csa` at every leakage, through a PMOS twin of its `csa`-side switch. The published write delay is 10 us, and the calibration waits it after each write. | code_write: the worst hit 10 us after a live write reads -0.032, -0.036 and -0.039 % against the same hit from the operating point (row code_write, 1 % allowed). With the plates at vss it read -2.39 % at tt. | met |
 | R19 | Not built yet: the discriminator and its rest-level holder come with the counting pixel. | | not built |
 | R20 | Not built yet: the counter and its clock gate come with the counting pixel. | | not built |
 | R21 | Not built yet: the threshold DAC's scale trim comes with the counting pixel. | | not built |
 | R22 | Not built yet: the merger of extracted fingers comes with the drawn shaper network. | | not built |
 | R23 | Cinj is two of Cf's base cells in series (63 fF), and the middle node takes its DC level from an off minimum PMOS to `vinj_hi`. The plate switches are lvt PMOS devices, which pass every level from 0.882 to 1.2 V at 1.62 V and 0 C. | inj block bench: every injector node sits at `vinj_hi` within 0.2 uV at the operating point. linearity: the injector's INL over 1 to 20 fC 0.15, 0.18 and 0.11 % (row inl_injector). The 10 fC self-test reads 191.5 mV at ss with res and cap low, 156.2 mV before. The self-test at the calibrated codes reads -0.4, +14.0 and -13.6 % against the detector's charge (row self_test_track, 2 % allowed): the charge tracks Cf, and the calibration takes the MIM's absolute value out of the gain only. | met, but self_test_track open (signoff/pending) |
-| R24 | `vddi` feeds the input device's source and well and a diode that sets `vref`, one input finger at 10 uA. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 278, 330 and 236 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,626, 21,755 and 21,566 e per mV (printed). | met |
+| R24 | `vddi` feeds the input device's source and well and a diode that sets `vref`, one input finger at 10 uA. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 359, 425 and 291 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,890, 22,050 and 21,800 e per mV (printed). | met |
+| R26 | Not built yet: the holder's bounded disconnection and its fast track come with the discriminator. | | not built |
+| R27 | A slow loop in ormex_reset compares `csa` with the replica's node `sc`, the 1 nA level above `vref`, through an lvt PMOS pair of five fingers against four. The error is integrated on a 4 pF capacitor whose other plate is `vrep`, so the loop's output `vt` starts where the replica puts it, and `vrep` has 2 pF of its own to vss. `vt` drives the existing `vg` buffer. Vsd of Mf stays within about 2 mV from 0.1 to 5 nA, at 172, 162 and 135 mV at ss_cold, tt and ff_hot (`make leakage` of the channel, schematic blocks with the extracted CSA core). The park level `pk` takes its gate from `vrep` instead of `vg` and stays within 5 to 9 mV of `csa` at every leakage. | TBD | TBD |
+| R28 | The loop of R27, in place of a standing current into `in` or a higher replica. It adds no current at `in`, and at ff_hot it holds Vsd of Mf at 135 mV, against the 113 mV that left a 20 fC pulse 3.3 % low at 5 nA, and keeps the follower's source its 50 mV at the ff 1.62 V 70 C crossing. | TBD | TBD |
+| R29 | The loop of R27 holds Mf's operating point at every leakage. The row gain_drift_leak compares the 10 and 20 fC pulses at the codes calibrated at 1 nA with their 1 nA heights at 0.1 and 5 nA (drift bench, 2 % allowed). threshold_leak, judged at 1 fC with one equalisation at 1 nA, comes with the discriminator. | TBD | TBD |
+| R30 | Not built yet: the `hit` gate on the fast track comes with the discriminator. | | not built |
+| R31 | Not built yet: the count train's last hits at the lowest code come with the counter and the count bench. | | not built |

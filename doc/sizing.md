@@ -54,3 +54,19 @@ In the first cut, the noise bench (`signoff sim signoff/ormex.toml noise --corne
 The fold sink xm2 is now 354/4 um in 59 fingers of 6 um and carries 262 uA, and its resistor xrs (w = 2 um, l = 5.35 um, about 1.07 kohm at tt) drops 0.28 V at tt, 0.30 V at ss_cold and 0.255 V at ff_hot. The wider fingers lower xm2's Vdsat at ff_hot from 0.24 to 0.17 V, and the resistor takes the headroom so freed, because a degenerated sink's noise current is close to 4kT / (1/gm + Rs) and a volt across the resistor buys twice what a volt of overdrive does. The bias leg follows the sink: xmbn and xmfn are one 6 um finger, and xrbn and xrfn are 59 times xrs (l = 387 um). The cascoded load xm5 is 12.5/1 um, half the former branch current, which halves its noise current and lifts the fold by about 24 mV. The drop is bounded at ff_hot, where xm2 keeps 73 mV beyond its Vdsat (linearity bench, extracted core).
 
 The noise bench on the extracted core (`signoff sim signoff/ormex.toml noise --corner tt,ss_cold,ff_hot --samples 0`) then gives the fold group as 51.5, 40.6 and 64.4 e at tt, ss_cold and ff_hot, against 69.1, 56.0 and 84.2 e before. The group's budget of 40 e is not reached; doc/attempts/fold_noise.md gives the attempts and the reason.
+
+## Reset bias against leakage
+
+The feedback device Mf carries the detector's leakage in weak-inversion saturation. Its drain `in` is held by the CSA and its gate `vg` by the reset, so its source `csa` settles wherever Mf carries the leakage. With `vg` set by a replica alone, Vsd of Mf moves by about nUT per e-fold of current: from 0.1 to 5 nA at gain code 8 it ran 108 to 229 mV at ss_cold and 46 to 166 mV at ff_hot, which starved the fold cascode in the cold at 0.1 nA and left Mf out of saturation when hot. A CdZnTe pixel's leakage roughly halves every 7 to 8 C, so across 0 to 70 C it spans about two decades while the chip runs.
+
+Two means were weighed. A wider reset-current code that the calibration picks from the rest level would hold Vsd only at the temperature of the calibration, and a pixel calibrated at 1 nA would drift back out of its window as the body warms or cools, so it was rejected. The reset instead has a slow loop. A lvt PMOS pair (xmqa, five 2/8 um fingers, against xmqb, four) compares `csa` with the replica's node `sc`, the 1 nA level above `vref`, and its NMOS mirror drives `vt`, the input of the existing `vg` buffer. The error is integrated on xcq (4 pF) from `vt` to the replica's `vrep`, so `vt` starts at the replica's level at power-up and the loop only trims it. The pair's ratio of 5 to 4 holds `csa` nUT ln 1.25 above `sc`. The figures below come from `make leakage` (Vsd) and operating points of the channel at 1 nA (tail and park level), schematic blocks with the extracted CSA core, gain code 8, reset code 3.
+
+| Corner | Vsd of Mf at 0.1 / 1 / 5 nA (mV) | Vsd of Mpz at 0.1 / 5 nA (mV) | Loop tail (nA) | `pk` - `csa` (mV) |
+|---|---|---|---|---|
+| ss_cold | 171.0 / 171.7 / 172.3 | 163.6 / 142.9 | 0.21 | 5.3 |
+| tt | 161.2 / 161.8 / 162.3 | 156.7 / 138.0 | 0.28 | 6.5 |
+| ff_hot | 134.1 / 134.8 / 135.3 | 132.9 / 116.5 | 0.38 | 8.2 |
+
+The held value sits between two bounds at the hot end. With `vg` forced so that Vsd was 114 mV at ff_hot and 5 nA, a 20 fC pulse came out 3.8 % below its height at 1 nA (a copy of the channel, gain code 12, peaking code 3), because Mpz leaves saturation during a large pulse at five times the current. Above about 135 mV the follower's source xm8 keeps less than 50 mV at gain code 0 and 20 fC at the ff 1.62 V 70 C crossing and 0.1 nA, where a hit 30 us after a 15 fC one still sits on its tail. A ratio of 3 to 2 held 178, 168 and 141 mV and left xm8 46.5 mV there; 5 to 4 holds 172, 162 and 135 mV, keeps 53.2 mV there and leaves the 20 fC pulse at 5 nA 0.4 % below its 1 nA height at ff_hot (drift bench). The held value at ss_cold keeps the fold cascode xm3 over 85 mV at 0.1 nA.
+
+The loop costs two MIM capacitors (4 pF on `vt` and 2 pF from `vrep` to vss, about 3,000 um2 under metal 4), six small devices and a tail of irst / 10, under 0.4 nA. Its noise reaches `vg`, where Mpz cancels it as it cancels the replica's. Its crossover lies near 50 to 100 Hz with a phase margin above 90 degrees (stability bench, row reset_loop_pm), far below the pole of Cf and Mf at 0.1 nA (about 3 kHz at gain code 15), so a 20 fC hit at 0.1 nA moves `vg` by about 3 mV over the next 40 us, and the baseline 10 us after it moves by about 0.25 % at ff_hot and gain code 0, close to the 0.26 % that the channel gives with an ideal copy of `vrep` under the loop's capacitor. The capacitor from `vrep` to vss takes the pair's current during a pulse, which would otherwise land on the replica's 30 Mohm and move `vrep` and the park level with it. The park copy xmpk takes its gate from `vrep` at 1.25 times the replica's density, so `pk` sits where the loop holds `csa` at any leakage.
