@@ -36,7 +36,7 @@ signoff: env layout
 
 crossings: env layout
 	signoff extract signoff/ormex_csa.toml ormex_csa
-	$(PYTHON) benches/crossings.py --jobs 4
+	$(PYTHON) benches/crossings.py --jobs 4 --leakages
 
 model-sweeps: env layout
 	signoff extract signoff/ormex_csa.toml ormex_csa

@@ -46,3 +46,14 @@ def test_small_values_keep_their_digits():
     assert results_table.number(0.0032) == "0.0032"
     assert results_table.number(196.0) == "196.0"
     assert results_table.number(-7.1) == "-7.1"
+
+
+def test_points_of_a_row_at_two_leakages_are_not_called_samples():
+    specs = {"gain_leak": {"figure": "trim_leak.gain_err_pct", "min": -3, "max": 3, "unit": "%"}}
+    found = {"gain_leak": [("tt ileak=0.1n", 0.9, "%"), ("tt ileak=5n", -1.2, "%")]}
+    text = results_table.table(specs, found, {"gain_leak": "run"})
+    assert "| -1.2 to 0.9 (2 points) |" in text
+    samples = {"gain_leak": [("tt sample 1", 0.9, "%"), ("tt sample 2", -1.2, "%")]}
+    assert "(2 samples)" in results_table.table(specs, samples, {"gain_leak": "run"})
+    both = {"gain_leak": [(f"tt ileak={leak} sample {n}", 0.1 * n, "%") for leak in ("0.1n", "5n") for n in (1, 2, 3)]}
+    assert "(3 samples, 2 points)" in results_table.table(specs, both, {"gain_leak": "run"})

@@ -94,13 +94,18 @@ def table(specs, values, runs):
         cells = []
         count = not spec.get("unit")
         for corner in CORNERS:
+            wheres = [where for where, _, _ in found if where.split()[0] == corner]
             at = [value for where, value, _ in found if where.split()[0] == corner]
             if not at:
                 cells.append("")
             elif len(at) == 1:
                 cells.append(number(at[0], count))
             else:
-                cells.append(f"{number(min(at))} to {number(max(at))} ({len(at)} samples)")
+                # several values at a corner are mismatch samples or a row's points of `at`
+                samples = {where.split("sample")[-1] for where in wheres if "sample" in where}
+                points = {word for where in wheres for word in where.split() if "=" in word}
+                what = [f"{len(samples)} samples"] * bool(samples) + [f"{len(points)} points"] * bool(points)
+                cells.append(f"{number(min(at))} to {number(max(at))} ({', '.join(what) or f'{len(at)} values'})")
         least = None if spec.get("stretch") else margin(spec, [value for _, value, _ in found])
         least_text = "" if least is None else f"{number(least, count)} {spec.get('unit', '')}".strip()
         origin = ORIGINS.get(name, EXTRACTED_CORE)

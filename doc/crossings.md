@@ -108,15 +108,3 @@ one (cal).
 | ff_1v62_70c | 0.1n | 53.2 | xm8 q20 code0 | yes |
 | ff_1v62_70c | 1n | 67.9 | xm8 q20 code0 | yes |
 | ff_1v62_70c | 5n | 68.1 | xm2 q20 code0 | yes |
-
-## Headroom against leakage
-
-The reset's loop holds Vsd of Mf at its 1 nA value from 0.1 to 5 nA, so the CSA's headroom keeps its 1 nA value at rest. The linearity bench's headroom at 0.1, 1 and 5 nA at ss_cold and ff_hot comes from `signoff sim signoff/ormex.toml linearity --corner ss_cold,ff_hot --samples 0 --at ileak=0.1n,1n,5n`, and at the ff 1.62 V 70 C crossing from the leakage rows above, all on the schematic blocks with the extracted CSA core. Every point keeps at least 50 mV. These runs were made after the loop went in; the other rows of this page come from runs before it.
-
-| Point | 0.1 nA (mV, device) | 1 nA (mV, device) | 5 nA (mV, device) |
-|---|---|---|---|
-| ss_cold | 84.6, xm3 rest code 15 | 83.8, xm3 q20 cal | 85.5, xm3 q20 code 15 |
-| ff_hot | 58.7, xm9 q20 code 0 | 72.7, xm9 q20 code 0 | 71.8, xm2 q20 code 0 |
-| ff_1v62_70c | 53.2, xm8 q20 code 0 | 67.9, xm8 q20 code 0 | 68.1, xm2 q20 code 0 |
-
-At 0.1 nA the 20 fC hit at gain code 0 sits on the tail of the 15 fC hit 30 us before it, since Mf returns `csa` slowly there, so the fast corners keep less at 0.1 nA than at 1 nA. The same runs give an INL of 1.83 % at ff_hot and 1.60 % at the crossing at 5 nA and gain code 0, against 0.23 % and 0.18 % at the calibrated code: at five times the current Mpz leaves saturation during the larger steps of gain code 0, which the calibration does not choose there. The specification's INL row is judged at 1 nA, and this case is listed in signoff/pending.

@@ -78,42 +78,48 @@ The table gives every row of the specification and of the project at the three s
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Least margin | Origin | Run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | chain.peak_mv | 180 to 220 mV | 197.0 |  |  | 16.99 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| function | chain.inj_peak_mv | 170 to 230 mV | 196.4 | 198.1 | 191.7 | 21.68 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| enc | noise.enc_e | at most 250 e | 165.0 | 156.8 | 179.0 | 70.98 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| enc_stretch | noise.enc_e | at most 200 e | 165.0 | 156.8 | 179.0 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| peaking | noise.peaking_us | 0.8 to 1.25 us | 0.9538 | 0.9723 | 1.019 | 0.1538 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_trimmed | trim.gain_err_pct | -3 to 3 % | -1.492 | -0.45 | -1.482 | 1.508 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_trimmed_mismatch | trim.gain_err_pct | -3 to 3 % | -1.57 to 1.772 (8 samples) |  |  | 1.228 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_untrimmed | trim.untrimmed_err_pct | reported | -1.492 | -13.09 | 10.91 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| inl | linearity.inl_pct | at most 1 % | 0.2548 | 0.2768 | 0.1634 | 0.7232 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| baseline | baseline.shift_pct | -1 to 1 % | -0.0271 | -0.1127 | 0.0417 | 0.8873 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| baseline_mismatch | baseline.shift_pct | -1 to 1 % | -0.1381 to 0.1147 (10 samples) |  |  | 0.8619 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| csa_pm | stability.csa_pm_deg | at least 55 deg | 67.83 | 66.87 | 69.25 | 11.87 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| power | power.power_mw | at most 0.9 mW | 0.7128 |  |  | 0.1872 mW | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| model_agreement | model.enc_err_pct | -15 to 15 % | -0.79 |  |  | 14.21 % | model against the same transistors | signoff run signoff/ormex.toml |
-| shaper_pm | stability.shaper_pm_deg | at least 55 deg | 91.05 | 93.46 | 91.82 | 36.05 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| vgbuf_pm | stability.vgbuf_pm_deg | at least 55 deg | 90.31 | 90.53 | 90.63 | 35.31 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| startup | startup.settle_us | at most 1000 us | 636.1 | 673.9 | 590.4 | 326.1 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| function_tt | chain.peak_mv | 180 to 220 mV | 197.2 |  |  | 17.21 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| function | chain.inj_peak_mv | 170 to 230 mV | 196.6 | 198.2 | 191.9 | 21.89 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| enc | noise.enc_e | at most 250 e | 164.7 | 156.1 | 178.7 | 71.27 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| enc_stretch | noise.enc_e | at most 200 e | 164.7 | 156.1 | 178.7 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| peaking | noise.peaking_us | 0.8 to 1.25 us | 0.9538 | 0.9725 | 1.019 | 0.1538 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_trimmed | trim.gain_err_pct | -3 to 3 % | -1.381 | -0.381 | -1.394 | 1.606 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_trimmed_mismatch | trim.gain_err_pct | -3 to 3 % | -1.715 to 1.818 (8 samples) |  |  | 1.182 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_untrimmed | trim.untrimmed_err_pct | reported | -1.381 | -13.05 | 11.03 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| inl | linearity.inl_pct | at most 1 % | 0.2418 | 0.2791 | 0.1652 | 0.7209 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline | baseline.shift_pct | -1 to 1 % | -0.0327 | -0.1119 | 0.0401 | 0.8881 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline_mismatch | baseline.shift_pct | -1 to 1 % | -0.1516 to 0.1265 (10 samples) |  |  | 0.8484 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| csa_pm | stability.csa_pm_deg | at least 55 deg | 67.81 | 66.84 | 69.34 | 11.84 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| power | power.power_mw | at most 0.9 mW | 0.7127 |  |  | 0.1873 mW | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| model_agreement | model.enc_err_pct | -15 to 15 % | -0.58 |  |  | 14.42 % | model against the same transistors | signoff run signoff/ormex.toml |
+| shaper_pm | stability.shaper_pm_deg | at least 55 deg | 91.05 | 93.46 | 91.81 | 36.05 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| vgbuf_pm | stability.vgbuf_pm_deg | at least 55 deg | 90.6 | 90.73 | 91.02 | 35.6 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| startup | startup.settle_us | at most 1000 us | 651.6 | 693.0 | 600.8 | 307.0 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  | 0 | RTL in Icarus | signoff run signoff/ormex.toml |
 | ctrl_reset | ctrl_bench.unknown_outputs | at most 0 | 0 |  |  | 0 | RTL in Icarus | signoff run signoff/ormex.toml |
 | ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 6.606 |  |  | 6.606 ns | routed layout, OpenSTA | signoff run signoff/ormex.toml |
 | ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.1047 |  |  | 0.1047 ns | routed layout, OpenSTA | signoff run signoff/ormex.toml |
 | ctrl_route | ctrl_flow.violations | at most 0 | 0 |  |  | 0 | routed layout | signoff run signoff/ormex.toml |
-| inj_repeat | chain.inj_repeat_pct | -1 to 1 % | -0.015 | -0.045 | -0.018 | 0.955 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| inl_injector | linearity.inj_inl_pct | at most 1 % | 0.1459 | 0.1914 | 0.0894 | 0.8086 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| self_test_track | linearity.inj_track_pct | -2 to 2 % | -0.379 | 13.96 | -13.51 | -11.96 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| startup_hit | startup.hit_err_pct | -1 to 1 % | 0.001 | 0.002 | 0.0 | 0.998 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| inj_repeat | chain.inj_repeat_pct | -1 to 1 % | -0.016 | -0.045 | -0.02 | 0.955 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| inl_injector | linearity.inj_inl_pct | at most 1 % | 0.1481 | 0.1946 | 0.103 | 0.8054 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| self_test_track | linearity.inj_track_pct | -2 to 2 % | -0.376 | 13.96 | -13.52 | -11.96 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| startup_hit | startup.hit_err_pct | -1 to 1 % | 0.008 | 0.091 | -0.002 | 0.909 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | ctrl_routed_bench | ctrl_flow.gate_failures | at most 0 | 0 |  |  | 0 | routed netlist in Icarus | signoff run signoff/ormex.toml |
 | ctrl_routed_reset | ctrl_flow.gate_unknown_outputs | at most 0 | 0 |  |  | 0 | routed netlist in Icarus | signoff run signoff/ormex.toml |
-| model_spread | model.enc_err_pct | -5 to 5 % | -0.79 | -1.22 | -0.65 | 3.78 % | model against the same transistors | signoff run signoff/ormex.toml |
-| code_write | code_write.code_write_err_pct | -1 to 1 % | -0.0341 | -0.0365 | -0.0401 | 0.9599 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| enc_full_shot | noise.enc_full_shot_e | at most 200 e | 182.7 | 175.6 | 197.2 | 2.76 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| fold_noise | noise.fold_e | at most 40 e | 51.81 | 44.13 | 61.44 | -21.44 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| other_noise | noise.other_e | at most 40 e | 52.79 | 49.26 | 60.24 | -20.24 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| supply_vdd | supply.vdd_e_per_mv | at most 500 e | 358.6 | 424.8 | 290.8 | 75.19 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| supply_vddi | supply.vddi_e_per_mv | reported | 2.189e+04 | 2.205e+04 | 2.18e+04 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| csa_pm_drawn | csa_core.pm_deg | at least 55 deg | 67.83 | 66.87 | 69.25 | 11.87 deg | extracted layout | signoff run signoff/ormex_csa.toml |
+| model_spread | model.enc_err_pct | -5 to 5 % | -0.58 | -0.91 | -0.55 | 4.09 % | model against the same transistors | signoff run signoff/ormex.toml |
+| code_write | code_write.code_write_err_pct | -1 to 1 % | -0.0254 | 0.0986 | -0.0789 | 0.9014 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| enc_full_shot | noise.enc_full_shot_e | at most 200 e | 182.3 | 175.0 | 197.2 | 2.82 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| fold_noise | noise.fold_e | at most 40 e | 51.83 | 44.13 | 61.45 | -21.45 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| other_noise | noise.other_e | at most 40 e | 51.7 | 46.99 | 60.0 | -20.0 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| supply_vdd | supply.vdd_e_per_mv | at most 500 e | 362.0 | 428.1 | 293.6 | 71.91 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| supply_vddi | supply.vddi_e_per_mv | reported | 2.186e+04 | 2.202e+04 | 2.177e+04 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_leak | trim_leak.gain_err_pct | -3 to 3 % | -0.042 to 0.899 (2 points) | -1.613 to 1.444 (2 points) | -0.632 to 0.803 (2 points) | 1.387 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_leak_mismatch | trim_leak.gain_err_pct | -3 to 3 % |  | -1.656 to 1.666 (8 samples, 2 points) |  | 1.334 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_drift_leak | drift.drift_pct | -2 to 2 % | -1.37 | 1.819 | -1.319 | 0.181 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline_leak | baseline.shift_pct | -1 to 1 % | -0.1715 to 0.0051 (2 points) | -0.1879 to 0.005 (2 points) | -0.2606 to 0.023 (2 points) | 0.7394 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline_leak_mismatch | baseline.shift_pct | -1 to 1 % |  |  | -0.7217 to 0.2838 (10 samples, 2 points) | 0.2783 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| reset_loop_pm | stability.vsd_pm_deg | at least 55 deg | 99.92 | 99.78 | 97.65 | 42.65 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| csa_pm_drawn | csa_core.pm_deg | at least 55 deg | 67.03 | 66.03 | 68.61 | 11.03 deg | extracted layout | signoff run signoff/ormex_csa.toml |
 
 Rows whose limit reads "reported" have none and are printed only (gain_untrimmed, the spread before trim, and supply_vddi, the charge per mV from the input device's supply). enc_stretch is the specification's stretch goal of 200 e. function_tt, inj_repeat, inl_injector, self_test_track, startup_hit, code_write, model_spread, enc_full_shot, fold_noise, other_noise, supply_vdd and the two ctrl_routed rows are the project's own. self_test_track, fold_noise and other_noise are not met and stand in signoff/pending (see Open items), so `signoff run signoff/ormex.toml` ends in SIGNOFF OPEN. The drawn core also passes DRC (KLayout's deck and Magic's full rules) and LVS in `signoff run signoff/ormex_csa.toml`.
 
@@ -126,7 +132,7 @@ The ENC is the rms output noise from ngspice's .noise at `out` (1 Hz to 100 MHz,
 | ENC, kit's noise (row enc) | 165.0 | 156.9 | 179.0 | noise bench |
 | ENC, Mf and Mpz at 2qI (row enc_full_shot) | 182.7 | 175.6 | 197.2 | noise bench |
 | fold sink and load (row fold_noise) | 51.8 | 44.1 | 61.4 | noise bench |
-| devices outside the budget's groups (row other_noise) | 52.8 | 49.3 | 60.2 | noise bench |
+| devices outside the budget's groups (row other_noise) | 51.7 | 47.0 | 60.0 | noise bench |
 | model ENC, kit's noise | 163.7 | 161.7 | 174.7 | model bench |
 | model ENC, Mf and Mpz at 2qI | 181.4 | 184.9 | 187.5 | model bench |
 
@@ -208,6 +214,18 @@ Mf and Mpz work in weak-inversion saturation, which needs a Vsd above about 3 UT
 
 The figures come from `make leakage` (benches/leakage.py, doc/records/leakage.csv), the schematic blocks with the extracted CSA core at the nominal codes (gain 8, peaking 1, reset 3), with Vsd at the operating point at gain codes 0, 8 and 15. At 0.1 nA the detector model draws 0.102 to 0.103 nA, the rest being ngspice's minimum conductance across its diode.
 
+### Headroom against leakage
+
+The reset's loop holds Vsd of Mf at its 1 nA value from 0.1 to 5 nA, so the CSA's headroom keeps its 1 nA value at rest. The linearity bench's headroom at 0.1, 1 and 5 nA at ss_cold and ff_hot comes from `signoff sim signoff/ormex.toml linearity --corner ss_cold,ff_hot --samples 0 --at ileak=0.1n,1n,5n`, and at the ff 1.62 V 70 C crossing from `python benches/crossings.py --leakages-only` (doc/crossings.md), all on the schematic blocks with the extracted CSA core. Every point keeps at least 50 mV. The other runs of the crossings page were made before the loop went in and have not been run again since.
+
+| Point | 0.1 nA (mV, device) | 1 nA (mV, device) | 5 nA (mV, device) |
+|---|---|---|---|
+| ss_cold | 84.6, xm3 rest code 15 | 83.8, xm3 q20 cal | 85.5, xm3 q20 code 15 |
+| ff_hot | 58.7, xm9 q20 code 0 | 72.7, xm9 q20 code 0 | 71.8, xm2 q20 code 0 |
+| ff_1v62_70c | 53.2, xm8 q20 code 0 | 67.9, xm8 q20 code 0 | 68.1, xm2 q20 code 0 |
+
+At 0.1 nA the 20 fC hit at gain code 0 sits on the tail of the 15 fC hit 30 us before it, since Mf returns `csa` slowly there, so the fast corners keep less at 0.1 nA than at 1 nA. The same runs give an INL of 1.83 % at ff_hot and 1.60 % at the crossing at 5 nA and gain code 0, against 0.23 % and 0.18 % at the calibrated code: at five times the current Mpz leaves saturation during the larger steps of gain code 0, which the calibration does not choose there. The specification's INL row is judged at 1 nA, and this case is listed in signoff/pending.
+
 ## Changes from the 3.3 V 0.35 um design
 
 The channel was carried from a 3.3 V design in a 0.35 um process, described with its noise analysis in 'Estimation and optimisation of the noise in a CMOS charge preamplifier' (sections 2 to 4). These are the changes and the reasons for them.
@@ -269,7 +287,7 @@ Every row of the specification is met at the three corners. These project rows a
 | Row | Figure | Reason |
 |---|---|---|
 | fold_noise | 51.8, 44.1 and 61.4 e at tt, ss_cold and ff_hot, against 40 e | the sink's noise current is set by its degeneration, which the fold's headroom at 1.62 V bounds. Three attempts are recorded in doc/attempts/fold_noise.md |
-| other_noise | 52.8, 49.3 and 60.2 e, against 40 e | some thirty devices, none above 2 % of the output noise power, mostly above the pulse band. Three attempts are recorded in doc/attempts/other_noise.md |
+| other_noise | 51.7, 47.0 and 60.0 e, against 40 e | some thirty devices, none above 2 % of the output noise power, mostly above the pulse band. Three attempts are recorded in doc/attempts/other_noise.md |
 | self_test_track | -0.4, +14.0 and -13.6 % against a detector-model hit of the same charge at the calibrated codes, against 2 % | the injected charge follows the MIM's absolute value, which the calibration takes out of the gain only. The attempts are recorded in doc/attempts/self_test_track.md |
 
 The crossings (doc/crossings.md, `make crossings`) keep every calibrated peaking time at least 15.6 % inside 0.8 to 1.25 us and read the 10 fC self-test at 190.8 to 199.6 mV. The least headroom of the CSA's signal path there is 58.8 mV, at ss with resistors and capacitors low.
