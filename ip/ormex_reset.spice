@@ -81,7 +81,7 @@ xmqa vt csa lt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=5 ad=1.74 as=1.74 pd=
 xmqb qb sc lt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four fingers of xmqa's; long, so the drains' difference moves little; wells at vdd, since a well on lt would take the tail's nanoamps hundreds of us to charge at power-up
 xmqc qb qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 xmqd vt qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
-xcq vt vrep sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf: crossover near 50 hz, far below the pole of mf and cf at 0.1 na; on vrep, so vt starts at the replica's level
+xcq vt vrep sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf: crossover 100 to 200 hz, well below the pole of mf and cf at 0.1 na; on vrep, so vt starts at the replica's level
 xcr vrep vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf: the loop's current through xcq lands here and not on mrep's 30 mohm, so vrep and pk barely move on a pulse; to vss, so mrep charges it fast at power-up
 
 * vg buffer: the shaper's mpz puts pfs on vg

@@ -69,4 +69,4 @@ Two means were weighed. A wider reset-current code that the calibration picks fr
 
 The held value sits between two bounds at the hot end. With `vg` forced so that Vsd was 114 mV at ff_hot and 5 nA, a 20 fC pulse came out 3.8 % below its height at 1 nA (a copy of the channel, gain code 12, peaking code 3), because Mpz leaves saturation during a large pulse at five times the current. Above about 135 mV the follower's source xm8 keeps less than 50 mV at gain code 0 and 20 fC at the ff 1.62 V 70 C crossing and 0.1 nA, where a hit 30 us after a 15 fC one still sits on its tail. A ratio of 3 to 2 held 178, 168 and 141 mV and left xm8 46.5 mV there; 5 to 4 holds 172, 162 and 135 mV, keeps 53.2 mV there and leaves the 20 fC pulse at 5 nA 0.4 % below its 1 nA height at ff_hot (drift bench). The held value at ss_cold keeps the fold cascode xm3 over 85 mV at 0.1 nA.
 
-The loop costs two MIM capacitors (4 pF on `vt` and 2 pF from `vrep` to vss, about 3,000 um2 under metal 4), six small devices and a tail of irst / 10, under 0.4 nA. Its noise reaches `vg`, where Mpz cancels it as it cancels the replica's. Its crossover lies near 50 to 100 Hz with a phase margin above 90 degrees (stability bench, row reset_loop_pm), far below the pole of Cf and Mf at 0.1 nA (about 3 kHz at gain code 15), so a 20 fC hit at 0.1 nA moves `vg` by about 3 mV over the next 40 us, and the baseline 10 us after it moves by about 0.25 % at ff_hot and gain code 0, close to the 0.26 % that the channel gives with an ideal copy of `vrep` under the loop's capacitor. The capacitor from `vrep` to vss takes the pair's current during a pulse, which would otherwise land on the replica's 30 Mohm and move `vrep` and the park level with it. The park copy xmpk takes its gate from `vrep` at 1.25 times the replica's density, so `pk` sits where the loop holds `csa` at any leakage.
+The loop costs two MIM capacitors (4 pF on `vt` and 2 pF from `vrep` to vss, about 3,000 um2 under metal 4), six small devices and a tail of irst / 10, under 0.4 nA. Its noise reaches `vg`, where Mpz cancels it as it cancels the replica's. Its crossover lies at 100 to 190 Hz with a phase margin of 97 to 102 degrees at 0.1 and 5 nA (stability bench, row reset_loop_pm, gain code 15), far below the pole of Cf and Mf at 0.1 nA (about 3 kHz at gain code 15), so a 20 fC hit at 0.1 nA moves `vg` by about 3 mV over the next 40 us, and the baseline 10 us after it moves by about 0.25 % at ff_hot and gain code 0, close to the 0.26 % that the channel gives with an ideal copy of `vrep` under the loop's capacitor. The capacitor from `vrep` to vss takes the pair's current during a pulse, which would otherwise land on the replica's 30 Mohm and move `vrep` and the park level with it. The park copy xmpk takes its gate from `vrep` at 1.25 times the replica's density, so `pk` sits where the loop holds `csa` at any leakage.
