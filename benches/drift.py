@@ -6,12 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools.ormex import channel, linearity
 
 CHARGES_FC = (10.0, 20.0)
-LEAKAGES = (0.1e-9, 5e-9)
 
 # a pixel calibrated once at 1 nA, then run at the ends of the leakage range with the same codes
 work = channel.workdir()
-runs = {}
-cal = channel.run_calibration(work, runs=runs, leakage=channel.LEAKAGE)
+cal = channel.run_calibration(work, leakage=channel.LEAKAGE)
 print(f"peaking_code = {cal.peaking_code}")
 print(f"code = {cal.code}")
 
@@ -19,7 +17,7 @@ drifts = {}
 for charge in CHARGES_FC:
     reference = channel.response(work, cal.code, charge_fc=charge, peaking_code=cal.peaking_code,
                                  leakage=channel.LEAKAGE).gain_mv_fc
-    for leakage in LEAKAGES:
+    for leakage in channel.LEAKAGE_RANGE:
         gain = channel.response(work, cal.code, charge_fc=charge, peaking_code=cal.peaking_code,
                                 leakage=leakage).gain_mv_fc
         tag = f"q{charge:g}_{leakage * 1e9:g}na".replace(".", "p")

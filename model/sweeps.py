@@ -64,13 +64,12 @@ def at_code(run, code):
             "rise_time": enc.rise_time(run["c_out"], c_total, noise["gm"], c_feedback)}
 
 
-def detector(c_pf, leakage_na):
-    """The detector model with its capacitor and its leakage changed, and nothing else."""
+def detector(c_pf):
+    """The detector model with its capacitor changed, and nothing else; the leakage is its parameter."""
     text = (ROOT / "benches" / "detector.spice").read_text()
-    for stock in ("cdet in vss 3p", "is=1n "):
-        if text.count(stock) != 1:
-            raise SystemExit(f"benches/detector.spice no longer holds {stock!r} once")
-    return text.replace("cdet in vss 3p", f"cdet in vss {c_pf:g}p").replace("is=1n ", f"is={leakage_na:g}n ")
+    if text.count("cdet in vss 3p") != 1:
+        raise SystemExit("benches/detector.spice no longer holds 'cdet in vss 3p' once")
+    return text.replace("cdet in vss 3p", f"cdet in vss {c_pf:g}p")
 
 
 def transistor_run(c_pf, leakage_na):
@@ -79,11 +78,12 @@ def transistor_run(c_pf, leakage_na):
     {noise group: its ENC alone in e})."""
     work = CHECK_RUNS / f"c{c_pf:g}pf_i{leakage_na:g}na"
     os.environ.update(channel.outside_signoff(work, "tt", *TT))
-    (work / "detector.spice").write_text(detector(c_pf, leakage_na))
+    (work / "detector.spice").write_text(detector(c_pf))
     stock = f".include {ROOT / 'benches' / 'detector.spice'}"
 
     def deck(title, body):
-        text = channel.deck(title, body, channel.NOMINAL_GAIN_CODE, peaking_code=channel.NOMINAL_PEAKING_CODE)
+        text = channel.deck(title, body, channel.NOMINAL_GAIN_CODE, peaking_code=channel.NOMINAL_PEAKING_CODE,
+                            leakage=leakage_na * 1e-9)
         if text.count(stock) != 1:
             raise SystemExit("the channel deck no longer includes benches/detector.spice once")
         return text.replace(stock, f".include {work / 'detector.spice'}")
