@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # a Python with the klayout module: $(PYTHON_EXE) where it has one, else the environment's
 KLAYOUT_PYTHON = $(shell $(PYTHON_EXE) -c "import klayout.db" 2>/dev/null && echo $(PYTHON_EXE) || echo $(PYTHON))
 
-.PHONY: sim test pytest signoff env blocks crossings leakage model-sweeps layout layout-png records plots
+.PHONY: sim test pytest signoff env blocks crossings leakage threshold-curve model-sweeps layout layout-png records plots
 
 sim: env layout
 	signoff sim signoff/ormex.toml chain --corner tt
@@ -45,6 +45,10 @@ model-sweeps: env layout
 leakage: env layout
 	signoff extract signoff/ormex_csa.toml ormex_csa
 	$(PYTHON) benches/leakage.py
+
+threshold-curve: env layout
+	signoff extract signoff/ormex_csa.toml ormex_csa
+	$(PYTHON) benches/threshold_curve.py
 
 layout: env build/gds/ormex_csa.gds
 

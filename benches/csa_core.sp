@@ -34,7 +34,7 @@ ep0 p0s 0 vdd 0 {pcode-2*floor(pcode/2)}
 rp1 p1s p1 1k
 rp0 p0s p0 1k
 
-xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf vbd ormex_bias
 xcsa in csa_drv vdd vddi 0 vbp vcp vcn vbn vbf ormex_csa
 xreset in csa vg vdd 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xnet csa vg inn out vdd 0 p1 p0 ormex_shaper_net

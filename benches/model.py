@@ -306,7 +306,7 @@ body = [
     *fixture("giref", "rref"),
     f"virst irst 0 dc {op['irst']:.9f}",
     instance("xbias", "ormex_bias", {**SUPPLIES, **{pin: pin for pin in
-                                                     ("iref", "vbp", "vcp", "vcn", "vbn", "vbs", "vref", "irst", "vbf")}}),
+                                                     ("iref", "vbp", "vcp", "vcn", "vbn", "vbs", "vref", "irst", "vbf", "vbd")}}),
     instance("xcsa", "ormex_csa", {**SUPPLIES, **{pin: pin for pin in ("in", "csa", "vbp", "vcp", "vcn", "vbn", "vbf")}}),
     f"vin in 0 dc {op['in']:.9f} ac 1",
     f"ccf csa 0 {c_feedback:.6g}",

@@ -28,7 +28,7 @@ rp1 p1s p1 1k
 rp0 p0s p0 1k
 
 * the channel's own loops, each cut by a probe
-xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf vbd ormex_bias
 xcsa in csa_drv vdd vddi 0 vbp vcp vcn vbn vbf ormex_csa
 vcsa csa csa_drv dc 0 ac 0
 icsa 0 csa_drv dc 0 ac 0
@@ -50,6 +50,8 @@ vamp out out_drv dc 0 ac 0
 iamp 0 out_drv dc 0 ac 0
 xdet in 0 ormex_detector ileak={ileak}
 cload out 0 1p
+* the discriminator's input is part of the shaper amplifier's load: threshold code 8, trims at their middle codes, counting on
+xdisc out hit vdd vdd 0 vbd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 ormex_disc
 
 .control
 set num_threads=1

@@ -8,9 +8,9 @@ sys.path.insert(0, str(ROOT))
 
 from tools.ormex import channel, noise, pulse, spice, supply, wrdata
 
-# ripple in series with each supply pin of the channel alone; the bench's codes and reference
-# current stay on the quiet rail, so only the pin under test moves
-PINS = ("vdd", "vddi")
+# ripple in series with each supply pin of the channel alone; the bench's codes, reference current
+# and hit's load stay on the quiet rails, so only the pin under test moves
+PINS = ("vdd", "vddi", "vddd")
 BAND_HZ = (1e4, 1e6)
 
 work = Path(channel.workdir())
@@ -19,7 +19,7 @@ print(f"code = {code}")
 print(f"peaking_code = {peaking_code}")
 
 fixture = (ROOT / "benches" / "fixture.spice").read_text().splitlines()
-pinned = [line.replace(" vdd vddi 0 ormex_channel", " vdd_pin vddi_pin 0 ormex_channel") for line in fixture]
+pinned = [line.replace(" vdd vddi vddd 0 ormex_channel", " vdd_pin vddi_pin vddd_pin 0 ormex_channel") for line in fixture]
 if pinned == fixture:
     raise RuntimeError("the fixture's channel instance was not found")
 
@@ -66,9 +66,9 @@ for pin in PINS:
     spots = {}
     for spot in supply.SPOTS_HZ:
         spots[spot] = supply.electrons_per_mv(f, ripple, charge, spot)
-        print(f"{pin}_e_per_mv_{spot / 1e3:g}k = {spots[spot]:.2f}")
+        print(f"{pin}_e_per_mv_{spot / 1e3:g}k = {spots[spot]:.4g}")
     spot, value = supply.worst(spots)
-    print(f"{pin}_e_per_mv = {value:.2f}")
+    print(f"{pin}_e_per_mv = {value:.4g}")
 
     # white noise on the pin that raises the ENC by 10 %, as an rms over the pulse band
     allowed = supply.allowed_density(f, ripple, enc, gain)

@@ -156,9 +156,12 @@ are kept in Review status.
        at 20 kcps of 10 fC hits, and a max-tracking holder rides the noise peaks, so the
        threshold would move with the rate and the leakage.
      - high
-     - A slow linear holder whose input opens while `hit` is high and for about 10 us after
-       it, so that it averages pulse-free baseline. Not built yet.
-     - threshold bench at 20 kcps and at 0.1 and 5 nA; the holder's noise offset from .noise
+     - ormex_disc holds the rest level on a passive low-pass, 3 Mohm into 9.8 pF (29 us),
+       behind a transmission gate that is open while `hit` is high and for about 10 us after
+       it falls. A passive holder has no offset to move with the rest level; a gm-C follower
+       tried first moved by up to 4.3 mV with the leakage (doc/failures.md).
+     - holder bench at 20 kcps (row threshold_rate) and its .noise at the held node at 0.1
+       and 5 nA (row holder_noise); threshold bench at 0.1 and 5 nA (row threshold_leak)
    * - R20
      - `count_en` synchronised by flops clocked by `hit` loses the first two hits after a
        start and counts two after a stop, and a read of a live counter can tear.
@@ -170,9 +173,12 @@ are kept in Review status.
      - An offset trim alone leaves the threshold DAC's resistor scale, 0.28 fC at 3 fC at
        ss_cold, and a hysteresis above the smallest threshold stops `hit` from releasing.
      - medium
-     - A scale trim beside the offset trim, set at a second charge; the hysteresis kept
-       below the smallest trimmed threshold. Not built yet.
-     - threshold bench at two targets and a code between; count bench at the lowest code
+     - A 5-bit scale trim of the DAC's unit current (0.85 to 1.16 in 1 % steps) beside a
+       7-bit offset trim (0.5 mV steps); the equalisation sets the offset at 1 fC and the
+       scale at 5 fC. The hysteresis is one DAC unit, 0.1 fC, half the lowest threshold, and
+       scales with the trim.
+     - threshold bench at two targets and a code between (rows threshold_err and
+       threshold_err_mismatch); pair bench at the lowest code (row release)
    * - R22
      - An extracted Mpz merged into one instance of 1932 um is beyond the kit's size bins,
        so every channel bench would stop once the shaper network is drawn.
@@ -196,8 +202,10 @@ are kept in Review status.
      - A `hit` edge drawing from the supply of the channel could put 0.33 fC at `in` through
        a real supply impedance and make the pixel count itself.
      - high
-     - The comparator's output stage and the logic on their own pin `vddd`. Not built yet.
-     - count bench with the supplies behind a bond-wire model, row idle_counts
+     - The comparator's output inverters and the holder's gating logic run on their own pin
+       `vddd`; the logic follows with the counter.
+     - supply bench, row supply_vddd; count bench with the supplies behind a bond-wire model,
+       row idle_counts, with the counter
    * - R26
      - The holder's input is disconnected while `hit` is high, so a held level more than the
        threshold above `out` keeps `hit` high for good and the pixel counts once and stops.
@@ -205,8 +213,9 @@ are kept in Review status.
        leakage step from 1 to 5 nA, which lowers the rest level by 166 mV, both lead there.
      - high
      - The input stays disconnected for a bounded time only (about 100 us, longer than any
-       pulse including a 200 fC overload) and is then connected until `hit` falls. While
-       counting is off the holder follows `out` fast. Not built yet.
+       pulse including a 200 fC overload) and is then connected until `hit` falls: a timer
+       of about 13 na on 1.3 pF runs while the input is disconnected and reconnects it. While
+       `track` is high a second path of 0.5 Mohm (4.9 us) joins the holder's.
      - hits bench at every corner, with the fast track released 1 ms after a supply ramp
        (row startup_hit_err) and a leakage step from 1 to 5 nA (rows leak_step_us and
        leak_step_hit_err)
@@ -246,15 +255,15 @@ are kept in Review status.
      - high
      - threshold_leak is judged at 1 fC with one equalisation at 1 nA. A row gain_drift_leak
        holds the 10 and 20 fC pulses at the codes calibrated at 1 nA within 2 % of their
-       1 nA heights at 0.1 and 5 nA. The threshold row is not built yet.
+       1 nA heights at 0.1 and 5 nA.
      - drift bench at 0.1 and 5 nA, row gain_drift_leak; threshold bench, row threshold_leak
    * - R30
      - While `track` is high the holder follows `out` with its pulses. In a field of 20 kcps
        of 10 fC hits it sits about 0.41 fC below the rest level, and each count window then
        opens with the threshold 0.3 to 2 fC off for milliseconds.
      - medium
-     - The fast track is gated by `hit` like the slow holder, with the same bound. Not built
-       yet.
+     - The fast path has its own transmission gate, enabled only while the input is connected
+       and `track` is high, so it is gated by `hit` and bounded like the slow one.
      - hits bench, `track` released inside a 20 kcps train and then hits at 0.9 and 1.1 times
        the idle threshold (row track_release_hit_err)
    * - R31

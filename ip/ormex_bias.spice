@@ -1,4 +1,4 @@
-.subckt ormex_bias vdd vddi vss iref vbp vcp vcn vbn vbs vref irst vbf
+.subckt ormex_bias vdd vddi vss iref vbp vcp vcn vbn vbs vref irst vbf vbd
 
 * mirror master: one finger of the csa input device at its density; the legs below share its vdd
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input finger, 1 ua/um at 10 ua
@@ -79,4 +79,13 @@ xmpo1 p1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xmpo2 p2 pd p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xmpo3 p3 pd p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xmpo4 irst pd p3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+
+* vbd: the discriminator's reference, 2.5 ua into 25 units of w=1 l=4 (100 na a unit); four reference fingers in series
+xmpb1 pb1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
+xmpb2 pb2 iref pb1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
+xmpb3 pb3 iref pb2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
+xmpb4 vbdd iref pb3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
+xmbd vbdd vbdd vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54 $ 25 units: the discriminator's dac, trims, holder and timers copy this unit
+xrbd vbdd vbd vss sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 mohm: keeps the discriminator's switching off the diode; gates only, so no drop
+xcbd vss vbd vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gate cap near 3.4 pf, a 45 khz corner
 .ends ormex_bias

@@ -3,9 +3,10 @@ from pathlib import Path
 import pytest
 
 from tools.ormex import channel
-from tools.records import RecordError, leakage_curves
+from tools.records import RecordError, leakage_curves, threshold_curves
 
 GOOD = Path(__file__).parent / "cases" / "leakage_good.csv"
+THRESHOLDS = Path(__file__).parent / "cases" / "threshold_curve_good.csv"
 
 
 @pytest.mark.parametrize("text, expected", [("0.1n", 1e-10), (5e-9, 5e-9), ("1n", 1e-9), (" 5N ", 5e-9),
@@ -58,3 +59,36 @@ def test_leakage_curves_of_a_bad_record_fail(tmp_path, old, new, names):
 def test_leakage_curves_without_a_record_fail(tmp_path):
     with pytest.raises(RecordError, match="make leakage"):
         leakage_curves(tmp_path / "leakage.csv", ["rest_v"])
+
+
+def test_threshold_curves_by_corner_and_rising_code():
+    curves = threshold_curves(THRESHOLDS)
+    assert curves["tt"]["threshold_code"] == [8, 48, 63]
+    assert curves["tt"]["threshold_fc"] == [0.9975, 5.0125, 6.5375]
+    assert curves["ff_hot"]["error_fc"] == [-0.0275, -0.0075]
+    assert (curves["ss_cold"]["temp_c"], curves["ss_cold"]["gain_code"], curves["ss_cold"]["offset_code"],
+            curves["ss_cold"]["scale_code"], curves["ss_cold"]["gain_mv_fc"]) == (0, 10, 27, 18, 19.87)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("5.0125", "5.o125"),
+    ("8,1.0,0.9975,-0.0025", "8,1.0,0.9975"),
+    ("8,1.0,0.9975,-0.0025", "8,1.0,0.9975,-0.0025,1"),
+    ("tt,27,1,8,20.012,30,17,63", "tt,27,1,8,20.012,31,17,63"),
+    ("48,5.0,5.0125", "48,4.9,5.0125"),
+    ("ss_cold,0,1,10,19.870,27,18,0,0.2", "ss_cold,0,1,10,19.870,27,18,8,1.0"),
+    ("ss_cold,0,1,10,19.870,27,18,0", "ss_cold,0,1,10.5,19.870,27,18,0"),
+    ("ff_hot,70,1,6,20.104,35,15,0,0.2,0.1725,-0.0275\n", ""),
+    (",error_fc", ",err_fc"),
+])
+def test_threshold_curves_of_a_bad_record_fail(tmp_path, old, new):
+    path = tmp_path / "threshold_curve.csv"
+    path.write_text(THRESHOLDS.read_text().replace(old, new))
+    assert path.read_text() != THRESHOLDS.read_text()
+    with pytest.raises(RecordError):
+        threshold_curves(path)
+
+
+def test_threshold_curves_without_a_record_fail(tmp_path):
+    with pytest.raises(RecordError, match="make threshold-curve"):
+        threshold_curves(tmp_path / "threshold_curve.csv")

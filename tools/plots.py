@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools.ormex.headroom import thermal_voltage  # noqa: E402
-from tools.records import RecordError, leakage_curves  # noqa: E402
+from tools.records import RecordError, leakage_curves, threshold_curves  # noqa: E402
 
 RECORDS = ROOT / "doc" / "records"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -174,7 +174,32 @@ def decomposition(out):
     save(fig, out, "enc_decomposition.png")
 
 
-PLOTS = [pulse, inl, rest_level, vsd, enc_sweeps, gain, decomposition]
+def threshold(out):
+    curves = threshold_curves(RECORDS / "threshold_curve.csv")
+    fig, (axes, errors) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] + 1.4),
+                                       gridspec_kw={"height_ratios": (3, 1.4)})
+    for corner, marker in zip(CORNERS, "osd"):
+        curve = curves[corner]
+        label = f"{corner}, gain code {curve['gain_code']}, k {curve['offset_code']}, s {curve['scale_code']}"
+        axes.plot(curve["threshold_code"], curve["threshold_fc"], marker, color=COLOURS[corner], markersize=3,
+                  linestyle="none", label=label)
+        errors.plot(curve["threshold_code"], curve["error_fc"], marker + "-", color=COLOURS[corner], markersize=3,
+                    linewidth=0.8)
+    axes.plot([0, 63], [0.2, 6.5], color="black", linewidth=0.8, label="0.2 + 0.1 t fC")
+    for limit in (-0.05, 0.05):
+        errors.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    axes.set_ylabel("threshold (fC)")
+    errors.set_ylabel("error (fC)")
+    errors.set_xlabel("threshold code t")
+    for panel in (axes, errors):
+        panel.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("threshold after the equalisation at 1 and 5 fC\nschematic blocks with the extracted CSA core"
+                   "\n`make threshold-curve`", fontsize=8)
+    save(fig, out, "threshold_vs_code.png")
+
+
+PLOTS = [pulse, inl, rest_level, vsd, enc_sweeps, gain, decomposition, threshold]
 
 
 def main():

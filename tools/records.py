@@ -64,19 +64,18 @@ class RecordError(ValueError):
     """A record is missing, lacks a row or column, or holds a value that is not a number."""
 
 
-def leakage_curves(path, names):
-    """{corner: {name: [values by rising leakage]}} of leakage.csv for leakage_na and the named columns,
-    with temp_c, the corner's one temperature, as a number."""
+def corner_rows(path, names, make, what):
+    """{corner: [{name: float}]} of a record's rows, for the named columns; a corner of the three with
+    fewer than two rows fails, as does a missing record, column or number, or a row with extra values."""
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path}: no such record; run `make leakage` first")
+        raise RecordError(f"{path}: no such record; run `make {make}` first")
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
     curves = {}
-    for row in rows:
+    for row in csv.DictReader(lines):
         try:
             corner = row["corner"]
-            values = {name: float(row[name]) for name in ("temp_c", "leakage_na", *names)}
+            values = {name: float(row[name]) for name in names}
         except KeyError as error:
             raise RecordError(f"{path}: no column {error}") from None
         except (TypeError, ValueError):
@@ -86,7 +85,14 @@ def leakage_curves(path, names):
         curves.setdefault(corner, []).append(values)
     missing = [corner for corner in CORNERS if len(curves.get(corner, [])) < 2]
     if missing:
-        raise RecordError(f"{path}: fewer than two leakages at {', '.join(missing)}")
+        raise RecordError(f"{path}: fewer than two {what} at {', '.join(missing)}")
+    return curves
+
+
+def leakage_curves(path, names):
+    """{corner: {name: [values by rising leakage]}} of leakage.csv for leakage_na and the named columns,
+    with temp_c, the corner's one temperature, as a number."""
+    curves = corner_rows(path, ("temp_c", "leakage_na", *names), "leakage", "leakages")
     found = {}
     for corner, points in curves.items():
         temperatures = {point["temp_c"] for point in points}
@@ -95,6 +101,37 @@ def leakage_curves(path, names):
         points.sort(key=lambda point: point["leakage_na"])
         found[corner] = {"temp_c": temperatures.pop(),
                          **{name: [point[name] for point in points] for name in ("leakage_na", *names)}}
+    return found
+
+
+THRESHOLD_SETTINGS = ("temp_c", "peaking_code", "gain_code", "gain_mv_fc", "offset_code", "scale_code")
+THRESHOLD_POINTS = ("threshold_code", "target_fc", "threshold_fc", "error_fc")
+
+
+def threshold_curves(path):
+    """{corner: {setting: value, point: [values by rising threshold code]}} of threshold_curve.csv, where the
+    settings (temperature, calibrated codes and gain, trims) are one per corner and each target is 0.2 + 0.1 t fC."""
+    curves = corner_rows(path, (*THRESHOLD_SETTINGS, *THRESHOLD_POINTS), "threshold-curve", "threshold codes")
+    for corner, points in curves.items():
+        for values in points:
+            if any(not value.is_integer() for name, value in values.items() if name.endswith("_code")):
+                raise RecordError(f"{path}: a code that is not an integer at {corner}: {values}")
+            values.update({name: int(value) for name, value in values.items() if name.endswith("_code")})
+            if abs(values["target_fc"] - (0.2 + 0.1 * values["threshold_code"])) > 1e-6:
+                raise RecordError(f"{path}: target {values['target_fc']} fC is not 0.2 + 0.1 t fC at {corner}")
+    found = {}
+    for corner, points in curves.items():
+        settings = {}
+        for name in THRESHOLD_SETTINGS:
+            seen = {point[name] for point in points}
+            if len(seen) != 1:
+                raise RecordError(f"{path}: {corner} has more than one {name}: {sorted(seen)}")
+            settings[name] = seen.pop()
+        points.sort(key=lambda point: point["threshold_code"])
+        codes = [point["threshold_code"] for point in points]
+        if len(set(codes)) != len(codes):
+            raise RecordError(f"{path}: {corner} has a threshold code twice")
+        found[corner] = {**settings, **{name: [point[name] for point in points] for name in THRESHOLD_POINTS}}
     return found
 
 

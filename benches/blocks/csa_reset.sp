@@ -10,7 +10,7 @@ vddib vddib 0 {vdd}
 iref iref 0 10u
 rref iref 0 10meg
 
-xbias vddb vddib 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xbias vddb vddib 0 iref vbp vcp vcn vbn vbs vref irst vbf vbd ormex_bias
 xcsa in csa vddc vddic 0 vbp vcp vcn vbn vbf ormex_csa
 xrst in csa vg vddr 0 irst vref g3 g2 g1 g0 r2 r1 r0 ormex_reset
 xdet in 0 ormex_detector

@@ -10,7 +10,7 @@ vddi vddi 0 {vdd}
 * bias block at the bench's 10 ua
 giref iref 0 vdd 0 {10u/vdd}
 rref iref 0 10meg
-xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf ormex_bias
+xbias vdd vddi 0 iref vbp vcp vcn vbn vbs vref irst vbf vbd ormex_bias
 
 * csa held above vref, mf stand-in at code 8 sets vg for 1 na
 vcsa csa vref 0.12

@@ -85,7 +85,7 @@ def hit_source(name, hits):
         current = charge_fc * 1e-15 / (HIT_WIDTH + HIT_EDGE)
         for t, i in ((time, 0.0), (time + HIT_EDGE, current),
                      (time + HIT_EDGE + HIT_WIDTH, current), (time + 2 * HIT_EDGE + HIT_WIDTH, 0.0)):
-            points.append(f"{t:.6g} {i:.6g}")
+            points.append(f"{t:.12g} {i:.6g}")
     return f"{name} in 0 pwl({' '.join(points)})"
 
 
@@ -338,7 +338,7 @@ def block_deck(path, header, leaves):
     return "\n".join(lines) + "\n"
 
 
-LEAVES = ("ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp")
+LEAVES = ("ormex_bias", "ormex_csa", "ormex_reset", "ormex_inj", "ormex_shaper_net", "ormex_shaper_amp", "ormex_disc")
 DRAWN = ("ormex_csa",)
 
 
@@ -361,7 +361,8 @@ def outside_signoff(work, corner, process, passives, temp, vdd):
     work.mkdir(parents=True)
     shutil.copy(kit, work / ".spiceinit")
     (work / "header.spice").write_text("\n".join(spice.kit_header(process, passives, temp, vdd)) + "\n")
-    (work / "cells.spice").write_text(leaf_netlist())
+    cells = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    (work / "cells.spice").write_text(leaf_netlist() + f".include {cells / 'sky130_fd_sc_hd.spice'}\n")
     return dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
                 SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                 SIGNOFF_PROCESS=process, SIGNOFF_CORNER=corner, SIGNOFF_SEED="1", OMP_NUM_THREADS="1")

@@ -1,26 +1,26 @@
 # ORMEX
 
-ORMEX is a trimmed charge-sensitive preamplifier and CR-RC shaper channel for a wearable CdZnTe X-ray dosimeter, on SKY130. It reads one 3 pF pixel leaking 1 nA and turns each X-ray's charge into a pulse of 20 mV/fC at about 1 us peaking, from 1.62 to 1.98 V and 0 to 70 C. A calibration sets a 2-bit peaking select and then a 4-bit Cf gain code, and a 3-bit static code sets the reset bias. A slow loop in the reset holds the feedback device's Vsd at its 1 nA value whatever the pixel leaks from 0.1 to 5 nA, so the channel's operating point, headroom and gain hold as a cold pixel leaks less and a warm one more. A serial configuration register (ormex_ctrl, SystemVerilog, placed and routed on sky130hd cells) holds the gain and peaking codes and the injector enable. A test-charge injector on two of Cf's MIM cells serves self-test and linearity sweeps. The input device and the diode that sets `vref` run from a quiet supply pin, `vddi`, because the pixel returns to ground and any ripple at the input device's source is charge at the input.
+ORMEX is a trimmed charge-sensitive preamplifier and CR-RC shaper channel for a wearable CdZnTe X-ray dosimeter, on SKY130. It reads one 3 pF pixel leaking 1 nA and turns each X-ray's charge into a pulse of 20 mV/fC at about 1 us peaking, from 1.62 to 1.98 V and 0 to 70 C. A calibration sets a 2-bit peaking select and then a 4-bit Cf gain code, and a 3-bit static code sets the reset bias. A slow loop in the reset holds the feedback device's Vsd at its 1 nA value whatever the pixel leaks from 0.1 to 5 nA, so the channel's operating point, headroom and gain hold as a cold pixel leaks less and a warm one more. A serial configuration register (ormex_ctrl, SystemVerilog, placed and routed on sky130hd cells) holds the gain and peaking codes and the injector enable. A test-charge injector on two of Cf's MIM cells serves self-test and linearity sweeps. A discriminator (ormex_disc) gives a CMOS `hit` for each pulse that falls further below the channel's held rest level than a 6-bit threshold, 0.2 to 6.5 fC in 0.1 fC steps, set by an offset trim at 1 fC and a scale trim at 5 fC in an equalisation with known charges; its rest-level holder is disconnected while a pulse passes, for at most about 100 us, so that neither the count rate nor a step of the leakage moves or locks the threshold. The counter that will count `hit` comes next. The input device and the diode that sets `vref` run from a quiet supply pin, `vddi`, because the pixel returns to ground and any ripple at the input device's source is charge at the input.
 
 ```
  detector (bench model)          ormex_channel
- 3 pF, 1 nA, hits      in  +-------------+  csa  +------------------+  inn  +------------------+
- ---------------------+----| ormex_csa   |---+---| ormex_shaper_net |-------| ormex_shaper_amp |--+-- out
-                      |    | PMOS input, |   |   | Cd || Mpz, Rd,   |       | two-stage Miller |  |  1 pF
- ormex_inj --- Cinj --+    | fold, level |   |   | Ri || Ci, p1 p0  |<--------------------------+
- tp inj_en vinj_hi/lo      | shift, PMOS |   |   +------------------+
-                           | follower    |   |
-                           +-------------+   |
+ 3 pF, 1 nA, hits      in  +-------------+  csa  +------------------+  inn  +------------------+  out  +------------+  hit
+ ---------------------+----| ormex_csa   |---+---| ormex_shaper_net |-------| ormex_shaper_amp |--+----| ormex_disc |-----> (counter)
+                      |    | PMOS input, |   |   | Cd || Mpz, Rd,   |       | two-stage Miller |  |    | held rest  |  vddd
+ ormex_inj --- Cinj --+    | fold, level |   |   | Ri || Ci, p1 p0  |<--------------------------+    | level, DAC |
+ tp inj_en vinj_hi/lo      | shift, PMOS |   |   +------------------+                                | t k s,     |
+                           | follower    |   |                                       track ------->| comparator |
+                           +-------------+   |                                                     +------------+
                            ormex_reset ------+-- Cf (g3..g0) with Mf units in step, replica (r2..r0) and Vsd loop -- vg --> Mpz
-                           ormex_bias <- iref (10 uA): vbp vcp vcn vbn vbs vref irst vbf; vddi feeds xm1 and the vref diode
- sclk sdi load rst_n --> ormex_ctrl --> g3..g0, p1 p0, inj_en ; sdo
+                           ormex_bias <- iref (10 uA): vbp vcp vcn vbn vbs vref irst vbf vbd; vddi feeds xm1 and the vref diode
+ sclk sdi load rst_n --> ormex_ctrl --> g3..g0, p1 p0, inj_en ; sdo      (the codes t, k, s and track come from the bench until the register drives them)
 ```
 
 The pixel collects electrons, so a hit draws current out of `in`. `csa` steps up by Q/Cf, and the shaper inverts, so `out` falls from its baseline. The shaper amplifier's output is the channel output. Mf, the CSA's continuous reset, is built of units switched with the Cf units, and Mpz, a scaled copy of Mf on the same `vg`, cancels the pole of Cf and Mf at every code.
 
 ## Results
 
-Every figure below comes from `signoff run` on signoff/ormex.toml and signoff/ormex_csa.toml, as CI runs them (ngspice 45, SKY130 models). The CSA is its drawn layout, extracted with capacitance only, and the bias, reset, injector and shaper blocks are schematics with junction areas and estimated wire loads. Each bench that depends on the codes calibrates first, so the codes differ by corner (peaking code 1 and gain code 8 at tt, 0 and 4 at ss_cold, 3 and 12 at ff_hot). Limits are the specification's, and the project's own rows are function_tt, inj_repeat, inl_injector, self_test_track, startup_hit, code_write, model_spread, enc_full_shot, fold_noise, other_noise, supply_vdd, supply_vddi, the two ctrl_routed rows, gain_leak, gain_leak_mismatch, gain_drift_leak, baseline_leak, baseline_leak_mismatch and reset_loop_pm. Corners: tt 1.8 V 27 C, ss_cold ss 1.62 V 0 C with passives high, ff_hot ff 1.98 V 70 C with passives low. The table is generated by tools/results_table.py from the values of the clean-clone CI run, and the datasheet (doc/datasheet.md) explains each row.
+Every figure below comes from `signoff run` on signoff/ormex.toml and signoff/ormex_csa.toml, as CI runs them (ngspice 45, SKY130 models). The CSA is its drawn layout, extracted with capacitance only, and the bias, reset, injector, shaper and discriminator blocks are schematics with junction areas and estimated wire loads. Each bench that depends on the codes calibrates first, so the codes differ by corner (peaking code 1 and gain code 8 at tt, 0 and 4 at ss_cold, 3 and 12 at ff_hot). Limits are the specification's, and the project's own rows are function_tt, inj_repeat, inl_injector, self_test_track, startup_hit, code_write, model_spread, enc_full_shot, fold_noise, other_noise, supply_vdd, supply_vddi, the two ctrl_routed rows, gain_leak, gain_leak_mismatch, gain_drift_leak, baseline_leak, baseline_leak_mismatch, reset_loop_pm, and the discriminator's supply_vddd, threshold_err, threshold_err_mismatch, threshold_leak, threshold_rate, holder_noise, pair_count, release, startup_hit_err, leak_step_us, leak_step_hit_err and track_release_hit_err. Corners: tt 1.8 V 27 C, ss_cold ss 1.62 V 0 C with passives high, ff_hot ff 1.98 V 70 C with passives low. The table is generated by tools/results_table.py from the values of the clean-clone CI run, and the datasheet (doc/datasheet.md) explains each row.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Least margin | Origin | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The CSA core as drawn by layout/csa_core.py (`make layout-png`), 282 x 73 um.
 
 ## Use
 
-The datasheet (doc/datasheet.md) gives the pins with their levels, the codes, the calibration sequence with its 10 us write delay, the noise, the rest level against leakage and the curves. The serial configuration register that drives the gain, peaking and injector pins is described in doc/ctrl.md. The channel is used calibrated: the calibration applies a known charge, picks the peaking code and then the gain code, and waits the write delay after each code write.
+The datasheet (doc/datasheet.md) gives the pins with their levels, the codes, the calibration sequence with its 10 us write delay, the noise, the rest level against leakage and the curves. The serial configuration register that drives the gain, peaking and injector pins is described in doc/ctrl.md. The channel is used calibrated: the calibration applies a known charge, picks the peaking code and then the gain code, and waits the write delay after each code write. The discriminator is then equalised with known charges: its offset trim at 1 fC and its scale trim at 5 fC (datasheet, Discriminator).
 
 ## Commands
 
@@ -88,7 +88,7 @@ Two commands serve the design:
 
 Both commands first make their own Python environment in build/venv (pytest and numpy, and the klayout module where `$PYTHON_EXE` lacks it), so they work on a fresh clone with nothing built.
 
-`make blocks` runs each leaf's own bench (benches/blocks/) at tt outside sign-off. `make records` runs the linearity, noise and model benches at the three corners and writes the datasheet's records under doc/records/, `make model-sweeps` writes the model's sweeps, `make leakage` the leakage record (rest level, Vsd of Mf and Mpz, gain and a 20 fC pulse at 0.1, 1 and 5 nA at the three corners), and `make plots` draws the datasheet's curves from them into doc/plots/. `make layout` draws the CSA core into build/gds/ormex_csa.gds (the GDS is not committed), and `make layout-png` redraws doc/csa_core_layout.png. `make crossings` runs the leaf benches and the chain, noise and linearity benches once at the crossings of process, supply, temperature and passives, the reset codes 0 and 7 at ss_cold and ff_hot, and the linearity bench at ff 1.62 V 70 C at 0.1, 1 and 5 nA, and writes doc/crossings.md; it is not part of CI.
+`make blocks` runs each leaf's own bench (benches/blocks/) at tt outside sign-off. `make records` runs the linearity, noise and model benches at the three corners and writes the datasheet's records under doc/records/, `make model-sweeps` writes the model's sweeps, `make leakage` the leakage record (rest level, Vsd of Mf and Mpz, gain and a 20 fC pulse at 0.1, 1 and 5 nA at the three corners), `make threshold-curve` the discriminator's threshold at eleven codes after the equalisation at the three corners, and `make plots` draws the datasheet's curves from them into doc/plots/. `make layout` draws the CSA core into build/gds/ormex_csa.gds (the GDS is not committed), and `make layout-png` redraws doc/csa_core_layout.png. `make crossings` runs the leaf benches and the chain, noise and linearity benches once at the crossings of process, supply, temperature and passives, the reset codes 0 and 7 at ss_cold and ff_hot, and the linearity bench at ff 1.62 V 70 C at 0.1, 1 and 5 nA, and writes doc/crossings.md; it is not part of CI.
 
 `signoff` is a tool the project needs: it is the sign-off command installed on the design machines, and it runs the benches at the specification's corners and holds every figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice 45, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), Icarus Verilog (the register's testbench), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the register's stock flow on sky130hd), Python 3 with its venv module, a Python with the klayout module in `$PYTHON_EXE` for the layout script (else the environment gets one from PyPI), and the SKY130 kit under `$PDK_ROOT/sky130A`. matplotlib is needed only by `make plots`, which installs it into the environment. .ci/run installs make, Icarus and Python's venv module from the distribution where they are missing, fails with a message when another tool or kit file is missing, prints the open items, and then runs `make sim` and `make test`.
 
@@ -96,13 +96,13 @@ Both commands first make their own Python environment in build/venv (pytest and 
 
 | Path | Holds |
 |---|---|
-| ip/ | the six leaves, one hand-written SPICE subcircuit a file, and ormex_channel.spice that connects them |
+| ip/ | the seven leaves, one hand-written SPICE subcircuit a file, and ormex_channel.spice that connects them |
 | rtl/ | ormex_ctrl.sv, the serial configuration register |
 | benches/ | the channel's benches (decks, and Python for those that calibrate or compare), the detector model, the fixture that drives the pins, and the register's testbench and flow script |
 | benches/blocks/ | each leaf's own bench, and run.py, which runs one at a corner |
 | model/ | enc.py, the noise and gain model, and sweeps.py, which writes its long records |
 | flow/ctrl/ | the register's settings for the stock OpenROAD flow (design, constraints, timing script) |
-| tools/ | the measurements (peak, baseline, INL, ENC, device shares and noise groups, shot fraction, supply rejection, headroom, calibration, code writes, phase margin, device lookup in an extracted netlist, the register's reports), the records and plots of the datasheet, and their tests in tests/ |
+| tools/ | the measurements (peak, baseline, INL, ENC, device shares and noise groups, shot fraction, supply rejection, headroom, calibration, code writes, phase margin, device lookup in an extracted netlist, the register's reports, `hit`'s edges and releases, the threshold's bisection, the trims' equalisation and the held level's shift), the records and plots of the datasheet, and their tests in tests/ |
 | layout/ | csa_core.py, the klayout.db script that draws the CSA core |
 | signoff/ | ormex.toml (cells, benches, project rows, the drawn core's layout key, planted faults), ormex_csa.toml (the drawn core alone, with a planted layout fault), the locked limits files (unchanged) and pending |
 | tests/faults/ | the planted faults, each a patch whose first lines say that it is a deliberate test bug |

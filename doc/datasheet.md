@@ -1,17 +1,17 @@
 # ORMEX datasheet
 
-ORMEX is one readout channel for a pixel of a CdZnTe X-ray dosimeter, on SKY130 (sky130A, 1.8 V devices). A charge-sensitive preamplifier integrates the charge of each photon on a trimmed feedback capacitor, and a CR-RC shaper turns it into a negative-going pulse of 20 mV/fC that peaks near 1 us. The channel reads a 3 pF pixel leaking 1 nA with less than 250 e rms of equivalent noise charge, from 1.62 to 1.98 V and 0 to 70 C. A 4-bit gain code and a 2-bit peaking code are set by a calibration against a known charge, and a serial configuration register holds them. A test-charge injector serves self-test and linearity sweeps.
+ORMEX is one readout channel for a pixel of a CdZnTe X-ray dosimeter, on SKY130 (sky130A, 1.8 V devices). A charge-sensitive preamplifier integrates the charge of each photon on a trimmed feedback capacitor, and a CR-RC shaper turns it into a negative-going pulse of 20 mV/fC that peaks near 1 us. The channel reads a 3 pF pixel leaking 1 nA with less than 250 e rms of equivalent noise charge, from 1.62 to 1.98 V and 0 to 70 C. A 4-bit gain code and a 2-bit peaking code are set by a calibration against a known charge, and a serial configuration register holds them. A test-charge injector serves self-test and linearity sweeps. A discriminator gives a CMOS `hit` for each pulse more than a programmed threshold, 0.2 to 6.5 fC, below the channel's held rest level.
 
 ```
- pixel (3 pF, 1 nA)      in  +-------------+  csa  +------------------+  inn  +------------------+
- -----------------------+----| ormex_csa   |---+---| ormex_shaper_net |-------| ormex_shaper_amp |--+-- out
-                        |    | PMOS input, |   |   | Cd || Mpz, Rd,   |       | two-stage Miller |  |
- ormex_inj --- Cinj ----+    | fold, level |   |   | Ri || Ci, p1 p0  |<--------------------------+
- tp inj_en vinj_hi/lo        | shift, PMOS |   |   +------------------+
-                             | follower    |   |
-                             +-------------+   |
+ pixel (3 pF, 1 nA)      in  +-------------+  csa  +------------------+  inn  +------------------+  out  +------------+  hit
+ -----------------------+----| ormex_csa   |---+---| ormex_shaper_net |-------| ormex_shaper_amp |--+----| ormex_disc |----->
+                        |    | PMOS input, |   |   | Cd || Mpz, Rd,   |       | two-stage Miller |  |    | held rest  |  vddd
+ ormex_inj --- Cinj ----+    | fold, level |   |   | Ri || Ci, p1 p0  |<--------------------------+    | level, DAC |
+ tp inj_en vinj_hi/lo        | shift, PMOS |   |   +------------------+                                | t k s,     |
+                             | follower    |   |                                       track ------->| comparator |
+                             +-------------+   |                                                     +------------+
                              ormex_reset ------+-- Cf (g3..g0) with Mf units in step, replica (r2..r0) -- vg --> Mpz
-                             ormex_bias <- iref (10 uA): vbp vcp vcn vbn vbs vref irst vbf; vddi feeds xm1 and the vref diode
+                             ormex_bias <- iref (10 uA): vbp vcp vcn vbn vbs vref irst vbf vbd; vddi feeds xm1 and the vref diode
  sclk sdi load rst_n --> ormex_ctrl --> g3..g0, p1 p0, inj_en ; sdo
 ```
 
@@ -42,6 +42,12 @@ Levels are at tt (1.8 V, 27 C) unless a range is given. Digital levels are CMOS 
 | vdd | supply | 1.62 to 1.98 V | supply of every block but the input device and the vref diode |
 | vddi | supply | the level of vdd | quiet supply of the input device's source and well and of the diode that sets `vref`, filtered off chip. The pixel returns to vss, so ripple on this pin is charge at `in` (see Supplies) |
 | vss | supply | 0 V | ground |
+| hit | output | 0 or vddd, CMOS | high while `out` sits more than the threshold below the held rest level; drives one standard-cell input (the benches load it with sky130_fd_sc_hd__inv_1) |
+| track | input | 0 or vdd | high while counting is off: the rest-level holder then follows `out` in about 5 us instead of 29 us, gated by `hit` as always |
+| t5..t0 | input | 0 or vdd, static | threshold code, 0 to 63: 0.2 + 0.1 t fC below the rest level after equalisation |
+| k6..k0 | input | 0 or vdd, static | offset trim, 0 to 127, middle 64, 0.5 mV (0.025 fC) a step |
+| s4..s0 | input | 0 or vdd, static | scale trim, 0 to 31, middle 16, 1 % of the threshold step a step |
+| vddd | supply | the level of vdd | the discriminator's output inverters and gating logic, and the counter's logic to come; a `hit` edge draws only from this pin |
 
 The configuration register (ormex_ctrl) is a separate logic block whose outputs drive `g3..g0`, `p1 p0` and `inj_en`. Its pins, register map and write sequence are in the configuration logic's page (doc/ctrl.md).
 
@@ -53,6 +59,9 @@ The configuration register (ormex_ctrl) is a separate logic block whose outputs 
 | peaking | p1 p0 | 0 to 3 | 1 | Rd and Ri segments, about 12 % a step in peaking time |
 | reset | r2..r0 | 0 to 7 | 3 | current of the Mf replica, which sets Vsd of Mf |
 | injector | inj_en | 0 or 1 | 0 | enables the test charge on the rising edge of tp |
+| threshold | t5..t0 | 0 to 63 | set by the host | 0.2 + 0.1 t fC below the held rest level, 2 mV a step at 20 mV/fC |
+| offset trim | k6..k0 | 0 to 127 | 64 | moves every threshold by 0.5 mV a step, -31.75 mV at 0 to +31.75 mV at 127; set by the equalisation at 1 fC |
+| scale trim | s4..s0 | 0 to 31 | 16 | the DAC's unit current from 0.85 to 1.16 of nominal, 1 % a step; set by the equalisation at 5 fC |
 
 ## Self-test
 
@@ -71,6 +80,25 @@ The channel is used calibrated at its own supply and temperature. The host appli
 3. At that peaking code, write gain codes and measure the pulse height of the charge after the write delay each time, and keep the gain code whose gain is nearest 20 mV/fC. The search assumes that the gain falls with the code. Codes 0 and 15 are failures, because the trim range has run out.
 
 The write delay is 10 us. A hit that arrives at least 10 us after a code write reads within 1 % of the same hit at a steady code (row code_write, -0.04 % at worst over the three corners). A write moves less than 1 fC into `in`, because an off Cf unit's plate is parked at `pk`, a copy of the level of `csa` (the code-write note, doc/code-write.md).
+
+## Discriminator
+
+ormex_disc turns each pulse above an energy threshold into one rising edge of `hit`. Its threshold sits a programmed step below the channel's own rest level, which moves from about 0.63 V to 1.48 V with the corner and the leakage, so the threshold is held against that level and not against a fixed voltage.
+
+**Rest-level holder.** `out` reaches the held node through a transmission gate, 3 Mohm of res_high_po and 9.8 pF of MIM capacitor (29 us). A passive low-pass has no offset, so the held level sits within a few microvolts of `out` at rest at every corner and leakage; a gm-C follower tried first moved by up to 4.3 mV with the leakage (doc/failures.md). The gate opens while `hit` is high and for about 10 us after it falls, so the holder averages pulse-free baseline only. The disconnection is bounded: a timer of about 13 nA on 1.3 pF reconnects the input after about 100 us, longer than any pulse including a 200 fC overload, and keeps it connected until the busy stretch ends. A held level more than the threshold above `out`, after power-up or a rise of the leakage, therefore comes down with the holder's time constant instead of locking `hit` high. While `track` is high a second gate adds a 0.5 Mohm path (4.9 us); it is gated by `hit` in the same way, so a pulse train does not drag the held level while counting is off.
+
+**Threshold.** The comparator is an lvt PMOS pair, one input on `out` and one on the held level, each with its own 0.85 uA source and 290 kohm between the two sources. DAC units of about 6 nA each sink from one source or the other: a unit moved from the held side to the `out` side moves the trip point by one unit's current times the resistor, 2 mV or 0.1 fC, whatever the pair's transconductance, and the pair's current does not change with the code. Sixty-six fixed units and the hysteresis unit set code 0 at 0.2 fC. The unit current's scale follows the resistor's corner (about +-14 %), so a 5-bit scale trim sets the DAC's reference from 0.85 to 1.16 of nominal in 1 % steps, beside a 7-bit offset trim of quarter units (0.5 mV, -31.75 to +31.75 mV, wide enough for the offsets that eight mismatch samples spread over -8 to +5 mV). The hysteresis is one unit that moves to the held side while `hit` is high, 0.1 fC, half the lowest threshold. A mirror-loaded first stage with two lvt clamps across its outputs, a second stage and three inverters on `vddd` give a full-swing `hit`.
+
+**Supplies.** The inverters after the comparator and the holder's gating logic run on `vddd`, so a `hit` edge draws nothing from `vdd` or `vddi`. The discriminator takes its reference from a new output of ormex_bias, `vbd` (2.5 uA into 25 units, filtered). The block draws about 3.6 uA from `vdd` at rest, and the bias's `vbd` leg 2.5 uA.
+
+**Equalisation.** It follows the gain calibration and, like it, applies known charges from the detector model standing in for a calibration source:
+
+1. With the trims at their middle codes, find by bisection the charge at which `hit` fires at code 8 (1 fC); each trial is one hit from the operating point, and a trial whose `hit` stops between 0.3 and 0.7 of the supply is a failure.
+2. Set the offset trim to the code whose threshold at code 8 is nearest 1 fC, predicting it from 0.025 fC a step and confirming the neighbours.
+3. At code 48 (5 fC), set the scale trim in the same way (about 0.05 fC a step), then the offset again at code 8, and the scale again if it is more than half a step off.
+4. Each trim moves the other target too (an offset step both by about 0.025 fC, a scale step the 5 fC threshold by about 0.05 fC and the 1 fC one by 0.01 fC), so last the pair of codes within one step of both that these steps predict to have the smaller worse error is measured, and kept if it is better.
+
+The threshold bench (`benches/threshold.py`) then measures the thresholds at codes 8, 48 and 28 (3 fC), and at code 8 at 0.1 and 5 nA with the trims set at 1 nA. A run at a corner takes some 70 to 110 trials.
 
 ## Results
 
@@ -242,7 +270,7 @@ The input device's candidates, with their figures at tt, are in the sizing note 
 
 ## Curves
 
-Every curve is drawn by `make plots` (tools/plots.py) from the records in doc/records/, whose first lines name the runs that made them. `make records` runs the linearity, noise and model benches at the three corners through `signoff sim` (schematic channel with the extracted CSA core), `make model-sweeps` writes the model's sweeps, and `make leakage` the leakage record.
+Every curve is drawn by `make plots` (tools/plots.py) from the records in doc/records/, whose first lines name the runs that made them. `make records` runs the linearity, noise and model benches at the three corners through `signoff sim` (schematic channel with the extracted CSA core), `make model-sweeps` writes the model's sweeps, `make leakage` the leakage record and `make threshold-curve` the threshold record.
 
 ![Shaped pulse](plots/pulse.png)
 
@@ -275,6 +303,10 @@ Rest level of `out` against leakage at the three corners at the nominal codes (`
 ![Vsd against leakage](plots/vsd_vs_leakage.png)
 
 Vsd of Mf (solid) and of Mpz (dashed) at the operating point at gain code 8 against leakage, with 3 UT at each corner's temperature (dash-dotted) (`make leakage`, schematic blocks with the extracted CSA core).
+
+![Threshold against code](plots/threshold_vs_code.png)
+
+Threshold against the threshold code at the three corners after the equalisation at 1 and 5 fC, each point a bisection with hits from the detector model, and its error against 0.2 + 0.1 t fC (`make threshold-curve`, schematic blocks with the extracted CSA core).
 
 ![CSA core layout](csa_core_layout.png)
 

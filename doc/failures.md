@@ -277,3 +277,31 @@ The stability bench's CSA probe with the Vsd loop closed gave a loop gain whose 
 ## The follower's source at the hot crossing
 
 With the pair at three fingers against two, the linearity bench at the ff 1.62 V 70 C crossing and 0.1 nA left the follower's source xm8 46.5 mV beyond its saturation voltage at gain code 0 and 20 fC, because at 0.1 nA the 20 fC hit still sits on the tail of the 15 fC hit 30 us before it (`benches/crossings.py --leakages-only`). The pair is now five fingers against four, which holds 172, 162 and 135 mV, and xm8 keeps 53.2 mV there. The 20 fC pulse at 5 nA then comes out 0.4 % below its 1 nA height at ff_hot (drift bench).
+
+## The discriminator's pair sources were the scale trim's pins
+
+The first discriminator netlist named the comparator's two source nodes `s1` and `s2`, which are also the subcircuit's scale-trim pins `s1` and `s2`. The comparator's sources were tied to the 1 kohm code drivers of the fixture, `hit` never rose, and the held level sat 3 mV under `out`. The operating point printed by node showed it (ngspice refused `v(xch.xdisc.s1)` as a node of the cell). The sources are now `sa` (the `out` side) and `sb` (the held side).
+
+## Long nmos units would not load
+
+The scale trim's units and the slow currents of the gating were first drawn as single `nfet_01v8` of w = 1 um and l = 40 um. ngspice stopped with "could not find a valid modelname": the kit's combined models, which the benches load, bin MOS lengths up to 20 um only (the per-device model cards list bins to 100 um). Each such unit is now two l = 20 um devices in series, about 13 na at the reference's gate instead of 26 na for one.
+
+## The comparator's pair was starved by its own DAC
+
+The first sizing gave each comparator source 1.4 uA on paper, but the pmos reference's copies delivered 0.88 to 1.03 uA, while the threshold DAC, with its 66 fixed units, took 1.9 uA from the two sources together. The input pair was left with 18 to 83 na, the first stage's output took some 10 us to come back after a 5 fC pulse, and the second of two 5 fC hits 6 us apart was lost at ss_cold (op currents of each device, printed from a copy). The DAC unit is now about 6 na across 290 kohm instead of 13 na across 155 kohm, which halves the DAC's current for the same 2 mV step, and each source is a copy of the reference's own geometry at 0.76 to 0.87 uA: the pair keeps 0.32 to 0.43 uA at the three corners (op currents of the final cell), and the pair's two hits give two edges.
+
+## A follower holder moved with the rest level
+
+The rest-level holder was first a gm-C follower: an nmos pair with a pmos mirror, about 26 na of tail, on 9.8 pF. Its systematic offset, the difference between the mirror's diode side and its output side, depends on the output's level, and the rest level moves by 0.2 V from 0.1 to 5 nA. The held level sat 3.2 to 0.65 mV under `out` at tt and 5.3 to 1.0 mV at ff_hot from 0.1 to 5 nA (0.13 and 0.22 fC of threshold against the 0.05 fC that threshold_leak allows). Longer devices and a cascoded mirror left 1.3 to 1.5 mV of it, since the pair's own drains still sat apart, and the cascoded mirror broke at ss_cold (-75 mV). The holder is now a passive low-pass, 3 Mohm of res_high_po into 9.8 pF behind a transmission gate: it has no offset, and the held level sits within 3 uV of `out` at rest at every corner and leakage.
+
+## The comparator's first stage released late
+
+With a mirror load and no clamp, the first stage's output `d1` swung to 1.2 to 1.4 V during a 5 fC pulse, about 0.7 V beyond the second stage's trip point (`v(xch.xdisc.d1)` in a copy's record at ss_cold). When `out` came back, only the current of a few mV of overdrive discharged it: at code 8 `hit` fell when `out` was back to 5.3 mV below the held level instead of 18 mV, and at code 0 only once `out` was within 0.4 mV of it (hits bench's records at tt). Two lvt diodes across `d1` and `d2` now hold `d1` within about 0.3 V of `d2`, and a small second-stage device keeps `d1` light.
+
+## A current comparison moved the trip point by 3.5 mV over the corners
+
+Between those two designs the first stage had diode loads and the second compared the two currents at one node through three mirrors. The mirrors' drains sat at different voltages, so the comparison was off by a few % of the pair's current, which the 290 kohm between the pair's sources turns into millivolts at the input. The lowest code's trip point (4 mV by design) was 2.4, 0.5 and 4.5 mV at tt, ss_cold and ff_hot (a step of `out` against a held level, the block alone), below the 2 mV hysteresis at ss_cold, where `hit` then stayed high after a leakage step and after 5 of 6 pulses of the lowest code's train (hits and pair benches). Longer mirrors left 1.3 mV at ss_cold. The mirror load is back, with the clamps of the entry above: at the trip point `d1` sits at `d2`, and the lowest code trips at 3.9, 3.8 and 3.9 mV.
+
+## A near-threshold hit gave a half swing
+
+With one inverter after the second stage, a hit 0.006 fC above the threshold left `hit` at 0.53 of the supply (threshold bench, tt): the second stage's output stopped near the inverter's trip point while the pulse passed. Three inverters now follow it, so `hit` switches fully unless the second stage stops within a few mV of the first inverter's trip point.
