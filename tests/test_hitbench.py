@@ -90,7 +90,7 @@ def test_deck_drives_track_from_the_supply_and_ramps_the_supplies(header):
     assert "vramp vramp 0 pwl(0 {-vdd} 1e-05 0)" in lines and "vsup vdd vramp {vdd}" in lines
     assert ".param gcode=9 rcode=3 pcode=2 inj_enable=0 vinj_lo_v=1.2" in lines
     # the body's codes come after the fixture's defaults, so they win
-    assert lines.index(".param tcode=0") > lines.index(".param tcode=8 kcode=32 scode=16 track_on=0")
+    assert lines.index(".param tcode=0") > lines.index(".param tcode=8 kcode=64 scode=16 track_on=0")
 
 
 def test_deck_without_options_is_the_channel_deck(header):

@@ -70,3 +70,15 @@ Two means were weighed. A wider reset-current code that the calibration picks fr
 The held value sits between two bounds at the hot end. With `vg` forced so that Vsd was 114 mV at ff_hot and 5 nA, a 20 fC pulse came out 3.8 % below its height at 1 nA (a copy of the channel, gain code 12, peaking code 3), because Mpz leaves saturation during a large pulse at five times the current. Above about 135 mV the follower's source xm8 keeps less than 50 mV at gain code 0 and 20 fC at the ff 1.62 V 70 C crossing and 0.1 nA, where a hit 30 us after a 15 fC one still sits on its tail. A ratio of 3 to 2 held 178, 168 and 141 mV and left xm8 46.5 mV there; 5 to 4 holds 172, 162 and 135 mV, keeps 53.2 mV there and leaves the 20 fC pulse at 5 nA 0.4 % below its 1 nA height at ff_hot (drift bench). The held value at ss_cold keeps the fold cascode xm3 over 85 mV at 0.1 nA.
 
 The loop costs two MIM capacitors (4 pF on `vt` and 2 pF from `vrep` to vss, about 3,000 um2 under metal 4), six small devices and a tail of irst / 10, under 0.4 nA. Its noise reaches `vg`, where Mpz cancels it as it cancels the replica's. Its crossover lies at 100 to 190 Hz with a phase margin of 97 to 102 degrees at 0.1 and 5 nA (stability bench, row reset_loop_pm, gain code 15), far below the pole of Cf and Mf at 0.1 nA (about 3 kHz at gain code 15), so a 20 fC hit at 0.1 nA moves `vg` by about 3 mV over the next 40 us, and the baseline 10 us after it moves by about 0.25 % at ff_hot and gain code 0, close to the 0.26 % that the channel gives with an ideal copy of `vrep` under the loop's capacitor. The capacitor from `vrep` to vss takes the pair's current during a pulse, which would otherwise land on the replica's 30 Mohm and move `vrep` and the park level with it. The park copy xmpk takes its gate from `vrep` at 1.25 times the replica's density, so `pk` sits where the loop holds `csa` at any leakage.
+
+## Discriminator
+
+The threshold sits a programmed step below the held rest level, and every figure below comes from the operating point of the channel with the discriminator (schematic blocks with the extracted CSA core, `op` at the three corners) unless another run is named.
+
+**Trip point from a resistor.** Each input of the lvt PMOS pair has its own source, and 290 kohm joins the two sources. A sink current moved from the held side's source to the `out` side's moves the trip point by the current times the resistor, whatever the pair's transconductance, which moves with the corner and the pair's current. A unit of about 6 nA (5.5, 6.1 and 6.7 nA at ss_cold, tt and ff_hot) then makes the 2 mV (0.1 fC) step. Every unit is always on and only steered, so the pair's current does not change with the code. The price is a standing DAC current of 130 units (about 0.8 uA) on the two sources and a resistor of 310 um of res_high_po at 0.35 um.
+
+**Sources and pair.** The sources' mismatch, times half the resistor, is an offset: at 0.85 uA a source, 1 % of mismatch is 1.2 mV. They are copies of the reference's own geometry (w=12, l=8, 96 um2, w/l 1.5), whose 0.11 V of saturation voltage still fits between `out` + Vsg and vdd at ff_hot and 0.1 nA (`out` at 1.48 V). The pair keeps 0.32 to 0.43 uA once the DAC has taken its share. The pair itself is 20/3 um (60 um2). Eight mismatch samples at tt placed the offset trim at codes 47 to 72 about a middle of 64 (threshold bench with `--equalise-only`), a spread of about 4 mV rms, so the offset trim has seven bits of 0.5 mV, -31.75 to +31.75 mV.
+
+**Comparator stages.** A mirror load makes the first stage accurate, since at the trip point its output sits at the diode's level; the second stage's device (1/2 um) runs at the diode's density so that it trips there. Two lvt diodes of 0.42/1 um across the first stage's outputs keep the high-impedance output within about 0.3 V of the diode, so the stage leaves a large pulse within a microsecond. With those, the lowest code's trip point is 3.9, 3.8 and 3.9 mV at tt, ss_cold and ff_hot (a step of `out` against a held level, the block alone, trims at their middle codes), against the 2 mV hysteresis.
+
+**Holder.** 3 Mohm into 9.8 pF makes 29 us, thirty peaking times: the held level's noise from .noise is 34 to 48 uV rms at 0.1 nA and 175 to 246 uV at 5 nA, where the leakage's own shot noise reaches `out` through Mpz and Ri at low frequency (holder bench). A longer time constant would cost a larger capacitor or resistor and a slower recovery after a leakage step, which takes about 240 to 265 us now (row leak_step_us). The gating timers are 13 nA on 140 fF (about 10 us after `hit` falls) and 13 nA on 1.3 pF (about 100 us); their inverters are 0.42/1 um so that a slowly moving input draws little from `vddd`.
