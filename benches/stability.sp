@@ -52,6 +52,7 @@ xdet in 0 ormex_detector ileak={ileak}
 cload out 0 1p
 * the discriminator's input is part of the shaper amplifier's load: threshold code 8, trims at their middle codes, counting on
 xdisc out hit vdd vdd 0 vbd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 ormex_disc
+xhitload hit 0 0 vdd vdd hitload sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

@@ -67,7 +67,7 @@ Every figure below comes from `signoff run` on signoff/ormex.toml and signoff/or
 | reset_loop_pm | stability.vsd_pm_deg | at least 55 deg | 99.92 | 99.78 | 97.65 | 42.65 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | csa_pm_drawn | csa_core.pm_deg | at least 55 deg | 67.03 | 66.03 | 68.61 | 11.03 deg | extracted layout | signoff run signoff/ormex_csa.toml |
 
-`signoff run signoff/ormex_csa.toml` ends in SIGNOFF PASS. `signoff run signoff/ormex.toml` ends in SIGNOFF OPEN, which is not a sign-off: three of the project's own rows are unmet and stand in signoff/pending with their figures and reasons, each after three recorded attempts (doc/attempts/). They are the fold sink and load's noise and the noise of the devices outside the budget's groups (each against 40 e), and the self-test's tracking of a detector hit at the calibrated codes (against 2 %). Every row of the specification is met. The rows gain_leak, baseline_leak and their mismatch rows judge the channel calibrated at 0.1 and at 5 nA (points of the row's `at`), and gain_drift_leak a pixel calibrated once at 1 nA and run at 0.1 and 5 nA; the reset's loop holds Vsd of Mf at 172, 162 and 135 mV at ss_cold, tt and ff_hot from 0.1 to 5 nA (`make leakage`). The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS, and the five planted faults (three in circuits, one in the layout, one in the logic) are caught. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme; at 0.1, 1 and 5 nA the least is 83.8 mV at ss_cold, 58.7 mV at ff_hot and 53.2 mV at the ff 1.62 V 70 C crossing (doc/datasheet.md, Headroom against leakage). At 5 nA and gain code 0, which the calibration does not choose at the fast corners, the INL reaches 1.83 % at ff_hot; this case is listed in signoff/pending. The other crossings of process, supply, temperature and passives, in doc/crossings.md, were run before the reset's loop went in.
+`signoff run signoff/ormex_csa.toml` ends in SIGNOFF PASS. `signoff run signoff/ormex.toml` ends in SIGNOFF OPEN, which is not a sign-off: three of the project's own rows are unmet and stand in signoff/pending with their figures and reasons, each after three recorded attempts (doc/attempts/). They are the fold sink and load's noise and the noise of the devices outside the budget's groups (each against 40 e), and the self-test's tracking of a detector hit at the calibrated codes (against 2 %). Every row of the specification is met. The rows gain_leak, baseline_leak and their mismatch rows judge the channel calibrated at 0.1 and at 5 nA (points of the row's `at`), and gain_drift_leak a pixel calibrated once at 1 nA and run at 0.1 and 5 nA; the reset's loop holds Vsd of Mf at 172, 162 and 135 mV at ss_cold, tt and ff_hot from 0.1 to 5 nA (`make leakage`). The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS, and the six planted faults (four in circuits, one in the layout, one in the logic) are caught. The discriminator's rows are met at the three corners: after the equalisation the threshold is within 0.032 fC of its target at 1, 3 and 5 fC at the corners and over 8 mismatch samples, it moves by at most 0.014 fC from 0.1 to 5 nA and by at most 0.029 fC from an idle pixel to 20 kcps of 10 fC hits, and `hit` counts every hit after a power-up, after a leakage step from 1 to 5 nA (low for good within 267 us) and after `track` is released inside a 20 kcps train. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme; at 0.1, 1 and 5 nA the least is 83.8 mV at ss_cold, 58.7 mV at ff_hot and 53.2 mV at the ff 1.62 V 70 C crossing (doc/datasheet.md, Headroom against leakage). At 5 nA and gain code 0, which the calibration does not choose at the fast corners, the INL reaches 1.83 % at ff_hot; this case is listed in signoff/pending. The other crossings of process, supply, temperature and passives, in doc/crossings.md, were run before the reset's loop went in.
 
 CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 7.9 minutes: `make sim` about 1 minute, and in `make test` the spec group of signoff/ormex.toml 361 s and its faults group 51 s, and signoff/ormex_csa.toml under a minute (spec 3 s, DRC 4 s, faults 2 s).
 

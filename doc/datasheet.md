@@ -85,7 +85,7 @@ The write delay is 10 us. A hit that arrives at least 10 us after a code write r
 
 ormex_disc turns each pulse above an energy threshold into one rising edge of `hit`. Its threshold sits a programmed step below the channel's own rest level, which moves from about 0.63 V to 1.48 V with the corner and the leakage, so the threshold is held against that level and not against a fixed voltage.
 
-**Rest-level holder.** `out` reaches the held node through a transmission gate, 3 Mohm of res_high_po and 9.8 pF of MIM capacitor (29 us). A passive low-pass has no offset, so the held level sits within a few microvolts of `out` at rest at every corner and leakage; a gm-C follower tried first moved by up to 4.3 mV with the leakage (doc/failures.md). The gate opens while `hit` is high and for about 10 us after it falls, so the holder averages pulse-free baseline only. The disconnection is bounded: a timer of about 13 nA on 1.3 pF reconnects the input after about 100 us, longer than any pulse including a 200 fC overload, and keeps it connected until the busy stretch ends. A held level more than the threshold above `out`, after power-up or a rise of the leakage, therefore comes down with the holder's time constant instead of locking `hit` high. While `track` is high a second gate adds a 0.5 Mohm path (4.9 us); it is gated by `hit` in the same way, so a pulse train does not drag the held level while counting is off.
+**Rest-level holder.** `out` reaches the held node through a transmission gate, 3 Mohm of res_high_po and 9.8 pF of MIM capacitor (29 us). A passive low-pass has no offset, so the held level sits within a few microvolts of `out` at rest at every corner and leakage; a gm-C follower tried first moved by up to 4.3 mV with the leakage (doc/failures.md). The gate opens while `hit` is high and for about 10 us after it falls, so the holder averages pulse-free baseline only. The disconnection is bounded: a timer of about 13 nA on 1.3 pF reconnects the input after about 100 us, longer than any pulse including a 200 fC overload, and keeps it connected until the busy stretch ends. A held level more than the threshold above `out`, after power-up or a rise of the leakage, therefore comes down with the holder's time constant instead of locking `hit` high. While `track` is high a second gate adds a 0.5 Mohm path (4.9 us); it is gated by `hit` in the same way, so a pulse train does not drag the held level while counting is off. The holder is not a feedback loop, so it has no phase-margin row; the stability bench takes the shaper amplifier's margin with the discriminator's input on `out`.
 
 **Threshold.** The comparator is an lvt PMOS pair, one input on `out` and one on the held level, each with its own 0.85 uA source and 290 kohm between the two sources. DAC units of about 6 nA each sink from one source or the other: a unit moved from the held side to the `out` side moves the trip point by one unit's current times the resistor, 2 mV or 0.1 fC, whatever the pair's transconductance, and the pair's current does not change with the code. Sixty-six fixed units and the hysteresis unit set code 0 at 0.2 fC. The unit current's scale follows the resistor's corner (about +-14 %), so a 5-bit scale trim sets the DAC's reference from 0.85 to 1.16 of nominal in 1 % steps, beside a 7-bit offset trim of quarter units (0.5 mV, -31.75 to +31.75 mV, wide enough for the offsets that eight mismatch samples spread over -8 to +5 mV). The hysteresis is one unit that moves to the held side while `hit` is high, 0.1 fC, half the lowest threshold. A mirror-loaded first stage with two lvt clamps across its outputs, a second stage and three inverters on `vddd` give a full-swing `hit`.
 
@@ -99,6 +99,25 @@ ormex_disc turns each pulse above an energy threshold into one rising edge of `h
 4. Each trim moves the other target too (an offset step both by about 0.025 fC, a scale step the 5 fC threshold by about 0.05 fC and the 1 fC one by 0.01 fC), so last the pair of codes within one step of both that these steps predict to have the smaller worse error is measured, and kept if it is better.
 
 The threshold bench (`benches/threshold.py`) then measures the thresholds at codes 8, 48 and 28 (3 fC), and at code 8 at 0.1 and 5 nA with the trims set at 1 nA. A run at a corner takes some 70 to 110 trials.
+
+**Results.** From `signoff run signoff/ormex.toml` (schematic blocks with the extracted CSA core), at tt, ss_cold and ff_hot:
+
+| Row | Case | Figures | Limit |
+|---|---|---|---|
+| threshold_err | after the equalisation, the worst of 1, 5 and 3 fC | 0.0239, -0.0111, 0.0311 fC | within 0.05 fC |
+| threshold_err_mismatch | the same, 8 mismatch samples at tt (equalise bench) | -0.0130 to 0.0308 fC, offset codes 47 to 72 | within 0.05 fC |
+| threshold_leak | the 1 fC threshold from 0.1 to 5 nA, one equalisation at 1 nA | -0.0141, -0.0094, -0.0094 fC | within 0.05 fC |
+| threshold_rate | from an idle pixel to a seeded 20 kcps train of 10 fC hits, from the held level between pulses (holder bench) | 0.0269, 0.0283, 0.0226 fC | within 0.05 fC |
+| holder_noise | the held level's rms from .noise, the worse of 0.1 and 5 nA; an estimate, since the kit gives the feedback devices about half their shot noise and a transient has none | 0.0099, 0.0088, 0.0125 fC | at most 0.05 fC |
+| pair_count | two 5 fC hits 6 us apart at code 8, trims at their middle codes (pair bench) | 2, 2, 2 edges | exactly 2 |
+| release | code 0: `hit` falls after each of six pulses of 0.5 to 5 fC | 0, 0, 0 pulses not released | 0 |
+| startup_hit_err | supplies ramped with `track` high, `track` released 1 ms after the ramp, ten seeded hits of 2 to 10 fC (hits bench) | 0, 0, 0 missed plus extra | 0 |
+| leak_step_us | code 0, the leakage stepped from 1 to 5 nA: until `hit` is low for good | 247.6, 266.8, 240.4 us | at most 3000 us |
+| leak_step_hit_err | ten seeded hits 3 ms after the step | 0, 0, 0 missed plus extra | 0 |
+| track_release_hit_err | `track` released inside a seeded 20 kcps train of 10 fC hits, then ten hits at 0.9 and 1.1 times the threshold found at idle | 0, 0, 0 missed plus extra | 0 |
+| supply_vddd | charge at `in` per mV of ripple on `vddd`, the worst of 10 kHz, 100 kHz and 1 MHz (supply bench) | 0.0021, 0.0029, 0.0017 e | at most 500 e |
+
+The edges are counted from the record with a full swing (a rise past 0.7 of the supply after the signal was last under 0.3), and a miss and an extra edge add up instead of cancelling. At 20 kcps the held level sits 0.45 to 0.56 mV below its idle value (holder bench): part of each hit reaches it before the comparator has decided, and the comparator's held-side input couples its source's swing into it; in the record of a single 10 fC hit at ss_cold (a copy of the channel) the held level moved 1.1 mV during the pulse and kept 0.3 mV of it. Before `track` is released at power-up, `hit` makes 2 to 43 edges while `out` settles (hits bench, not judged: counting is off). The locked power row reads 0.723 mW at tt with the discriminator, against 0.713 mW before it, and the shaper amplifier keeps 90.8, 93.2 and 91.6 degrees with the discriminator's input on `out`.
 
 ## Results
 
@@ -306,7 +325,7 @@ Vsd of Mf (solid) and of Mpz (dashed) at the operating point at gain code 8 agai
 
 ![Threshold against code](plots/threshold_vs_code.png)
 
-Threshold against the threshold code at the three corners after the equalisation at 1 and 5 fC, each point a bisection with hits from the detector model, and its error against 0.2 + 0.1 t fC (`make threshold-curve`, schematic blocks with the extracted CSA core).
+Threshold against the threshold code at the three corners after the equalisation at 1 and 5 fC, each point a bisection with hits from the detector model, and its error against 0.2 + 0.1 t fC (`make threshold-curve`, schematic blocks with the extracted CSA core). The error is bowed: it is largest near codes 24 to 32 (up to 0.031 fC at ff_hot) and falls at both ends, to -0.035, -0.051 and -0.010 fC at code 0 and -0.025, -0.046 and -0.008 fC at code 63 at tt, ss_cold and ff_hot. The rows judge codes 8, 28 and 48 only.
 
 ![CSA core layout](csa_core_layout.png)
 

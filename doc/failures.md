@@ -300,7 +300,7 @@ With a mirror load and no clamp, the first stage's output `d1` swung to 1.2 to 1
 
 ## A current comparison moved the trip point by 3.5 mV over the corners
 
-Between those two designs the first stage had diode loads and the second compared the two currents at one node through three mirrors. The mirrors' drains sat at different voltages, so the comparison was off by a few % of the pair's current, which the 290 kohm between the pair's sources turns into millivolts at the input. The lowest code's trip point (4 mV by design) was 2.4, 0.5 and 4.5 mV at tt, ss_cold and ff_hot (a step of `out` against a held level, the block alone), below the 2 mV hysteresis at ss_cold, where `hit` then stayed high after a leakage step and after 5 of 6 pulses of the lowest code's train (hits and pair benches). Longer mirrors left 1.3 mV at ss_cold. The mirror load is back, with the clamps of the entry above: at the trip point `d1` sits at `d2`, and the lowest code trips at 3.9, 3.8 and 3.9 mV.
+Between those two designs the first stage had diode loads and the second compared the two currents at one node through three mirrors. The mirrors' drains sat at different voltages, so the comparison was off by a few % of the pair's current, which the 290 kohm between the pair's sources turns into millivolts at the input. The lowest code's trip point (4 mV by design) was 2.4, 0.5 and 4.5 mV at tt, ss_cold and ff_hot (a step of `out` against a held level, the block alone), below the 2 mV hysteresis at ss_cold, where `hit` then stayed high after a leakage step and after 5 of 6 pulses of the lowest code's train (hits and pair benches). Longer mirrors left 1.3 mV at ss_cold. The mirror load is back, with the clamps of the entry above: at the trip point `d1` sits at `d2`, and the lowest code trips at 3.6, 3.5 and 3.7 mV in the same test of the cell as committed.
 
 ## A near-threshold hit gave a half swing
 

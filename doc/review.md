@@ -24,16 +24,16 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R
 | R16 | The follower's current source xm8 is a low-density device on a bias line of its own (`vbf`), and the replica holds Vsd of Mf at 104.9 mV at ff_hot, gain code 8 (csa_reset block bench; 88 mV in the first cut). | linearity: xm8 keeps at least 90.4 mV at 20 fC (ff_hot, gain code 0; 20 mV in the first cut), and more at the other corners and codes. | met |
 | R17 | lvt PMOS peaking switches, each in its own well tied to its source on the `inn` side, Rd's switches 120/0.35 um and Ri's 12/0.35 um. | peaking_select block bench: Ron at most 0.50 % of its chain at ss_cold, 0.26 % at ss 1.62 V 70 C, 0.13 % at tt with res and cap high. trim: gain change between adjacent peaking codes at most 1.08 %. | met |
 | R18 | An off Cf unit's plate is parked at `pk`, a copy of the replica on `vrep` that sits within 5 to 9 mV of `csa` at every leakage, through a PMOS twin of its `csa`-side switch. The published write delay is 10 us, and the calibration waits it after each write. | code_write: the worst hit 10 us after a live write reads -0.032, -0.036 and -0.039 % against the same hit from the operating point (row code_write, 1 % allowed). With the plates at vss it read -2.39 % at tt. | met |
-| R19 | ormex_disc holds the rest level on a passive low-pass, 3 Mohm of res_high_po into 9.8 pF (29 us), behind a transmission gate that opens while `hit` is high and for about 10 us after it falls, so it averages pulse-free baseline. A gm-C follower tried first moved by 1.5 to 4.3 mV with the leakage (doc/failures.md); the passive holder sits within a few uV of `out` at rest at every corner and leakage. | holder: the threshold's shift from idle to a seeded 20 kcps train of 10 fC hits, RATE (row threshold_rate, 0.05 fC allowed); the held level's rms from .noise at 0.1 and 5 nA, an estimate, NOISE (holder_noise). threshold: the 1 fC threshold from 0.1 to 5 nA with one equalisation at 1 nA, LEAK (threshold_leak). | met |
+| R19 | ormex_disc holds the rest level on a passive low-pass, 3 Mohm of res_high_po into 9.8 pF (29 us), behind a transmission gate that opens while `hit` is high and for about 10 us after it falls, so it averages pulse-free baseline. A gm-C follower tried first moved by 1.5 to 4.3 mV with the leakage (doc/failures.md); the passive holder sits within a few uV of `out` at rest at every corner and leakage. | holder: the threshold's shift from idle to a seeded 20 kcps train of 10 fC hits, 0.0269, 0.0283 and 0.0226 fC (row threshold_rate, 0.05 fC allowed); the held level's rms from .noise at 0.1 and 5 nA, an estimate, 0.0099, 0.0088 and 0.0125 fC (holder_noise). threshold: the 1 fC threshold from 0.1 to 5 nA with one equalisation at 1 nA, -0.0141, -0.0094 and -0.0094 fC (threshold_leak). | met |
 | R20 | Not built yet: the counter and its clock gate come with the counting pixel. | | not built |
-| R21 | The DAC's unit current has a 5-bit scale trim (0.85 to 1.16 of nominal, 1 % steps) beside the 7-bit offset trim (0.5 mV steps); the equalisation sets the offset at 1 fC and the scale at 5 fC. The hysteresis is one DAC unit, 0.1 fC, half the lowest threshold, and a mirror-loaded comparator keeps the lowest code's trip point at 3.8 to 3.9 mV over the corners (the block alone, a step of `out`). | threshold: worst of 1, 5 and 3 fC after the equalisation, ERR (threshold_err); 8 samples at tt ERRMM (threshold_err_mismatch). pair: at the lowest code every pulse of a short train released (row release), PAIR. | met |
+| R21 | The DAC's unit current has a 5-bit scale trim (0.85 to 1.16 of nominal, 1 % steps) beside the 7-bit offset trim (0.5 mV steps); the equalisation sets the offset at 1 fC and the scale at 5 fC. The hysteresis is one DAC unit, 0.1 fC, half the lowest threshold, and a mirror-loaded comparator keeps the lowest code's trip point at 3.5 to 3.7 mV over the corners (the block alone, a step of `out`, trims at their middle codes). | threshold: worst of 1, 5 and 3 fC after the equalisation, 0.0239, -0.0111 and 0.0311 fC (threshold_err); 8 samples at tt -0.0130 to 0.0308 fC at offset codes 47 to 72 (threshold_err_mismatch, equalise bench). pair: at the lowest code every pulse of a short train released at the three corners (row release, 0 misses), and two 5 fC hits 6 us apart give two edges (pair_count). | met |
 | R22 | Not built yet: the merger of extracted fingers comes with the drawn shaper network. | | not built |
 | R23 | Cinj is two of Cf's base cells in series (63 fF), and the middle node takes its DC level from an off minimum PMOS to `vinj_hi`. The plate switches are lvt PMOS devices, which pass every level from 0.882 to 1.2 V at 1.62 V and 0 C. | inj block bench: every injector node sits at `vinj_hi` within 0.2 uV at the operating point. linearity: the injector's INL over 1 to 20 fC 0.15, 0.18 and 0.11 % (row inl_injector). The 10 fC self-test reads 191.5 mV at ss with res and cap low, 156.2 mV before. The self-test at the calibrated codes reads -0.4, +14.0 and -13.6 % against the detector's charge (row self_test_track, 2 % allowed): the charge tracks Cf, and the calibration takes the MIM's absolute value out of the gain only. | met, but self_test_track open (signoff/pending) |
 | R24 | `vddi` feeds the input device's source and well and a diode that sets `vref`, one input finger at 10 uA. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 359, 425 and 291 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,890, 22,050 and 21,800 e per mV (printed). | met |
-| R25 | The comparator's output inverters and the holder's gating logic run on the pin `vddd`, so a `hit` edge draws nothing from `vdd` or `vddi`; the counter's logic joins them with the counter. | supply: charge at `in` per mV of ripple on `vddd`, VDDD (row supply_vddd, 500 e allowed). idle_counts comes with the count bench. | met for supply_vddd; idle_counts not built |
-| R26 | The holder's input stays disconnected for about 100 us at most: a timer of about 13 nA on 1.3 pF reconnects it until the busy stretch ends. While `track` is high a second path of 0.5 Mohm joins the holder (4.9 us). | hits: ten seeded hits after `track` is released 1 ms after a supply ramp, STARTUP missed plus extra edges (startup_hit_err); after a leakage step from 1 to 5 nA at the lowest code `hit` is low for good after LEAKUS us (leak_step_us, 3000 us allowed), and ten hits after 3 ms give LEAKERR (leak_step_hit_err). | met |
+| R25 | The comparator's output inverters and the holder's gating logic run on the pin `vddd`, so a `hit` edge draws nothing from `vdd` or `vddi`; the counter's logic joins them with the counter. | supply: charge at `in` per mV of ripple on `vddd`, 0.0021, 0.0029 and 0.0017 e at worst of 10 kHz to 1 MHz (row supply_vddd, 500 e allowed). idle_counts comes with the count bench. | met for supply_vddd; idle_counts not built |
+| R26 | The holder's input stays disconnected for about 100 us at most: a timer of about 13 nA on 1.3 pF reconnects it until the busy stretch ends. While `track` is high a second path of 0.5 Mohm joins the holder (4.9 us). | hits: ten seeded hits after `track` is released 1 ms after a supply ramp, 0 missed plus extra edges at the three corners (startup_hit_err); after a leakage step from 1 to 5 nA at the lowest code `hit` is low for good after 247.6, 266.8 and 240.4 us (leak_step_us, 3000 us allowed), and ten hits after 3 ms give 0 missed plus extra edges (leak_step_hit_err). | met |
 | R27 | A slow loop in ormex_reset compares `csa` with the replica's node `sc`, the 1 nA level above `vref`, through an lvt PMOS pair of five fingers against four. The error is integrated on a 4 pF capacitor whose other plate is `vrep`, so the loop's output `vt` starts where the replica puts it, and `vrep` has 2 pF of its own to vss. `vt` drives the existing `vg` buffer. Vsd of Mf stays within about 2 mV from 0.1 to 5 nA, at 172, 162 and 135 mV at ss_cold, tt and ff_hot (`make leakage` of the channel, schematic blocks with the extracted CSA core). The park level `pk` takes its gate from `vrep` instead of `vg` and stays within 5 to 9 mV of `csa` at every leakage. | trim_leak (calibrated at 0.1 and at 5 nA): gain error -0.04 to 0.90, -1.61 to 1.44 and -0.63 to 0.80 % (row gain_leak, 3 % allowed); 8 samples at ss_cold -1.66 to 1.67 % at gain codes 3 to 5 (gain_leak_mismatch). baseline at 0.1 and 5 nA: -0.17, -0.19 and -0.26 % at worst (baseline_leak); 10 samples at ff_hot -0.72 to 0.28 % (baseline_leak_mismatch). 8 samples at ff_hot and 5 nA calibrate at codes 11 and 12 (`signoff sim signoff/ormex.toml trim_leak --corner ff_hot --at ileak=5n`). `make leakage`: Vsd of Mf 171.0 to 172.3, 161.2 to 162.3 and 134.1 to 135.3 mV from 0.1 to 5 nA. | met |
 | R28 | The loop of R27, in place of a standing current into `in` or a higher replica. It adds no current at `in`, and at ff_hot it holds Vsd of Mf at 135 mV, against the 113 mV that left a 20 fC pulse 3.3 % low at 5 nA, and keeps the follower's source its 50 mV at the ff 1.62 V 70 C crossing. | stability: reset_loop_pm 99.9, 99.8 and 97.7 degrees at the worse of 0.1 and 5 nA. startup: Vsd 1 ms after the ramp within 13 mV of its operating point, startup_hit 0.008, 0.091 and -0.002 %. enc_full_shot 182.3, 175.0 and 197.2 e. Headroom at 0.1, 1 and 5 nA at least 83.8 mV at ss_cold, 58.7 mV at ff_hot and 53.2 mV at the ff 1.62 V 70 C crossing (datasheet, Headroom against leakage). | met |
-| R29 | The loop of R27 holds Mf's operating point at every leakage. The row gain_drift_leak compares the 10 and 20 fC pulses at the codes calibrated at 1 nA with their 1 nA heights at 0.1 and 5 nA (drift bench, 2 % allowed). threshold_leak is judged at 1 fC with one equalisation at 1 nA (threshold bench). | drift: the worst of the four pulses -1.37, +1.82 and -1.32 % (row gain_drift_leak, 2 % allowed); threshold: LEAK (threshold_leak, 0.05 fC allowed). | met |
-| R30 | The fast path has its own transmission gate, enabled only while the input is connected and `track` is high, so it is gated by `hit` and bounded like the slow one. | hits: `track` released inside a seeded 20 kcps train of 10 fC hits, then ten seeded hits at 0.9 and 1.1 times the threshold found at idle in the same bench: TRACK missed plus extra edges (track_release_hit_err). | met |
+| R29 | The loop of R27 holds Mf's operating point at every leakage. The row gain_drift_leak compares the 10 and 20 fC pulses at the codes calibrated at 1 nA with their 1 nA heights at 0.1 and 5 nA (drift bench, 2 % allowed). threshold_leak is judged at 1 fC with one equalisation at 1 nA (threshold bench). | drift: the worst of the four pulses -1.37, +1.82 and -1.32 % (row gain_drift_leak, 2 % allowed); threshold: -0.0141, -0.0094 and -0.0094 fC (threshold_leak, 0.05 fC allowed). | met |
+| R30 | The fast path has its own transmission gate, enabled only while the input is connected and `track` is high, so it is gated by `hit` and bounded like the slow one. | hits: `track` released inside a seeded 20 kcps train of 10 fC hits, then ten seeded hits at 0.9 and 1.1 times the threshold found at idle in the same bench: 0 missed plus extra edges at the three corners (track_release_hit_err). | met |
 | R31 | Not built yet: the count train's last hits at the lowest code come with the counter and the count bench. | | not built |

@@ -79,6 +79,6 @@ The threshold sits a programmed step below the held rest level, and every figure
 
 **Sources and pair.** The sources' mismatch, times half the resistor, is an offset: at 0.85 uA a source, 1 % of mismatch is 1.2 mV. They are copies of the reference's own geometry (w=12, l=8, 96 um2, w/l 1.5), whose 0.11 V of saturation voltage still fits between `out` + Vsg and vdd at ff_hot and 0.1 nA (`out` at 1.48 V). The pair keeps 0.32 to 0.43 uA once the DAC has taken its share. The pair itself is 20/3 um (60 um2). Eight mismatch samples at tt placed the offset trim at codes 47 to 72 about a middle of 64 (threshold bench with `--equalise-only`), a spread of about 4 mV rms, so the offset trim has seven bits of 0.5 mV, -31.75 to +31.75 mV.
 
-**Comparator stages.** A mirror load makes the first stage accurate, since at the trip point its output sits at the diode's level; the second stage's device (1/2 um) runs at the diode's density so that it trips there. Two lvt diodes of 0.42/1 um across the first stage's outputs keep the high-impedance output within about 0.3 V of the diode, so the stage leaves a large pulse within a microsecond. With those, the lowest code's trip point is 3.9, 3.8 and 3.9 mV at tt, ss_cold and ff_hot (a step of `out` against a held level, the block alone, trims at their middle codes), against the 2 mV hysteresis.
+**Comparator stages.** A mirror load makes the first stage accurate, since at the trip point its output sits at the diode's level; the second stage's device (1/2 um) runs at the diode's density so that it trips there. Two lvt diodes of 0.42/1 um across the first stage's outputs keep the high-impedance output within about 0.3 V of the diode, so the stage leaves a large pulse within a microsecond. With those, the lowest code's trip point is 3.6, 3.5 and 3.7 mV at tt, ss_cold and ff_hot (a step of `out` against a held level, the block alone, trims at their middle codes), against the 2 mV hysteresis.
 
 **Holder.** 3 Mohm into 9.8 pF makes 29 us, thirty peaking times: the held level's noise from .noise is 34 to 48 uV rms at 0.1 nA and 175 to 246 uV at 5 nA, where the leakage's own shot noise reaches `out` through Mpz and Ri at low frequency (holder bench). A longer time constant would cost a larger capacitor or resistor and a slower recovery after a leakage step, which takes about 240 to 265 us now (row leak_step_us). The gating timers are 13 nA on 140 fF (about 10 us after `hit` falls) and 13 nA on 1.3 pF (about 100 us); their inverters are 0.42/1 um so that a slowly moving input draws little from `vddd`.
