@@ -34,6 +34,13 @@ code, err = linearity.worst(errors, key=abs)
 print(f"worst case: t = {code}")
 print(f"err_fc = {err:.4f}")
 
+# a hit 0.05 fC above the threshold gives a full swing: the top of hit as a fraction of the supply
+swings = {target.code: disc.swing(work, cal, measured[target] + disc.OVERDRIVE_FC, target.code, eq.offset_code,
+                                  eq.scale_code, channel.LEAKAGE, search.start) for target in (disc.LOW, disc.HIGH)}
+for code, swing in swings.items():
+    print(f"overdrive_swing_t{code} = {swing:.4f}")
+print(f"overdrive_swing = {min(swings.values()):.4f}")
+
 print(f"runs = {search.runs}")
 if EQUALISE_ONLY:
     sys.exit(0)

@@ -13,6 +13,7 @@ HIGH = threshold.Target(5.0, 48)                 # and the scale here
 BETWEEN = threshold.Target(3.0, 28)              # and this code is judged as well
 LOWEST_CODE = 0
 RESOLUTION_FC = 0.005
+OVERDRIVE_FC = 0.05      # a hit this far above the threshold must give a full swing
 HIT_TIME = 1e-6
 DECISION_TIME = 3.5e-6  # a hit at threshold fires near its peak, about 1.2 us after it at the slow corner
 

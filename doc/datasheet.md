@@ -106,6 +106,7 @@ The threshold bench (`benches/threshold.py`) then measures the thresholds at cod
 |---|---|---|---|
 | threshold_err | after the equalisation, the worst of 1, 5 and 3 fC | 0.0239, -0.0111, 0.0311 fC | within 0.05 fC |
 | threshold_err_mismatch | the same, 8 mismatch samples at tt (equalise bench) | -0.0130 to 0.0308 fC, offset codes 47 to 72 | within 0.05 fC |
+| overdrive_swing | top of `hit` for a hit 0.05 fC above the threshold, worse of 1 and 5 fC, as a fraction of the supply | 1.0007, 1.0006, 1.0005 | at least 0.9 |
 | threshold_leak | the 1 fC threshold from 0.1 to 5 nA, one equalisation at 1 nA | -0.0141, -0.0094, -0.0094 fC | within 0.05 fC |
 | threshold_rate | from an idle pixel to a seeded 20 kcps train of 10 fC hits, from the held level between pulses (holder bench) | 0.0269, 0.0283, 0.0226 fC | within 0.05 fC |
 | holder_noise | the held level's rms from .noise, the worse of 0.1 and 5 nA; an estimate, since the kit gives the feedback devices about half their shot noise and a transient has none | 0.0099, 0.0088, 0.0125 fC | at most 0.05 fC |

@@ -26,7 +26,7 @@ The design review's cases (R1 to R9, S1 and S2 from its second reading, R10 to R
 | R18 | An off Cf unit's plate is parked at `pk`, a copy of the replica on `vrep` that sits within 5 to 9 mV of `csa` at every leakage, through a PMOS twin of its `csa`-side switch. The published write delay is 10 us, and the calibration waits it after each write. | code_write: the worst hit 10 us after a live write reads -0.032, -0.036 and -0.039 % against the same hit from the operating point (row code_write, 1 % allowed). With the plates at vss it read -2.39 % at tt. | met |
 | R19 | ormex_disc holds the rest level on a passive low-pass, 3 Mohm of res_high_po into 9.8 pF (29 us), behind a transmission gate that opens while `hit` is high and for about 10 us after it falls, so it averages pulse-free baseline. A gm-C follower tried first moved by 1.5 to 4.3 mV with the leakage (doc/failures.md); the passive holder sits within a few uV of `out` at rest at every corner and leakage. | holder: the threshold's shift from idle to a seeded 20 kcps train of 10 fC hits, 0.0269, 0.0283 and 0.0226 fC (row threshold_rate, 0.05 fC allowed); the held level's rms from .noise at 0.1 and 5 nA, an estimate, 0.0099, 0.0088 and 0.0125 fC (holder_noise). threshold: the 1 fC threshold from 0.1 to 5 nA with one equalisation at 1 nA, -0.0141, -0.0094 and -0.0094 fC (threshold_leak). | met |
 | R20 | Not built yet: the counter and its clock gate come with the counting pixel. | | not built |
-| R21 | The DAC's unit current has a 5-bit scale trim (0.85 to 1.16 of nominal, 1 % steps) beside the 7-bit offset trim (0.5 mV steps); the equalisation sets the offset at 1 fC and the scale at 5 fC. The hysteresis is one DAC unit, 0.1 fC, half the lowest threshold, and a mirror-loaded comparator keeps the lowest code's trip point at 3.5 to 3.7 mV over the corners (the block alone, a step of `out`, trims at their middle codes). | threshold: worst of 1, 5 and 3 fC after the equalisation, 0.0239, -0.0111 and 0.0311 fC (threshold_err); 8 samples at tt -0.0130 to 0.0308 fC at offset codes 47 to 72 (threshold_err_mismatch, equalise bench). pair: at the lowest code every pulse of a short train released at the three corners (row release, 0 misses), and two 5 fC hits 6 us apart give two edges (pair_count). | met |
+| R21 | The DAC's unit current has a 5-bit scale trim (0.85 to 1.16 of nominal, 1 % steps) beside the 7-bit offset trim (0.5 mV steps); the equalisation sets the offset at 1 fC and the scale at 5 fC. The hysteresis is one DAC unit, 0.1 fC, half the lowest threshold, and a mirror-loaded comparator keeps the lowest code's trip point at 3.5 to 3.7 mV over the corners (the block alone, a step of `out`, trims at their middle codes). | threshold: worst of 1, 5 and 3 fC after the equalisation, 0.0239, -0.0111 and 0.0311 fC (threshold_err); 8 samples at tt -0.0130 to 0.0308 fC at offset codes 47 to 72 (threshold_err_mismatch, equalise bench). threshold: a hit 0.05 fC above the threshold tops `hit` at 1.0005 to 1.0008 of the supply (overdrive_swing). pair: at the lowest code every pulse of a short train released at the three corners (row release, 0 misses), and two 5 fC hits 6 us apart give two edges (pair_count). | met |
 | R22 | Not built yet: the merger of extracted fingers comes with the drawn shaper network. | | not built |
 | R23 | Cinj is two of Cf's base cells in series (63 fF), and the middle node takes its DC level from an off minimum PMOS to `vinj_hi`. The plate switches are lvt PMOS devices, which pass every level from 0.882 to 1.2 V at 1.62 V and 0 C. | inj block bench: every injector node sits at `vinj_hi` within 0.2 uV at the operating point. linearity: the injector's INL over 1 to 20 fC 0.15, 0.18 and 0.11 % (row inl_injector). The 10 fC self-test reads 191.5 mV at ss with res and cap low, 156.2 mV before. The self-test at the calibrated codes reads -0.4, +14.0 and -13.6 % against the detector's charge (row self_test_track, 2 % allowed): the charge tracks Cf, and the calibration takes the MIM's absolute value out of the gain only. | met, but self_test_track open (signoff/pending) |
 | R24 | `vddi` feeds the input device's source and well and a diode that sets `vref`, one input finger at 10 uA. The bias mirrors keep their master diode on `vdd`: with it on `vddi`, a ripple on `vdd` modulated every leg and read 9,575 e per mV at 10 kHz. The power bench adds the power of both pins. | supply: from `vdd` 359, 425 and 291 e per mV at worst over 10 kHz, 100 kHz and 1 MHz (row supply_vdd, 500 allowed); from `vddi` 21,890, 22,050 and 21,800 e per mV (printed). | met |
