@@ -24,52 +24,65 @@ Every figure below comes from `signoff run` on signoff/ormex.toml and signoff/or
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Least margin | Origin | Run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | chain.peak_mv | 180 to 220 mV | 197.2 |  |  | 17.21 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| function | chain.inj_peak_mv | 170 to 230 mV | 196.6 | 198.2 | 191.9 | 21.89 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| enc | noise.enc_e | at most 250 e | 164.7 | 156.1 | 178.7 | 71.27 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| enc_stretch | noise.enc_e | at most 200 e | 164.7 | 156.1 | 178.7 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| peaking | noise.peaking_us | 0.8 to 1.25 us | 0.9538 | 0.9725 | 1.019 | 0.1538 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_trimmed | trim.gain_err_pct | -3 to 3 % | -1.381 | -0.381 | -1.394 | 1.606 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_trimmed_mismatch | trim.gain_err_pct | -3 to 3 % | -1.715 to 1.818 (8 samples) |  |  | 1.182 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_untrimmed | trim.untrimmed_err_pct | reported | -1.381 | -13.05 | 11.03 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| inl | linearity.inl_pct | at most 1 % | 0.2418 | 0.2791 | 0.1652 | 0.7209 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| baseline | baseline.shift_pct | -1 to 1 % | -0.0327 | -0.1119 | 0.0401 | 0.8881 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| baseline_mismatch | baseline.shift_pct | -1 to 1 % | -0.1516 to 0.1265 (10 samples) |  |  | 0.8484 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| csa_pm | stability.csa_pm_deg | at least 55 deg | 67.81 | 66.84 | 69.34 | 11.84 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| power | power.power_mw | at most 0.9 mW | 0.7127 |  |  | 0.1873 mW | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| model_agreement | model.enc_err_pct | -15 to 15 % | -0.58 |  |  | 14.42 % | model against the same transistors | signoff run signoff/ormex.toml |
-| shaper_pm | stability.shaper_pm_deg | at least 55 deg | 91.05 | 93.46 | 91.81 | 36.05 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| function_tt | chain.peak_mv | 180 to 220 mV | 197.2 |  |  | 17.2 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| function | chain.inj_peak_mv | 170 to 230 mV | 196.6 | 198.2 | 191.9 | 21.88 mV | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| enc | noise.enc_e | at most 250 e | 164.6 | 156.1 | 178.7 | 71.29 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| enc_stretch | noise.enc_e | at most 200 e | 164.6 | 156.1 | 178.7 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| peaking | noise.peaking_us | 0.8 to 1.25 us | 0.9539 | 0.9726 | 1.019 | 0.1539 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_trimmed | trim.gain_err_pct | -3 to 3 % | -1.38 | -0.372 | -1.394 | 1.606 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_trimmed_mismatch | trim.gain_err_pct | -3 to 3 % | -1.915 to 1.798 (8 samples) |  |  | 1.085 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_untrimmed | trim.untrimmed_err_pct | reported | -1.38 | -13.05 | 11.02 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| inl | linearity.inl_pct | at most 1 % | 0.2448 | 0.2787 | 0.1652 | 0.7213 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline | baseline.shift_pct | -1 to 1 % | -0.0329 | -0.1115 | 0.0404 | 0.8885 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline_mismatch | baseline.shift_pct | -1 to 1 % | -0.1096 to 0.034 (10 samples) |  |  | 0.8904 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| csa_pm | stability.csa_pm_deg | at least 55 deg | 67.81 | 66.84 | 69.33 | 11.84 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| power | power.power_mw | at most 0.9 mW | 0.7231 |  |  | 0.1769 mW | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| model_agreement | model.enc_err_pct | -15 to 15 % | -0.56 |  |  | 14.44 % | model against the same transistors | signoff run signoff/ormex.toml |
+| shaper_pm | stability.shaper_pm_deg | at least 55 deg | 90.77 | 93.23 | 91.58 | 35.77 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | vgbuf_pm | stability.vgbuf_pm_deg | at least 55 deg | 90.6 | 90.73 | 91.02 | 35.6 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| startup | startup.settle_us | at most 1000 us | 651.6 | 693.0 | 600.8 | 307.0 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| startup | startup.settle_us | at most 1000 us | 651.7 | 693.0 | 600.8 | 307.0 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  | 0 | RTL in Icarus | signoff run signoff/ormex.toml |
 | ctrl_reset | ctrl_bench.unknown_outputs | at most 0 | 0 |  |  | 0 | RTL in Icarus | signoff run signoff/ormex.toml |
 | ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 6.606 |  |  | 6.606 ns | routed layout, OpenSTA | signoff run signoff/ormex.toml |
 | ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.1047 |  |  | 0.1047 ns | routed layout, OpenSTA | signoff run signoff/ormex.toml |
 | ctrl_route | ctrl_flow.violations | at most 0 | 0 |  |  | 0 | routed layout | signoff run signoff/ormex.toml |
-| inj_repeat | chain.inj_repeat_pct | -1 to 1 % | -0.016 | -0.045 | -0.02 | 0.955 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| inl_injector | linearity.inj_inl_pct | at most 1 % | 0.1481 | 0.1946 | 0.103 | 0.8054 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| self_test_track | linearity.inj_track_pct | -2 to 2 % | -0.376 | 13.96 | -13.52 | -11.96 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| startup_hit | startup.hit_err_pct | -1 to 1 % | 0.008 | 0.091 | -0.002 | 0.909 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| startup_hit_err | hits.startup_hit_err | at most 0 | 0 | 0 | 0 | 0 | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| leak_step_us | hits.leak_step_us | at most 3000 us | 247.6 | 266.8 | 240.4 | 2733.0 us | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| leak_step_hit_err | hits.leak_step_hit_err | at most 0 | 0 | 0 | 0 | 0 | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| track_release_hit_err | hits.track_release_hit_err | at most 0 | 0 | 0 | 0 | 0 | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| threshold_err | threshold.err_fc | -0.05 to 0.05 fC | 0.0239 | -0.0111 | 0.0311 | 0.0189 fC | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| overdrive_swing | threshold.overdrive_swing | at least 0.9 | 1.001 | 1.001 | 1.0 | 0.1005 | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| threshold_leak | threshold.leak_fc | -0.05 to 0.05 fC | -0.0141 | -0.0094 | -0.0094 | 0.0359 fC | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| threshold_err_mismatch | equalise.err_fc | -0.05 to 0.05 fC | -0.013 to 0.0308 (8 samples) |  |  | 0.0192 fC | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| threshold_rate | holder.rate_fc | -0.05 to 0.05 fC | 0.0269 | 0.0283 | 0.0226 | 0.0217 fC | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| holder_noise | holder.noise_fc | at most 0.05 fC | 0.0099 | 0.0088 | 0.0125 | 0.0375 fC | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| pair_count | pair.pair_edges | 2 to 2 | 2 | 2 | 2 | 0 | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| release | pair.release_misses | at most 0 | 0 | 0 | 0 | 0 | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| supply_vddd | supply.vddd_e_per_mv | at most 500 e | 0.002135 | 0.002855 | 0.001742 | 500.0 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| inj_repeat | chain.inj_repeat_pct | -1 to 1 % | -0.016 | -0.043 | -0.013 | 0.957 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| inl_injector | linearity.inj_inl_pct | at most 1 % | 0.1486 | 0.1942 | 0.1039 | 0.8058 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| self_test_track | linearity.inj_track_pct | -2 to 2 % | -0.38 | 13.96 | -13.53 | -11.96 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| startup_hit | startup.hit_err_pct | -1 to 1 % | -0.014 | 0.091 | -0.002 | 0.909 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | ctrl_routed_bench | ctrl_flow.gate_failures | at most 0 | 0 |  |  | 0 | routed netlist in Icarus | signoff run signoff/ormex.toml |
 | ctrl_routed_reset | ctrl_flow.gate_unknown_outputs | at most 0 | 0 |  |  | 0 | routed netlist in Icarus | signoff run signoff/ormex.toml |
-| model_spread | model.enc_err_pct | -5 to 5 % | -0.58 | -0.91 | -0.55 | 4.09 % | model against the same transistors | signoff run signoff/ormex.toml |
-| code_write | code_write.code_write_err_pct | -1 to 1 % | -0.0254 | 0.0986 | -0.0789 | 0.9014 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| enc_full_shot | noise.enc_full_shot_e | at most 200 e | 182.3 | 175.0 | 197.2 | 2.82 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| fold_noise | noise.fold_e | at most 40 e | 51.83 | 44.13 | 61.45 | -21.45 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| other_noise | noise.other_e | at most 40 e | 51.7 | 46.99 | 60.0 | -20.0 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| supply_vdd | supply.vdd_e_per_mv | at most 500 e | 362.0 | 428.1 | 293.6 | 71.91 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| model_spread | model.enc_err_pct | -5 to 5 % | -0.56 | -0.9 | -0.58 | 4.1 % | model against the same transistors | signoff run signoff/ormex.toml |
+| code_write | code_write.code_write_err_pct | -1 to 1 % | -0.0246 | 0.0903 | -0.0851 | 0.9097 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| enc_full_shot | noise.enc_full_shot_e | at most 200 e | 182.3 | 175.0 | 197.2 | 2.84 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| fold_noise | noise.fold_e | at most 40 e | 51.84 | 44.14 | 61.46 | -21.46 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| other_noise | noise.other_e | at most 40 e | 51.54 | 46.9 | 59.83 | -19.83 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| supply_vdd | supply.vdd_e_per_mv | at most 500 e | 361.9 | 428.0 | 293.6 | 72.0 e | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | supply_vddi | supply.vddi_e_per_mv | reported | 2.186e+04 | 2.202e+04 | 2.177e+04 |  | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_leak | trim_leak.gain_err_pct | -3 to 3 % | -0.042 to 0.899 (2 points) | -1.613 to 1.444 (2 points) | -0.632 to 0.803 (2 points) | 1.387 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_leak_mismatch | trim_leak.gain_err_pct | -3 to 3 % |  | -1.656 to 1.666 (8 samples, 2 points) |  | 1.334 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| gain_drift_leak | drift.drift_pct | -2 to 2 % | -1.37 | 1.819 | -1.319 | 0.181 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| baseline_leak | baseline.shift_pct | -1 to 1 % | -0.1715 to 0.0051 (2 points) | -0.1879 to 0.005 (2 points) | -0.2606 to 0.023 (2 points) | 0.7394 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
-| baseline_leak_mismatch | baseline.shift_pct | -1 to 1 % |  |  | -0.7217 to 0.2838 (10 samples, 2 points) | 0.2783 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_leak | trim_leak.gain_err_pct | -3 to 3 % | -0.038 to 0.9 (2 points) | -1.607 to 1.457 (2 points) | -0.636 to 0.802 (2 points) | 1.393 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_leak_mismatch | trim_leak.gain_err_pct | -3 to 3 % |  | -1.718 to 1.694 (8 samples, 2 points) |  | 1.282 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| gain_drift_leak | drift.drift_pct | -2 to 2 % | -1.374 | 1.827 | -1.319 | 0.173 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline_leak | baseline.shift_pct | -1 to 1 % | -0.1715 to 0.0047 (2 points) | -0.1879 to 0.0053 (2 points) | -0.2607 to 0.0233 (2 points) | 0.7393 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
+| baseline_leak_mismatch | baseline.shift_pct | -1 to 1 % |  |  | -0.4188 to 0.0252 (10 samples, 2 points) | 0.5812 % | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | reset_loop_pm | stability.vsd_pm_deg | at least 55 deg | 99.92 | 99.78 | 97.65 | 42.65 deg | schematic, CSA core extracted | signoff run signoff/ormex.toml |
 | csa_pm_drawn | csa_core.pm_deg | at least 55 deg | 67.03 | 66.03 | 68.61 | 11.03 deg | extracted layout | signoff run signoff/ormex_csa.toml |
 
-`signoff run signoff/ormex_csa.toml` ends in SIGNOFF PASS. `signoff run signoff/ormex.toml` ends in SIGNOFF OPEN, which is not a sign-off: three of the project's own rows are unmet and stand in signoff/pending with their figures and reasons, each after three recorded attempts (doc/attempts/). They are the fold sink and load's noise and the noise of the devices outside the budget's groups (each against 40 e), and the self-test's tracking of a detector hit at the calibrated codes (against 2 %). Every row of the specification is met. The rows gain_leak, baseline_leak and their mismatch rows judge the channel calibrated at 0.1 and at 5 nA (points of the row's `at`), and gain_drift_leak a pixel calibrated once at 1 nA and run at 0.1 and 5 nA; the reset's loop holds Vsd of Mf at 172, 162 and 135 mV at ss_cold, tt and ff_hot from 0.1 to 5 nA (`make leakage`). The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS, and the six planted faults (four in circuits, one in the layout, one in the logic) are caught. The discriminator's rows are met at the three corners: after the equalisation the threshold is within 0.032 fC of its target at 1, 3 and 5 fC at the corners and over 8 mismatch samples, it moves by at most 0.014 fC from 0.1 to 5 nA and by at most 0.029 fC from an idle pixel to 20 kcps of 10 fC hits, and `hit` counts every hit after a power-up, after a leakage step from 1 to 5 nA (low for good within 267 us) and after `track` is released inside a 20 kcps train. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme; at 0.1, 1 and 5 nA the least is 83.8 mV at ss_cold, 58.7 mV at ff_hot and 53.2 mV at the ff 1.62 V 70 C crossing (doc/datasheet.md, Headroom against leakage). At 5 nA and gain code 0, which the calibration does not choose at the fast corners, the INL reaches 1.83 % at ff_hot; this case is listed in signoff/pending. The other crossings of process, supply, temperature and passives, in doc/crossings.md, were run before the reset's loop went in.
+`signoff run signoff/ormex_csa.toml` ends in SIGNOFF PASS. `signoff run signoff/ormex.toml` ends in SIGNOFF OPEN, which is not a sign-off: three of the project's own rows are unmet and stand in signoff/pending with their figures and reasons, each after three recorded attempts (doc/attempts/). They are the fold sink and load's noise and the noise of the devices outside the budget's groups (each against 40 e), and the self-test's tracking of a detector hit at the calibrated codes (against 2 %). Every row of the specification is met. The rows gain_leak, baseline_leak and their mismatch rows judge the channel calibrated at 0.1 and at 5 nA (points of the row's `at`), and gain_drift_leak a pixel calibrated once at 1 nA and run at 0.1 and 5 nA; the reset's loop holds Vsd of Mf at 172, 162 and 135 mV at ss_cold, tt and ff_hot from 0.1 to 5 nA (`make leakage`). The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS, and the six planted faults (four in circuits, one in the layout, one in the logic) are caught. The discriminator's rows are met at the three corners: after the equalisation the threshold is within 0.032 fC of its target at 1, 3 and 5 fC at the corners and over 8 mismatch samples, it moves by at most 0.014 fC from 0.1 to 5 nA and by at most 0.029 fC from an idle pixel to 20 kcps of 10 fC hits, and `hit` counts every hit after a power-up, after a leakage step from 1 to 5 nA (low for good within 267 us) and after `track` is released inside a 20 kcps train. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme; at 0.1, 1 and 5 nA the least is 83.8 mV at ss_cold, 58.7 mV at ff_hot and 53.2 mV at the ff 1.62 V 70 C crossing (doc/datasheet.md, Headroom against leakage). At 5 nA and gain code 0, which the calibration does not choose at the fast corners, the INL reaches 1.83 % at ff_hot; this case is listed in signoff/pending. So is a ringing of `out` at about 3.5 MHz, up to 0.14 V, between about 120 and 240 us of the supply ramp at tt, while the shaper amplifier's output still sits near ground: the channel before the discriminator shows it too, and the start-up rows are met; its cause is not yet known. The other crossings of process, supply, temperature and passives, in doc/crossings.md, were run before the reset's loop went in.
 
-CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 7.9 minutes: `make sim` about 1 minute, and in `make test` the spec group of signoff/ormex.toml 361 s and its faults group 51 s, and signoff/ormex_csa.toml under a minute (spec 3 s, DRC 4 s, faults 2 s).
+CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 22.7 minutes on a594dc5 (20.4 minutes on the commit before it, with the machine otherwise idle): `make sim` about 1 minute, and in `make test` the spec group of signoff/ormex.toml 1145 s, of which the discriminator's threshold, equalise, holder, pair and hits benches take about half the CPU, its faults group 136 s, and signoff/ormex_csa.toml under a minute.
 
 ![Drawn CSA core](doc/csa_core_layout.png)
 
