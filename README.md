@@ -82,7 +82,7 @@ Every figure below comes from `signoff run` on signoff/ormex.toml and signoff/or
 
 `signoff run signoff/ormex_csa.toml` ends in SIGNOFF PASS. `signoff run signoff/ormex.toml` ends in SIGNOFF OPEN, which is not a sign-off: three of the project's own rows are unmet and stand in signoff/pending with their figures and reasons, each after three recorded attempts (doc/attempts/). They are the fold sink and load's noise and the noise of the devices outside the budget's groups (each against 40 e), and the self-test's tracking of a detector hit at the calibrated codes (against 2 %). Every row of the specification is met. The rows gain_leak, baseline_leak and their mismatch rows judge the channel calibrated at 0.1 and at 5 nA (points of the row's `at`), and gain_drift_leak a pixel calibrated once at 1 nA and run at 0.1 and 5 nA; the reset's loop holds Vsd of Mf at 172, 162 and 135 mV at ss_cold, tt and ff_hot from 0.1 to 5 nA (`make leakage`). The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS, and the six planted faults (four in circuits, one in the layout, one in the logic) are caught. The discriminator's rows are met at the three corners: after the equalisation the threshold is within 0.032 fC of its target at 1, 3 and 5 fC at the corners and over 8 mismatch samples, it moves by at most 0.014 fC from 0.1 to 5 nA and by at most 0.029 fC from an idle pixel to 20 kcps of 10 fC hits, and `hit` counts every hit after a power-up, after a leakage step from 1 to 5 nA (low for good within 267 us) and after `track` is released inside a 20 kcps train. The linearity bench also prints the headroom of every device of the CSA's signal path at rest and at the 20 fC extreme; at 0.1, 1 and 5 nA the least is 83.8 mV at ss_cold, 58.7 mV at ff_hot and 53.2 mV at the ff 1.62 V 70 C crossing (doc/datasheet.md, Headroom against leakage). At 5 nA and gain code 0, which the calibration does not choose at the fast corners, the INL reaches 1.83 % at ff_hot; this case is listed in signoff/pending. So is a ringing of `out` at about 3.5 MHz, up to 0.14 V, between about 120 and 240 us of the supply ramp at tt, while the shaper amplifier's output still sits near ground: the channel before the discriminator shows it too, and the start-up rows are met; its cause is not yet known. The other crossings of process, supply, temperature and passives, in doc/crossings.md, were run before the reset's loop went in.
 
-CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 22.7 minutes on a594dc5 (20.4 minutes on the commit before it, with the machine otherwise idle): `make sim` about 1 minute, and in `make test` the spec group of signoff/ormex.toml 1145 s, of which the discriminator's threshold, equalise, holder, pair and hits benches take about half the CPU, its faults group 136 s, and signoff/ormex_csa.toml under a minute.
+CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 20.5 minutes on dfd48bd: `make sim` about 1 minute, and in `make test` the spec group of signoff/ormex.toml 1031 s, of which the discriminator's threshold, equalise, holder, pair and hits benches take about half the CPU, its faults group 131 s, and signoff/ormex_csa.toml under a minute. The results table above comes from the run on a594dc5 (22.7 minutes), whose circuits and benches are the same.
 
 ![Drawn CSA core](doc/csa_core_layout.png)
 
