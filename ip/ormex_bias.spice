@@ -85,7 +85,7 @@ xmpb1 pb1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 xmpb2 pb2 iref pb1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
 xmpb3 pb3 iref pb2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
 xmpb4 vbdd iref pb3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of iref
-xmbd vbdd vbdd vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54 $ 25 units: the discriminator's dac, trims, holder and timers copy this unit
+xmbd vbdd vbdd vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54 $ 25 units: the discriminator's references and timers copy this unit
 xrbd vbdd vbd vss sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 mohm: keeps the discriminator's switching off the diode; gates only, so no drop
 xcbd vss vbd vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gate cap near 3.4 pf, a 45 khz corner
 .ends ormex_bias

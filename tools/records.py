@@ -64,6 +64,17 @@ class RecordError(ValueError):
     """A record is missing, lacks a row or column, or holds a value that is not a number."""
 
 
+def write_record(path, comments, columns, rows):
+    """A record: its '#' comment lines (where it came from), then columns and rows as CSV."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as file:
+        file.writelines(f"# {line}\n" for line in comments)
+        writer = csv.writer(file, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
 def corner_rows(path, names, make, what):
     """{corner: [{name: float}]} of a record's rows, for the named columns; a corner of the three with
     fewer than two rows fails, as does a missing record, column or number, or a row with extra values."""

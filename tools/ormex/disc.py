@@ -1,6 +1,4 @@
 """The discriminator in the channel's benches: its codes, one hit's decision, the threshold in charge."""
-from pathlib import Path
-
 from . import channel, spice, threshold
 
 # codes: t, the threshold (0.2 + 0.1 t fC); k, the offset trim; s, the scale trim
@@ -140,10 +138,9 @@ def equalise(search):
     if codes == (eq.offset_code, eq.scale_code):
         return eq
     k, s = codes
-    low, high = search.threshold(LOW.code, k, s), search.threshold(HIGH.code, k, s)
-    if max(abs(low - LOW.charge_fc), abs(high - HIGH.charge_fc)) < worst_error(eq):
-        return eq._replace(offset_code=k, scale_code=s, low_fc=low, high_fc=high)
-    return eq
+    moved = eq._replace(offset_code=k, scale_code=s, low_fc=search.threshold(LOW.code, k, s),
+                        high_fc=search.threshold(HIGH.code, k, s))
+    return moved if worst_error(moved) < worst_error(eq) else eq
 
 
 def worst_error(eq):
@@ -165,9 +162,3 @@ def closer_codes(codes, low_error, high_error):
             if best is None or score < best:
                 best, choice = score, (k, s)
     return choice
-
-
-def workdir_path(name):
-    path = Path(channel.workdir()) / name
-    path.mkdir(parents=True, exist_ok=True)
-    return path
